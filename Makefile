@@ -1,0 +1,61 @@
+# Library build and sign-off for amble-carry.
+
+PYTHON_BASE ?= python3
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+SIGNOFF := signoff/amble.toml
+
+.PHONY: all venv schematics layout lef verilog extract views test pytest signoff clean
+
+all: extract
+
+# VENV
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -e .
+	touch $@
+
+venv: $(VENV)/.done
+
+# SCHEMATICS, LAYOUTS, ABSTRACTS
+schematics: $(CELLS:%=$(BUILD)/schematic/%.spice)
+
+$(BUILD)/schematic/%.spice: $(VENV)/.done amble_carry/schematics/*.py amble_carry/catalogue.py
+	$(PYTHON) -m amble_carry.schematics $(BUILD)/schematic $*
+
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: cells/%.stick $(VENV)/.done amble_carry/*.py amble_carry/pcells/*.py
+	$(PYTHON) -m amble_carry.layout $(BUILD)/gds $*
+
+lef: $(CELLS:%=$(BUILD)/lef/%.lef)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds amble_carry/abstract.py
+	$(PYTHON) -m amble_carry.abstract $(BUILD)/lef $<
+
+verilog: $(VENV)/.done
+	$(PYTHON) -m amble_carry.verilog $(BUILD)/verilog
+
+# EXTRACTION (netlists that characterisation and the benches simulate)
+extract: schematics layout lef verilog
+	signoff extract $(SIGNOFF)
+
+# COMMITTED VIEWS
+views: lef verilog
+	mkdir -p views/lef views/verilog
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) views/lef/
+	cp $(BUILD)/verilog/*.v views/verilog/
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: schematics layout lef verilog
+	$(PYTHON) -m pytest -q
+
+signoff: schematics layout lef verilog
+	signoff run $(SIGNOFF)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,38 @@
+from . import Schematic, NMOS_OUT, PMOS_OUT, nm
+
+NMOS_INNER = nm(640)        # stacks under gate contacts on track t2
+PMOS_INNER = nm(1000)       # stacks under gate contacts on track t4
+
+
+def inxa2(name):
+    """Mirror carry, S = !(CI | (X | Y) & !MAJ) and two inv_1 output stages."""
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+
+    # MIRROR CARRY (cob = !MAJ)
+    cell.nmos("b", "X", "VSS", NMOS_INNER)
+    cell.nmos("cob", "Y", "b", NMOS_INNER)
+    cell.nmos("a", "CI", "cob", NMOS_INNER)
+    cell.nmos("VSS", "X", "a", NMOS_INNER)
+    cell.nmos("a", "Y", "VSS", NMOS_INNER)
+    cell.pmos("e", "X", "VDD", PMOS_INNER)
+    cell.pmos("cob", "Y", "e", PMOS_INNER)
+    cell.pmos("d", "CI", "cob", PMOS_INNER)
+    cell.pmos("VDD", "X", "d", PMOS_INNER)
+    cell.pmos("d", "Y", "VDD", PMOS_INNER)
+
+    # SUM (sb = !(CI | (X | Y) & cob))
+    cell.nmos("c", "Y", "VSS", NMOS_INNER)
+    cell.nmos("VSS", "X", "c", NMOS_INNER)
+    cell.nmos("c", "cob", "sb", NMOS_INNER)
+    cell.nmos("sb", "CI", "VSS", NMOS_INNER)
+    cell.pmos("f", "Y", "g", PMOS_INNER)
+    cell.pmos("g", "X", "sb", PMOS_INNER)
+    cell.pmos("sb", "cob", "f", PMOS_INNER)
+    cell.pmos("f", "CI", "VDD", PMOS_INNER)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    return cell.module

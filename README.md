@@ -1,0 +1,30 @@
+# amble-carry
+
+Approximate and exact adder cells for the IHP SG13G2 kit, drawn to drop into sg13g2_stdcell rows. The cells implement the truth tables of "Inexact Designs for Approximate Low Power Addition by Cell Replacement" (Table 1), error rows included. Every cell is generated from source: an Hdl21 schematic, a stick diagram and the KLayout PCells of the `amble_carry` package, which are registered in the same klayout.db session as the kit's SG13_dev library.
+
+## Set-up
+
+Build the library (schematics, layouts, LEF, Verilog and extracted netlists) into `build/`:
+
+    make
+
+Run every test and the sign-off:
+
+    make test
+
+`make test` runs pytest and then `signoff run signoff/amble.toml`, and fails when either fails.
+
+## Tools
+
+The build needs Python 3.11 with `venv`, GNU make, Icarus Verilog and the kit under `$PDK_ROOT/ihp-sg13g2`. The Python packages are pinned in `pyproject.toml` and installed into `build/venv` by `make`.
+
+The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending` with its reason, which CI prints.
+
+## Status
+
+| cell | state |
+|---|---|
+| amble_inxa2_1 | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
+| the other nine cells | not drawn yet (see `signoff/pending`) |
+
+The datasheet is in `doc/datasheet.rst`, the stick format in `doc/stick.rst` and the review of the plan in `doc/design_review.rst`.
