@@ -12,9 +12,12 @@ SIGNOFF := signoff/amble.toml
 all: extract
 
 # VENV
+# Only the dependencies go into the venv. The package itself runs from the work tree, so that
+# a copy of the tree (as the faults check makes) runs its own code.
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -e .
+	$(VENV)/bin/python -c "import tomllib; print(*tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies'], sep='\n')" > $(BUILD)/requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r $(BUILD)/requirements.txt
 	touch $@
 
 venv: $(VENV)/.done

@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan of the first release was read by three reviewers before any cell was drawn. Their findings, the fix taken for each and the test or run that covers it are listed here. A test marked "not built yet" stands on ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Two contacted NMOS fingers at a 0.48 um gate pitch leave 0.095 um from contact to gate, under Cnt.f (0.11 um), so every drive-2 output stage would fail the kit's DRC.
+     - high
+     - Contacted gate pitch of at least 0.51 um and uncontacted of at least 0.31 um, as rule values in ``amble_carry/tech.py``. Gates leave the site grid and pins stay on it through Metal1 jogs.
+     - ``signoff`` drc and abutment on every drawn cell (run in CI). ``tests/test_pcells.py`` refuses a 0.50 um contacted and a 0.30 um uncontacted pitch in MosStack. drc on the routed block is not built yet.
+   * - R2
+     - ngspice 45 starts two threads per run, so a pool of nproc runs oversubscribes the cores twice over.
+     - high
+     - ``set num_threads=1`` in ``[spice] init`` of ``signoff/amble.toml`` (done) and in every characterisation run folder's ``.spiceinit``.
+     - The test that a running characterisation ngspice holds one thread is not built yet, because the characteriser is not.
+   * - R3
+     - A CI pin fed straight through a transmission gate makes the carry delay depend on the upstream driver, which Liberty can't hold (356 ps in ngspice against 96 ps from tables for four stages).
+     - high
+     - Every input pin reaches gates only, and a transmission gate passes only a net that a static stage of the same cell drives. amble_inxa2_1 has no transmission gate.
+     - ``tests/test_schematics.py`` checks every drawn cell's schematic, and the planted patch ``tests/faults/pin_on_diffusion.patch`` must fail it (the faults check of ``signoff``). The ngspice against OpenSTA comparison of the block's carry path is not built yet.
+   * - R4
+     - Characterisation of 366 arcs at about 23 s each, with sign-off and the block, reaches 52 to 60 minutes of CI on 8 cores and far more on 2.
+     - high
+     - Only sensitising side states are simulated, seven loads share one transient, slow and fast corners run first. The 2-core miss stays written down in the budget.
+     - ``.ci/run`` prints each stage's time. The characteriser is not built yet.
+   * - R5
+     - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
+     - medium
+     - ``insbuf`` with sg13g2_buf_1 on wire outputs, kit cells at _2 for our drive-2 cells, energy from the cells under test only.
+     - The compare bench and its kit-equivalent netlists are not built yet.
+   * - R6
+     - The compare bench measures delay on transitions that move no output, and the half adder has 12 transitions, so measures fail while the stretch rows stay green.
+     - medium
+     - Vector lists per cell, delay averaged where an output moves with the count printed, energy over all transitions.
+     - The compare bench and the test that every compare figure is in report.json are not built yet.
+   * - R7
+     - InXA3 returns 2^NAB - 1 at A = B = 0, not 1, and InXA2 with CI low is an exact half adder (ER = 0 at NAB 1).
+     - medium
+     - The plan's sentence is corrected, and MRED keeps max(R, 1) with that pair's share printed.
+     - The error model and its cases are not built yet.
+   * - R8
+     - A width target of 10 sites can't hold for drive-2 cells.
+     - medium
+     - Targets per drive, kept as targets and not limits.
+     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 19 sites against its target of 12. The kit equivalent's area is not in the datasheet yet.

@@ -1,0 +1,4 @@
+* a device line cut short
+.SUBCKT amble_inxa2_1 X Y CI S CO VDD VSS
+xmn0 b X VSS sg13_lv_nmos w='640n'
+.ENDS
