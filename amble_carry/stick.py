@@ -401,6 +401,9 @@ def draw(diagram, cell):
             primitives.add_box(cell, "Metal1", x0 - half_wire, y - width / 2, x1 + half_wire, y + width / 2)
 
     # PINS
+    # Kit devices bring Metal1.pin and GatPoly.pin shapes of their own. They go before the cell's
+    # pins are drawn, so that only labelled cell pins remain.
+    flatten(cell, drop=tech.DEVICE_MARKERS)
     for pin in diagram.pins:
         _pin(cell, plan, pin)
     for net, y in (("VSS", 0.0), ("VDD", tech.ROW_HEIGHT)):
@@ -408,7 +411,7 @@ def draw(diagram, cell):
         primitives.add_box(cell, "Metal1.pin", 0, y - half, plan.width, y + half)
         _label(cell, net, plan.width / 2, y)
 
-    finish(cell)
+    flatten(cell)
     return plan
 
 
@@ -469,13 +472,11 @@ def _label(cell, net, x, y):
     cell.shapes(primitives.layer(layout, "Metal1.label")).insert(text)
 
 
-def finish(cell):
-    """Flattens the cell, drops the kit devices' own pins and markers, and merges each layer."""
+def flatten(cell, drop=()):
+    """Flattens the cell, clears the layers named in drop and merges each drawn layer."""
     layout = cell.layout()
     cell.flatten(-1, True)
-    for name in tech.DEVICE_MARKERS:
-        if name == "Metal1.pin":
-            continue
+    for name in drop:
         number, datatype = tech.LAYERS[name]
         index = layout.find_layer(number, datatype)
         if index is not None:
@@ -486,7 +487,7 @@ def finish(cell):
         if index is None:
             continue
         region = db.Region(cell.shapes(index))
-        if name != "Cont" and name != "Via1":
+        if name not in ("Cont", "Via1"):
             region.merge()
         cell.shapes(index).clear()
         cell.shapes(index).insert(region)
@@ -509,12 +510,9 @@ def build(name, out_path=None, library=True):
         if variant is None:
             raise StickError(f"AmbleCarry has no {family.upper()} PCell")
         top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
-        finish(top)
+        flatten(top)
     else:
         draw(diagram, top)
-    for index in list(layout.each_cell()):
-        if index.cell_index() != top.cell_index():
-            pass
     layout.cleanup()
     if out_path:
         os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)

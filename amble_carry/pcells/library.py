@@ -7,6 +7,7 @@ from .. import tech
 from . import primitives
 
 LIBRARY_NAME = "AmbleCarry"
+TECHNOLOGY = "sg13g2"
 KIT_LIBRARY_NAME = "SG13_dev"
 
 
@@ -172,7 +173,7 @@ class AmbleCarryLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "amble-carry approximate adder cells for SG13G2"
-        self.technology = "sg13g2"
+        self.technology = TECHNOLOGY
         layout = self.layout()
         layout.dbu = tech.DBU
         for declaration in (MosStack, ContactRow, ViaRow, Rail, Tap):
@@ -185,8 +186,9 @@ class AmbleCarryLibrary(db.Library):
 def register():
     """Registers SG13_dev and AmbleCarry in this session and returns AmbleCarry."""
     load_kit_library()
-    library = db.Library.library_by_name(LIBRARY_NAME)
+    # The library is bound to the sg13g2 technology, so the look-up must name it.
+    library = db.Library.library_by_name(LIBRARY_NAME, TECHNOLOGY)
     if library is None:
         AmbleCarryLibrary()
-        library = db.Library.library_by_name(LIBRARY_NAME)
+        library = db.Library.library_by_name(LIBRARY_NAME, TECHNOLOGY)
     return library
