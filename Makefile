@@ -54,7 +54,7 @@ views: lef verilog
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: schematics layout lef verilog
+pytest: extract
 	$(PYTHON) -m pytest -q
 
 signoff: schematics layout lef verilog

@@ -36,6 +36,7 @@ class Pad:
     shift: float             # contact centre from the gate centre (um)
     rows: str                # "np", "n" or "p"
     narrow: bool
+    line: int
 
 
 @dataclass
@@ -113,15 +114,20 @@ def parse(text, path="<stick>"):
                     fail(number, f"{word!r} is not a gate")
                 diagram.gate_width[(keyword[1], int(word[1:]))] = width
         elif keyword == "bridge" and len(words) == 4 and all(re.fullmatch(r"g\d+", w) for w in words[1:3]):
+            if not Y_PLACE.fullmatch(words[3]):
+                fail(number, f"cannot read the place {words[3]!r}")
             diagram.bridges.append((int(words[1][1:]), int(words[2][1:]), words[3], number))
         elif keyword in ("n:", "p:"):
             if keyword[0] in rows:
                 fail(number, f"row {keyword} given twice")
             rows[keyword[0]] = (words[1:], number)
         elif keyword == "align" and len(words) == 3:
+            for word in words[1:]:
+                if not X_PLACE.fullmatch(word):
+                    fail(number, f"cannot read the place {word!r}")
             diagram.align = (words[1], words[2])
         elif keyword == "space" and len(words) == 3 and re.fullmatch(r"g\d+", words[1]):
-            diagram.spaces[int(words[1][1:])] = _number(words[2], number, fail)
+            diagram.spaces[int(words[1][1:])] = (_number(words[2], number, fail), number)
         elif keyword == "gate" and 3 <= len(words) <= 6:
             diagram.pads.append(_pad(words, number, fail))
         elif keyword == "wire" and len(words) in (6, 7) and words[2] in ("h", "v"):
@@ -170,7 +176,7 @@ def _pad(words, number, fail):
             narrow = True
         else:
             fail(number, f"unknown gate option {option!r}")
-    return Pad(int(words[1]), words[2], shift, rows, narrow)
+    return Pad(int(words[1]), words[2], shift, rows, narrow, number)
 
 
 def _node(word, row, number, fail):
@@ -217,15 +223,22 @@ def _islands(rows, fail):
     return islands
 
 
+X_PLACE = re.compile(r"[gdk]\d+([+-]\d*\.?\d+)?|-?\d*\.?\d+")
+Y_PLACE = re.compile("|".join(tech.TRACKS) + r"|-?\d*\.?\d+")
+
+
 def _check_references(diagram, fail):
     gates = sum(len(island.gates["n"]) for island in diagram.islands)
     for pad in diagram.pads:
         if pad.gate >= gates:
-            fail(0, f"gate {pad.gate} does not exist ({gates} gates)")
+            fail(pad.line, f"gate {pad.gate} does not exist ({gates} gates)")
     for wire in diagram.wires + diagram.pins:
-        for word in (wire.at, wire.start, wire.end):
-            if not re.fullmatch(r"([gdk]\d+([+-]\d*\.?\d+)?|-?\d*\.?\d+|t\d)", word):
-                fail(wire.line, f"cannot read the place {word!r}")
+        vertical = getattr(wire, "vertical", True)
+        kinds = (X_PLACE, Y_PLACE, Y_PLACE) if vertical else (Y_PLACE, X_PLACE, X_PLACE)
+        for word, kind in zip((wire.at, wire.start, wire.end), kinds):
+            if not kind.fullmatch(word):
+                what = "a place across" if kind is X_PLACE else "a track or height"
+                fail(wire.line, f"{word!r} is not {what}")
 
 
 # GEOMETRY
@@ -255,9 +268,9 @@ class Plan:
                 if index:
                     contacted = bool(nodes_n[index].contacts or nodes_p[index].contacts)
                     least = tech.CONTACTED_PITCH if contacted else tech.UNCONTACTED_PITCH
-                    asked = diagram.spaces.get(len(self.gate_x) - 1, 0)
+                    asked, line = diagram.spaces.get(len(self.gate_x) - 1, (0, 0))
                     if asked and asked < least - 1e-6:
-                        raise StickError(f"{diagram.path}: space after g{len(self.gate_x) - 1} of {asked} um "
+                        raise StickError(f"{diagram.path}:{line}: space after g{len(self.gate_x) - 1} of {asked} um "
                                          f"is under the {least} um pitch")
                     x += max(least, asked)
                     self.node_x.append(tech.snap((x + self.gate_x[-1]) / 2))
@@ -277,7 +290,8 @@ class Plan:
         self.right = round(right + shift, 4)
 
         least = self.right + tech.EDGE_MARGIN
-        sites = diagram.sites or int(-(-round(least, 4) // tech.SITE_WIDTH))
+        site = tech.dbu(tech.SITE_WIDTH)
+        sites = diagram.sites or -(-tech.dbu(least) // site)
         self.width = round(sites * tech.SITE_WIDTH, 4)
         if self.islands[0][3] < tech.EDGE_MARGIN - 1e-6:
             raise StickError(f"{diagram.path}: the first Activ starts at x = {self.islands[0][3]} um, "

@@ -1,0 +1,228 @@
+Stick diagrams
+==============
+
+Design
+------
+
+We draw every cell from a stick diagram, a symbolic layout in a text file
+``cells/NAME.stick``. The diagram lists the diffusion nodes and gates of the
+NMOS and PMOS rows from left to right, and places contacts and Metal1 on a
+small set of horizontal tracks. ``amble_carry/stick.py`` turns it into gate
+columns at legal pitches and draws the cell with the primitives of
+``amble_carry/pcells/primitives.py``. ``stick.build(name, path)`` draws it
+through the AmbleCarry PCell library, and ``library=False`` draws it directly.
+The numbers below come from ``amble_carry/tech.py``.
+
+The row template is the one of the kit's core site:
+
+* The cell is 3.78 um high and a whole number of 0.48 um sites wide.
+* VSS runs along y = 0 and VDD along y = 3.78, both 0.44 um wide with their taps.
+* The NMOS Activ starts at y = 0.48 and grows upwards by its width. The PMOS
+  Activ ends at y = 3.30 and grows downwards. The default widths are those of
+  the kit's inv_1 (0.74 um and 1.12 um).
+
+Metal1 runs on eight tracks, 0.34 um apart (one wire and one space):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - y (um)
+     - Use
+   * - t0
+     - 0.71
+     - NMOS diffusion contacts (default)
+   * - t1
+     - 1.05
+     - NMOS diffusion contacts
+   * - t2
+     - 1.39
+     - gate contacts
+   * - t3
+     - 1.73
+     - gate contacts
+   * - t4
+     - 2.07
+     - gate contacts
+   * - t5
+     - 2.41
+     - gate contacts
+   * - t6
+     - 2.75
+     - PMOS diffusion contacts
+   * - t7
+     - 3.09
+     - PMOS diffusion contacts (default)
+
+A gate contact on track y needs the NMOS top at most y − 0.22 um and the PMOS
+bottom at least y + 0.22 um (half a contact plus Cnt.e). With the default
+widths only t3 qualifies. The parser does not check this rule, and the kit's
+DRC reports a violation as Cnt.e. We narrow devices where more gate tracks are needed, as
+amble_inxa2_1 does with ``wn 0.64`` and ``wp 1.00`` to open t2 and t4.
+
+Pins are vertical Metal1 on x = k × 0.48 um. Every pin must cover at least two
+Metal2 tracks, so that the router can land a Via1 on it. The Metal2 tracks lie
+at multiples of 0.42 um from 0.84 um to 2.94 um, and a pin covers a track when
+it reaches 0.145 um past the track centre on both sides.
+
+Statements
+----------
+
+One statement is written per line, and ``#`` starts a comment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Syntax
+     - Meaning
+   * - ``cell NAME``
+     - Cell name. ``stick.build`` requires it to match the file name.
+   * - ``n: NODE GATE NODE ...``
+     - NMOS row, diffusion nodes and gate nets alternating from left to right.
+   * - ``p: NODE GATE NODE ...``
+     - PMOS row, with as many islands and gates as the n row.
+   * - ``wn W [gK ...]``, ``wp W [gK ...]``
+     - Device width in um, for the whole row or for the listed gates.
+   * - ``sites N``
+     - Fixes the cell width at N sites instead of the smallest that fits.
+   * - ``align PLACE PLACE``
+     - Shifts the row so that the first place lands on the second. The default
+       is ``align d0 k1``.
+   * - ``space gK D``
+     - Centre distance from gate K to gate K+1, in um.
+   * - ``gate K TRACK [+|-|±D] [narrow] [n|p]``
+     - Contact of gate K on a gate track. ``+`` and ``-`` shift the contact by
+       0.085 um so that its 0.30 um poly pad is flush with one side of the
+       gate. A signed number with a decimal point (``+0.135``) gives the
+       shift in um. ``narrow`` draws the Metal1
+       0.16 um wide and 0.26 um high instead of 0.26 um wide and 0.16 um high.
+       ``n`` or ``p`` contacts only that half of a split gate.
+   * - ``bridge gA gB TRACK``
+     - Horizontal GatPoly, 0.13 um high, from gate A to gate B.
+   * - ``wire NET h TRACK X0 X1 [wide]``
+     - Horizontal Metal1, 0.16 um wide (0.26 um with ``wide``).
+   * - ``wire NET v X Y0 Y1 [wide]``
+     - Vertical Metal1, 0.16 um wide (0.26 um with ``wide``).
+   * - ``pin NET X Y0 Y1 [wide]``
+     - Vertical Metal1 pin with its label, 0.21 um wide (0.26 um with ``wide``).
+
+The words of a row are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Word
+     - Meaning
+   * - ``net``
+     - Node with one contact on the row's default track (t0 or t7).
+   * - ``net@t0,t1``
+     - Node with contacts on the listed tracks of its own row.
+   * - ``~net``
+     - Node without contacts. VDD and VSS cannot be written this way.
+   * - ``|`` or ``|GAP``
+     - Breaks the Activ. GAP is the Activ space in um, at least 0.21 (Act.b).
+
+Every island starts and ends on a node. A gate with the same net in both rows
+is one poly column. A gate with different nets is split, and it then needs one
+``gate`` statement with ``n`` and one with ``p``. Every gate needs at least one
+contact. Supply nodes with contacts get a 0.26 um Metal1 strip to their rail.
+
+Places on x are ``gK`` (gate centre), ``dK`` (node centre) or ``kK`` (K × 0.48
+um), each with an optional offset (``g0+0.135``, ``d6-0.39``), or a number in
+um. Places on y are the tracks t0 to t7 or a number. A wire extends 0.08 um
+past both end points. A pin extends 0.08 um past an end given as a track, and
+an end given as a number is its edge.
+
+Positions
+---------
+
+Each island is placed from its left Activ edge:
+
+* The first gate centre sits 0.34 um plus half a gate past the edge when a
+  node at that end has a contact in either row (Cnt.c, Cnt.a and Cnt.f), and
+  0.23 um (Act.c) when it has none. The same holds at the right end.
+* The next gate follows at the contacted pitch of 0.51 um (Gat.a, Cnt.a and
+  twice Cnt.f) when either row contacts the node between them, and at the
+  uncontacted pitch of 0.31 um (Gat.a and Gat.b) otherwise. ``space`` can only
+  widen this. Note that gates do not sit on the 0.48 um site grid, because a
+  0.48 um contacted pitch would break Cnt.f.
+* An inner node sits midway between its gates, rounded down to the 5 nm grid.
+  An end node sits 0.15 um inside the Activ edge.
+* The next island starts GAP after the right edge of this one.
+
+The whole row is then shifted by ``align``. The cell width is the right Activ
+edge plus 0.105 um (half of Act.b, so that two cells abut), rounded up to whole
+sites. The first Activ must also start at least 0.105 um from the left side.
+Offsets and numbers are used as written, so they must be multiples of 5 nm.
+
+Example
+-------
+
+A NAND2 in four sites, as wide as the kit's nand2_1
+(``tests/cases/stick_nand2.stick``):
+
+.. code-block:: text
+
+   cell stick_nand2
+
+   # DIFFUSION
+   n: VSS B ~m A Y@t0,t1
+   p: VDD B Y@t6,t7 A VDD
+
+   # GATE CONTACTS
+   gate 0 t3 -0.14 narrow
+   gate 1 t3 + narrow
+
+   # PINS AND WIRES
+   pin B k1 1.535 2.245
+   pin A k3 1.535 2.245
+   pin Y k2 t1 t7
+   wire Y h t1 k2 d2
+
+The NMOS node between the gates has no contact, but the PMOS row contacts Y
+there, so the gates are 0.51 um apart (x = 0.735 and 1.245 um). With the
+default ``align d0 k1`` the nodes sit at 0.48, 0.99 and 1.50 um. The Activ
+ends at 1.65 um, so the cell needs 1.755 um and takes four sites (1.92 um).
+
+* The Y pin runs on k2 from t1 to t7 over the PMOS drain at d1. A wire on t1
+  joins it to the NMOS drain at d2.
+* Both gate contacts use t3. They are shifted away from the Y pin and drawn
+  narrow to keep 0.18 um of Metal1 space (M1.b) to it.
+* The A and B pins run from 1.535 um to 2.245 um, which just covers the Metal2
+  tracks at 1.68 um and 2.10 um.
+
+``tests/test_stick.py`` builds this cell with ``stick.build("stick_nand2",
+path, library=False)`` after pointing ``stick.STICK_FOLDER`` at
+``tests/cases``. The kit's KLayout deck (``run_drc.py --topcell=stick_nand2
+--no_density``) reports no violation on the resulting GDS.
+
+Errors
+------
+
+Every error raises ``stick.StickError``. An error in one statement gives the
+file and line (``cells/amble_inxa2_1.stick:12: ...``). Errors about the whole
+cell and errors found while placing and drawing give the file only, except
+that pin errors also give the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Step
+     - Reported causes
+   * - Reading
+     - Missing file, no ``cell`` line, a missing or repeated row, an unreadable
+       statement, a bad number, net name, track or option, ``~`` on a supply,
+       an island that does not alternate node and gate or ends on a gate,
+       different numbers of islands or of gates per island in the two rows, a
+       place that cannot be read.
+   * - Placing
+     - A ``space`` under the pitch, a first Activ closer than 0.105 um to the
+       left side, devices wider than ``sites``, a ``gK`` or ``dK`` that does
+       not exist.
+   * - Drawing
+     - A gate without contact, a split gate without separate ``n`` and ``p``
+       contacts, a pin off the 0.48 um grid, a pin over fewer than two Metal2
+       tracks, a diffusion contact outside its Activ (with island and row).
