@@ -51,4 +51,4 @@ The plan of the first release was read by three reviewers before any cell was dr
      - A width target of 10 sites can't hold for drive-2 cells.
      - medium
      - Targets per drive, kept as targets and not limits.
-     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 19 sites against its target of 12. The kit equivalent's area is not in the datasheet yet.
+     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 19 sites against its target of 12 and amble_fa_1 is 22 against 18. The kit equivalent's area is not in the datasheet yet.

@@ -38,10 +38,11 @@ def test_sizes_carry_a_prefix(tmp_path):
     assert "w='0.74'" not in text
 
 
-def test_device_count_of_inxa2_1(tmp_path):
-    with open(netlist("amble_inxa2_1", tmp_path)) as handle:
+@pytest.mark.parametrize("name, count", [("amble_inxa2_1", 22), ("amble_fa_1", 28)])
+def test_device_count(name, count, tmp_path):
+    with open(netlist(name, tmp_path)) as handle:
         _, _, devices = check.read_subckt(handle.read())
-    assert len(devices) == 22
+    assert len(devices) == count
 
 
 def test_input_on_a_source_is_caught():

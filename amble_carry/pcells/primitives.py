@@ -121,8 +121,8 @@ def mos_stack(cell, kind, widths, gates, contacts, length=tech.GAT_A, poly_below
         return (0, width) if align == "bottom" else (tallest - width, tallest)
 
     # DIFFUSION
-    # A width step sits Gat.d past the narrower gate, as in the kit's xor2_1, so that the wider
-    # gate keeps its full drain extension (Act.c).
+    # A wider gate keeps its Activ only Act.c past its edge. The step then stays clear of a gate
+    # contact placed over the narrower neighbour (Gat.d, Cnt.e).
     nodes = [tech.CNT_C + tech.CNT_A / 2]
     nodes += [tech.snap((gates[index - 1] + gates[index]) / 2) for index in range(1, len(gates))]
     nodes += [right - tech.CNT_C - tech.CNT_A / 2]
@@ -130,9 +130,9 @@ def mos_stack(cell, kind, widths, gates, contacts, length=tech.GAT_A, poly_below
         start = 0 if index == 0 else nodes[index]
         stop = right if index == len(gates) - 1 else nodes[index + 1]
         if index > 0 and widths[index - 1] < width:
-            start = gates[index - 1] + half_gate + tech.GAT_D
+            start = min(start, x - half_gate - tech.ACT_C)
         if index < len(gates) - 1 and widths[index + 1] < width:
-            stop = gates[index + 1] - half_gate - tech.GAT_D
+            stop = max(stop, x + half_gate + tech.ACT_C)
         low, high = band(width)
         add_box(cell, "Activ", start, low, stop, high)
 

@@ -2,15 +2,11 @@ from . import Schematic, NMOS_OUT, PMOS_OUT, nm
 
 NMOS_INNER = nm(640)        # stacks under gate contacts on track t2
 PMOS_INNER = nm(1000)       # stacks under gate contacts on track t4
+PMOS_GATE_T5 = nm(670)      # a device under a gate contact on track t5
 
 
-def inxa2(name):
-    """Mirror carry, S = !(CI | (X | Y) & !MAJ) and two inv_1 output stages."""
-    cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
-
-    # MIRROR CARRY (cob = !MAJ)
+def mirror_carry(cell):
+    """cob = !MAJ(X, Y, CI) with five NMOS and five PMOS."""
     cell.nmos("b", "X", "VSS", NMOS_INNER)
     cell.nmos("cob", "Y", "b", NMOS_INNER)
     cell.nmos("a", "CI", "cob", NMOS_INNER)
@@ -21,6 +17,44 @@ def inxa2(name):
     cell.pmos("d", "CI", "cob", PMOS_INNER)
     cell.pmos("VDD", "X", "d", PMOS_INNER)
     cell.pmos("d", "Y", "VDD", PMOS_INNER)
+
+
+def fa(name):
+    """Mirror adder: carry and sum stages, and two inv_1 output stages."""
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+    mirror_carry(cell)
+
+    # SUM (sb = !((X | Y | CI) & cob | X & Y & CI))
+    cell.nmos("VSS", "Y", "m", NMOS_INNER)
+    cell.nmos("m", "X", "VSS", NMOS_INNER)
+    cell.nmos("VSS", "CI", "m", NMOS_INNER)
+    cell.nmos("m", "cob", "sb", NMOS_INNER)
+    cell.nmos("sb", "X", "q", NMOS_INNER)
+    cell.nmos("q", "Y", "p", NMOS_INNER)
+    cell.nmos("p", "CI", "VSS", NMOS_INNER)
+    cell.pmos("VDD", "Y", "n", PMOS_INNER)
+    cell.pmos("n", "X", "VDD", PMOS_INNER)
+    cell.pmos("VDD", "CI", "n", PMOS_INNER)
+    cell.pmos("n", "cob", "sb", PMOS_GATE_T5)
+    cell.pmos("sb", "X", "u", PMOS_INNER)
+    cell.pmos("u", "Y", "v", PMOS_INNER)
+    cell.pmos("v", "CI", "VDD", PMOS_INNER)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    return cell.module
+
+
+def inxa2(name):
+    """Mirror carry, S = !(CI | (X | Y) & !MAJ) and two inv_1 output stages."""
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+
+    mirror_carry(cell)
 
     # SUM (sb = !(CI | (X | Y) & cob))
     cell.nmos("c", "Y", "VSS", NMOS_INNER)

@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 
 | cell | state |
 |---|---|
-| amble_inxa2_1 | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
-| the other nine cells | not drawn yet (see `signoff/pending`) |
+| amble_inxa2_1, amble_fa_1 | drawn, pass drc, abutment, lvs, pex, lef, original and logic |
+| the other eight cells | not drawn yet (see `signoff/pending`) |
 
 The datasheet is in `doc/datasheet.rst`, the stick format in `doc/stick.rst` and the review of the plan in `doc/design_review.rst`.
