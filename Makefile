@@ -6,10 +6,11 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 SIGNOFF := signoff/amble.toml
+TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
-.PHONY: all venv schematics layout lef verilog extract views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib views test pytest signoff clean
 
-all: extract
+all: extract lib verilog
 
 # VENV
 # Only the dependencies go into the venv. The package itself runs from the work tree, so that
@@ -38,26 +39,37 @@ lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds amble_carry/abstract.py
 	$(PYTHON) -m amble_carry.abstract $(BUILD)/lef $<
 
-verilog: $(VENV)/.done
-	$(PYTHON) -m amble_carry.verilog $(BUILD)/verilog
-
 # EXTRACTION (netlists that characterisation and the benches simulate)
-extract: schematics layout lef verilog
-	signoff extract $(SIGNOFF)
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/schematic/%.spice $(BUILD)/lef/%.lef
+	signoff extract $(SIGNOFF) $*
+
+# CHARACTERISATION (every locked corner, slow and fast first)
+lib: $(BUILD)/lib/.done
+
+$(BUILD)/lib/.done: $(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/characterise/*.py
+	$(PYTHON) -m amble_carry.characterise $(CELLS)
+	touch $@
+
+# VERILOG (specify delays from the typical Liberty)
+verilog: $(BUILD)/lib/.done
+	$(PYTHON) -m amble_carry.verilog $(BUILD)/verilog --liberty $(TYPICAL_LIB)
 
 # COMMITTED VIEWS
-views: lef verilog
-	mkdir -p views/lef views/verilog
+views: lef lib verilog
+	mkdir -p views/lef views/lib views/verilog
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) views/lef/
+	cp $(BUILD)/lib/*.lib views/lib/
 	cp $(BUILD)/verilog/*.v views/verilog/
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: extract
+pytest: extract lib verilog
 	$(PYTHON) -m pytest -q
 
-signoff: schematics layout lef verilog
+signoff: extract lib verilog
 	signoff run $(SIGNOFF)
 
 clean:

@@ -21,7 +21,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - ngspice 45 starts two threads per run, so a pool of nproc runs oversubscribes the cores twice over.
      - high
      - ``set num_threads=1`` in ``[spice] init`` of ``signoff/amble.toml`` (done) and in every characterisation run folder's ``.spiceinit``.
-     - The test that a running characterisation ngspice holds one thread is not built yet, because the characteriser is not.
+     - ``tests/test_characterise.py`` counts the threads of a running characterisation ngspice in /proc and fails on more than one.
    * - R3
      - A CI pin fed straight through a transmission gate makes the carry delay depend on the upstream driver, which Liberty can't hold (356 ps in ngspice against 96 ps from tables for four stages).
      - high
@@ -31,7 +31,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - Characterisation of 366 arcs at about 23 s each, with sign-off and the block, reaches 52 to 60 minutes of CI on 8 cores and far more on 2.
      - high
      - Only sensitising side states are simulated, seven loads share one transient, slow and fast corners run first. The 2-core miss stays written down in the budget.
-     - ``.ci/run`` prints each stage's time. The characteriser is not built yet.
+     - ``.ci/run`` prints each stage's time, and the characteriser prints its transient count and core-seconds an arc.
    * - R5
      - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
      - medium

@@ -99,7 +99,8 @@ def test_errors():
 
 
 def test_views_are_current(tmp_path):
-    verilog.write(tmp_path, catalogue.cells())
+    # the timed views take their specify delays from the committed typical Liberty
+    verilog.write(tmp_path, catalogue.cells(), str(VIEWS.parent / "lib" / "amble_carry_typ_1p20V_27C.lib"))
     committed = sorted(path.name for path in VIEWS.glob("*.v"))
     assert committed == sorted(path.name for path in tmp_path.glob("*.v"))
     match, mismatch, errors = filecmp.cmpfiles(VIEWS, tmp_path, committed, shallow=False)

@@ -1,0 +1,133 @@
+import argparse
+import json
+import multiprocessing
+import os
+import sys
+import time
+
+from .. import catalogue
+from . import arcs as arcs_module
+from . import core, liberty, spice
+
+GENERATOR = "amble_carry.characterise"
+
+
+def job(task):
+    kind, corner, cell_name, payload, folder, netlist, loads = task
+    try:
+        if kind == "leakage":
+            return task[:4], core.leakage(cell_name, corner, netlist, folder), None
+        arc, slew = payload
+        started = time.time()
+        result = core.arc_point(arc, corner, netlist, slew, loads, folder)
+        result["seconds"] = time.time() - started
+        return task[:4], result, None
+    except (spice.SpiceError, OSError, ValueError) as error:
+        return task[:4], None, str(error)
+
+
+def sdf_condition(side):
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in side)
+
+
+def cell_data(cell_name, corner, leakage, arc_results, slews, loads, lef_folder):
+    cell = catalogue.cell(cell_name)
+    by_state = {tuple(sorted(state.items())): value for state, value in leakage}
+    per_arc, charges = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    for arc in arcs_module.cell_arcs(cell_name):
+        results = [arc_results[(arc, slew)] for slew in slews]
+        per_arc[arc], charge = core.tables(arc, corner, results, by_state, loads)
+        for direction in ("rise", "fall"):
+            charges[arc.related][direction].append(charge[direction])
+    entries = []
+    for (related, pin), group in arcs_module.groups(list(per_arc)).items():
+        if group[0].side:
+            for arc in group:
+                entries.append({"related": related, "pin": pin, "when": arc.when, "sdf": sdf_condition(arc.side),
+                                "sense": arc.sense, "tables": per_arc[arc]})
+        entries.append({"related": related, "pin": pin, "when": "", "sdf": "",
+                        "sense": arcs_module.combined_sense(group), "tables": core.combine(group, per_arc)})
+    capacitance = {}
+    for pin, values in charges.items():
+        if not values["rise"]:
+            raise ValueError(f"{cell_name}: input {pin} has no arc, so no capacitance")
+        capacitance[pin] = {direction: sum(values[direction]) / len(values[direction]) for direction in values}
+    return {"area": core.lef_area(os.path.join(lef_folder, cell_name + ".lef")), "leakage": leakage,
+            "arcs": entries, "capacitance": capacitance}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m " + GENERATOR)
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--corner", action="append", help="corner name (default: every locked corner)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    slews, loads = liberty.kit_grid()
+    corners = [corner for corner in core.corners() if not args.corner or corner["name"] in args.corner]
+    if args.corner and len(corners) != len(args.corner):
+        parser.error(f"unknown corner among {args.corner}")
+
+    # JOBS (slow and fast corners first)
+    tasks = []
+    for corner in corners:
+        for cell_name in args.cells:
+            netlist = os.path.join(args.netlists, cell_name + ".spice")
+            if not os.path.isfile(netlist):
+                print(f"{netlist}: no extracted netlist (run signoff extract)", file=sys.stderr)
+                return 1
+            base = os.path.join(args.runs, corner["name"], cell_name)
+            tasks.append(("leakage", corner, cell_name, None, os.path.join(base, "leakage"), netlist, loads))
+            for arc in arcs_module.cell_arcs(cell_name):
+                for index, slew in enumerate(slews):
+                    folder = os.path.join(base, arc.name, f"slew{index}")
+                    tasks.append(("arc", corner, cell_name, (arc, slew), folder, netlist, loads))
+
+    started = time.time()
+    results, errors, seconds = {}, [], []
+    with multiprocessing.Pool(args.workers) as pool:
+        for key, result, error in pool.imap(job, tasks):
+            if error:
+                errors.append(error)
+            else:
+                results[(key[0], key[1]["name"], key[2], key[3] if key[0] == "arc" else None)] = result
+                if key[0] == "arc":
+                    seconds.append(result["seconds"])
+    if errors:
+        for error in errors:
+            print(error, file=sys.stderr)
+        return 1
+    transients = sum(1 for task in tasks if task[0] == "arc")
+    arcs = transients // len(slews)
+    print(f"characterisation: {transients} transients for {arcs} arcs at {len(corners)} corners in "
+          f"{time.time() - started:.0f} s with {args.workers} workers, "
+          f"{sum(seconds) / max(arcs, 1):.1f} core-seconds an arc")
+
+    # LIBERTY
+    os.makedirs(args.out, exist_ok=True)
+    for corner in corners:
+        cells = {}
+        for cell_name in args.cells:
+            leakage = results[("leakage", corner["name"], cell_name, None)]
+            arc_results = {key[3]: value for key, value in results.items()
+                           if key[0] == "arc" and key[1] == corner["name"] and key[2] == cell_name}
+            arc_results = {(arc, slew): value for (arc, slew), value in arc_results.items()}
+            cells[cell_name] = cell_data(cell_name, corner, leakage, arc_results, slews, loads, args.lef)
+        name = f"amble_carry_{corner['name']}"
+        text = liberty.library(name, corner, cells, slews, loads,
+                               f"{GENERATOR} from {args.netlists} with ngspice")
+        path = os.path.join(args.out, name + ".lib")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(args.runs, corner["name"], "tables.json"), "w") as handle:
+            json.dump({cell: data["arcs"] for cell, data in cells.items()}, handle, indent=1)
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+import itertools
+import os
+import tomllib
+
+from .. import catalogue
+from . import arcs as arcs_module
+from . import spice
+
+LIMITS = os.path.join("signoff", "amble.limits.toml")
+CORNER_ORDER = ("ss", "ff", "tt")         # the block flow needs the slow and fast corners first
+
+
+def corners(path=LIMITS):
+    """The locked corners, slow and fast first."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = table.get("corner", [])
+    for corner in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise ValueError(f"{path}: corner {corner.get('name', '?')} has no {key}")
+    if not found:
+        raise ValueError(f"{path}: no [[corner]]")
+    return sorted(found, key=lambda corner: CORNER_ORDER.index(corner["process"]))
+
+
+def input_states(cell):
+    return [dict(zip(cell.inputs, vector)) for vector in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def leakage(cell_name, corner, netlist, folder):
+    cell = catalogue.cell(cell_name)
+    states = input_states(cell)
+    text = spice.run(folder, spice.leakage_deck(cell, corner, netlist, states))
+    amps = spice.currents(text, len(states), folder)
+    return [(state, current * corner["vdd"] * 1e12) for state, current in zip(states, amps)]
+
+
+def arc_point(arc, corner, netlist, slew, loads, folder, started=None):
+    """Delays, slews, supply and input charges of both edges for every load, raw from ngspice."""
+    cell = catalogue.cell(arc.cell)
+    deck, timing = spice.arc_deck(arc, cell, corner, netlist, slew, loads)
+    text = spice.run(folder, deck, started=started)
+    names = [f"{kind}_{label}_{index}" for index in range(len(loads)) for label in ("first", "second")
+             for kind in ("delay", "slew", "supply", "input", "end")]
+    values = spice.measures(text, names, folder)
+    vdd = corner["vdd"]
+    rises_first = arc.sense == "positive_unate"
+    points = []
+    for index, load in enumerate(loads):
+        point = {}
+        for label in ("first", "second"):
+            rising = (label == "first") == rises_first
+            end = values[f"end_{label}_{index}"]
+            settled = end >= vdd * (1 - spice.SETTLE) if rising else end <= vdd * spice.SETTLE
+            if not settled:
+                raise spice.SpiceError(f"{folder}: output at {end:.3f} V has not settled at the end of the "
+                                       f"{label} window (load {load} pF)")
+            delay = values[f"delay_{label}_{index}"]
+            slew_value = values[f"slew_{label}_{index}"]
+            if delay <= 0 or slew_value <= 0:
+                raise spice.SpiceError(f"{folder}: {label} edge of load {index} gives a delay of {delay} "
+                                       f"and a slew of {slew_value}")
+            point[label] = {
+                "output": "rise" if rising else "fall",
+                "delay": delay * 1e9,
+                "slew": slew_value * 1e9,
+                "supply_charge": -values[f"supply_{label}_{index}"],
+                "input_charge": abs(values[f"input_{label}_{index}"]),
+            }
+        points.append(point)
+    return {"points": points, "window": timing["window"]}
+
+
+def tables(arc, corner, results, leakage_by_state, loads):
+    """Liberty tables of one arc from its raw points, by slew (rows) and load (columns).
+
+    results[slew index] is what arc_point gave. Energy is the supply charge times VDD, less leakage
+    over the window, less the load's C V^2 on an edge where the supply charges it.
+    """
+    vdd = corner["vdd"]
+    tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                    "rise_power", "fall_power")}
+    charges = {"rise": [], "fall": []}
+    side = dict(arc.side)
+    for result in results:
+        rows = {name: [] for name in tables}
+        for load, point in zip(loads, result["points"]):
+            for label, value in (("first", 1), ("second", 0)):
+                edge = point[label]
+                state = {**{pin: 0 for pin in catalogue.cell(arc.cell).inputs}, **side, arc.related: value}
+                leak_watts = leakage_by_state[tuple(sorted(state.items()))] * 1e-12
+                energy = edge["supply_charge"] * vdd - leak_watts * result["window"]
+                if edge["output"] == "rise":
+                    energy -= load * 1e-12 * vdd * vdd
+                direction = edge["output"]
+                rows[f"cell_{direction}"].append(edge["delay"])
+                rows[f"{direction}_transition"].append(edge["slew"])
+                rows[f"{direction}_power"].append(energy * 1e12)
+                charges["rise" if label == "first" else "fall"].append(edge["input_charge"] / vdd * 1e12)
+        for name in tables:
+            tables[name].append(rows[name])
+    return tables, {direction: charges[direction][0] for direction in charges}
+
+
+def combine(group, per_arc):
+    """The arc without when: pointwise slowest timing, mean energy."""
+    timing = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    combined = {name: arcs_module.slowest([per_arc[arc][name] for arc in group]) for name in timing}
+    for name in ("rise_power", "fall_power"):
+        tables = [per_arc[arc][name] for arc in group]
+        combined[name] = [[sum(table[i][j] for table in tables) / len(tables) for j in range(len(tables[0][i]))]
+                          for i in range(len(tables[0]))]
+    return combined
+
+
+def lef_area(path):
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace(";", " ").split()
+            if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+                return round(float(words[1]) * float(words[3]), 4)
+    raise ValueError(f"{path}: no SIZE statement")

@@ -1,0 +1,212 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+from .. import tech
+
+# The kit's grid, 50% delay and 20% to 80% slew thresholds
+DELAY_THRESHOLD = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+START = 50e-12                  # first edge
+MARGIN = 10e-12                 # keeps the settling probe inside the simulated time
+SETTLE = 0.01                   # an output counts as settled within 1% of its rail
+RUN_LIMIT = 600                 # seconds for one ngspice run
+
+# Settling time per pF of load at each process corner. The window is checked after the run, so a
+# short guess fails loudly instead of measuring an unsettled edge.
+SETTLE_PER_PF = {"tt": 11e-9, "ss": 22e-9, "ff": 9e-9}
+SETTLE_BASE = 0.8e-9
+
+# The output of the smallest load switches in about 25 ps even behind the slowest input ramp, so the
+# step is held short in every run. A step tied to the input ramp gave output slews up to twice too
+# long. 5 ps stayed within 1% of 2 ps on such an edge.
+STEP_LIMIT = 5e-12
+
+
+class SpiceError(Exception):
+    pass
+
+
+def ramp_time(slew):
+    """Full 0 to 100% time (s) of a straight ramp whose 20% to 80% time is slew (ns)."""
+    return slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(slew, loads, process):
+    """Time (s) left after the ramp for the largest load (pF) to settle."""
+    return SETTLE_BASE + SETTLE_PER_PF[process] * max(loads)
+
+
+def spiceinit(folder):
+    """The kit's .spiceinit, with one thread, because ngspice 45 starts two whatever OMP says."""
+    source = tech.kit_path("libs.tech", "ngspice", ".spiceinit")
+    with open(source) as handle:
+        text = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(text.rstrip("\n") + "\nset num_threads=1\n")
+
+
+def header(title, corner, netlist):
+    return [
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".include {os.path.abspath(netlist)}",
+        f".temp {corner['temp']}",
+        "vvss vss 0 0",
+        f"vhigh high 0 {corner['vdd']}",
+    ]
+
+
+def arc_deck(arc, cell, corner, netlist, slew, loads):
+    """One transient: seven copies of the cell, one a load, on one input ramp up and down."""
+    vdd = corner["vdd"]
+    ramp = ramp_time(slew)
+    span = window(slew, loads, corner["process"])
+    first = START
+    second = first + ramp + span
+    stop = second + ramp + span + MARGIN
+    side = dict(arc.side)
+    lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
+    for index, load in enumerate(loads):
+        nodes = []
+        for pin in cell.ports:
+            if pin == arc.related:
+                nodes.append(f"in{index}")
+            elif pin in cell.inputs:
+                nodes.append("high" if side.get(pin, 0) else "vss")
+            elif pin in cell.outputs:
+                nodes.append(f"{pin.lower()}{index}")
+            elif pin == "VDD":
+                nodes.append(f"vdd{index}")
+            else:
+                nodes.append("vss")
+        lines += [
+            f"vdd{index} vdd{index} 0 {vdd}",
+            f"vin{index} in{index} 0 pwl(0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} "
+            f"{second:.6e} {vdd} {second + ramp:.6e} 0)",
+            f"x{index} {' '.join(nodes)} {arc.cell}",
+            f"cload{index} {arc.pin.lower()}{index} 0 {load}p",
+        ]
+    lines.append(f".tran 10p {stop:.6e} 0 {STEP_LIMIT:.3e}")
+    lines += [".control", "run"]
+    out_rises_first = arc.sense == "positive_unate"
+    edges = (("first", "rise", first), ("second", "fall", second))
+    for index in range(len(loads)):
+        out = f"v({arc.pin.lower()}{index})"
+        for label, in_edge, start in edges:
+            rising = (in_edge == "rise") == out_rises_first
+            out_edge = "rise" if rising else "fall"
+            low, high = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+            lines += [
+                f"meas tran delay_{label}_{index} trig v(in{index}) val={vdd * DELAY_THRESHOLD} {in_edge}=1 "
+                f"targ {out} val={vdd * DELAY_THRESHOLD} {out_edge}=1",
+                f"meas tran slew_{label}_{index} trig {out} val={vdd * low} {out_edge}=1 "
+                f"targ {out} val={vdd * high} {out_edge}=1",
+                f"meas tran supply_{label}_{index} integ i(vdd{index}) from={start:.6e} "
+                f"to={start + ramp + span:.6e}",
+                f"meas tran input_{label}_{index} integ i(vin{index}) from={start:.6e} "
+                f"to={start + ramp + span:.6e}",
+                f"meas tran end_{label}_{index} find {out} at={start + ramp + span - MARGIN:.6e}",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", {"first": first, "second": second, "window": ramp + span}
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """One operating point with a copy of the cell for each input state.
+
+    Each copy has its own supply and its own source for the inputs held high, so that the gate
+    leakage drawn through the inputs counts too.
+    """
+    lines = header(f"{cell.name} leakage", corner, netlist)
+    for index, state in enumerate(states):
+        nodes = []
+        for pin in cell.ports:
+            if pin in cell.inputs:
+                nodes.append(f"high{index}" if state[pin] else "vss")
+            elif pin in cell.outputs:
+                nodes.append(f"{pin.lower()}{index}")
+            elif pin == "VDD":
+                nodes.append(f"vdd{index}")
+            else:
+                nodes.append("vss")
+        lines += [f"vdd{index} vdd{index} 0 {corner['vdd']}", f"vhigh{index} high{index} 0 {corner['vdd']}",
+                  f"x{index} {' '.join(nodes)} {cell.name}"]
+    lines += [".control", "op"]
+    lines += [f"print i(vdd{index}) i(vhigh{index})" for index in range(len(states))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, deck, limit=RUN_LIMIT, started=None):
+    """Runs ngspice in its own folder and returns its output. Any failure raises SpiceError."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    path = os.path.join(folder, "deck.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    with open(os.path.join(folder, "ngspice.out"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        if started:
+            started(process)
+        try:
+            code = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise SpiceError(f"{folder}: ngspice did not finish within {limit} s") from None
+    with open(os.path.join(folder, "ngspice.out")) as handle:
+        text = handle.read()
+    if code != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {code}")
+    for line in text.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "could not find a valid modelname" in line:
+            raise SpiceError(f"{folder}: {line.strip()}")
+    return text
+
+
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def measures(text, names, where="ngspice output"):
+    """Values of the named measures. A missing, failed or unreadable one raises SpiceError."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line.strip())
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SpiceError(f"{where}: measure {name} is missing")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise SpiceError(f"{where}: measure {name} failed ({found[name]})") from None
+        if math.isnan(value) or math.isinf(value):
+            raise SpiceError(f"{where}: measure {name} is {value}")
+        values[name] = value
+    return values
+
+
+def currents(text, count, where="ngspice output"):
+    """Current delivered by the supply and by the high inputs of each copy of the leakage deck."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"i\((vdd|vhigh)(\d+)\)\s*=\s*(\S+)$", line.strip())
+        if match:
+            try:
+                values[(match.group(1), int(match.group(2)))] = float(match.group(3))
+            except ValueError:
+                raise SpiceError(f"{where}: cannot read {line.strip()!r}") from None
+    missing = [f"{source}{index}" for index in range(count) for source in ("vdd", "vhigh")
+               if (source, index) not in values]
+    if missing:
+        raise SpiceError(f"{where}: no current for {', '.join(missing)}")
+    return [-(values[("vdd", index)] + values[("vhigh", index)]) for index in range(count)]

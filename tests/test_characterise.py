@@ -1,0 +1,183 @@
+import os
+import re
+import stat
+import subprocess
+import threading
+import time
+
+import pytest
+
+from amble_carry import verilog
+from amble_carry.characterise import arcs, core, liberty, spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TYPICAL = os.path.join(ROOT, "views", "lib", "amble_carry_typ_1p20V_27C.lib")
+
+
+# ARCS
+def test_arc_counts_follow_the_functions():
+    counts = {name: len(arcs.cell_arcs(name)) for name in ("amble_inxa1_1", "amble_inxa2_1", "amble_fa_1",
+                                                            "amble_ha_1")}
+    assert counts == {"amble_inxa1_1": 13, "amble_inxa2_1": 12, "amble_fa_1": 18, "amble_ha_1": 6}
+
+
+def test_inxa1_carry_has_one_arc_without_when():
+    carry = [arc for arc in arcs.cell_arcs("amble_inxa1_1") if arc.pin == "CO"]
+    assert len(carry) == 1 and carry[0].related == "CI" and carry[0].when == ""
+    assert carry[0].sense == "positive_unate"
+
+
+def test_senses():
+    fa = {(arc.related, arc.pin, arc.when): arc.sense for arc in arcs.cell_arcs("amble_fa_1")}
+    assert fa[("X", "S", "!Y&!CI")] == "positive_unate"
+    assert fa[("X", "S", "Y&!CI")] == "negative_unate"
+    assert arcs.combined_sense([arc for arc in arcs.cell_arcs("amble_fa_1") if arc.pin == "S"
+                                and arc.related == "X"]) == "non_unate"
+
+
+def test_slowest_in_both_orders():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.5, 1.0]]
+    expected = [[2.0, 5.0], [3.5, 2.0]]
+    assert arcs.slowest([first, second]) == expected
+    assert arcs.slowest([second, first]) == expected
+
+
+def test_slowest_refuses_unequal_shapes():
+    with pytest.raises(ValueError, match="different shapes"):
+        arcs.slowest([[[1.0, 2.0]], [[1.0]]])
+
+
+# NGSPICE OUTPUT
+def test_measures_read_values():
+    text = "delay_first_0       =  1.2e-10 targ= 2e-10 trig= 1e-10\nslew_first_0 = 3.0e-11\n"
+    assert spice.measures(text, ["delay_first_0", "slew_first_0"]) == {"delay_first_0": 1.2e-10,
+                                                                       "slew_first_0": 3.0e-11}
+
+
+def test_failed_measure_fails():
+    with pytest.raises(spice.SpiceError, match="delay_first_0 failed"):
+        spice.measures("delay_first_0 = failed\n", ["delay_first_0"])
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SpiceError, match="slew_first_0 is missing"):
+        spice.measures("delay_first_0 = 1e-10\n", ["delay_first_0", "slew_first_0"])
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(spice.SpiceError, match="delay_first_0 failed"):
+        spice.measures("delay_first_0 = 1.2e-1O\n", ["delay_first_0"])
+
+
+def test_missing_leakage_current_fails():
+    with pytest.raises(spice.SpiceError, match="no current for vhigh1"):
+        spice.currents("i(vdd0) = -1e-10\ni(vhigh0) = 0\ni(vdd1) = -1e-10\n", 2)
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+
+    def install(body):
+        script = folder / "ngspice"
+        script.write_text("#!/bin/sh\n" + body + "\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return install
+
+
+def test_nonzero_exit_fails(fake_ngspice, tmp_path):
+    fake_ngspice("echo 'delay_first_0 = 1e-10'\nexit 3")
+    with pytest.raises(spice.SpiceError, match="exited with 3"):
+        spice.run(str(tmp_path / "run"), "* deck\n.end\n")
+
+
+def test_error_line_fails(fake_ngspice, tmp_path):
+    fake_ngspice("echo 'Error: unknown subckt: xamble'\nexit 0")
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        spice.run(str(tmp_path / "run"), "* deck\n.end\n")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run(str(tmp_path / "run"), "* deck\n.end\n")
+
+
+def test_corners_without_any_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(ValueError, match="no \\[\\[corner\\]\\]"):
+        core.corners(str(path))
+
+
+def test_corners_come_slow_and_fast_first():
+    assert [corner["process"] for corner in core.corners(os.path.join(ROOT, core.LIMITS))] == ["ss", "ff", "tt"]
+
+
+# ONE THREAD A RUN
+def test_characterisation_ngspice_runs_one_thread(tmp_path):
+    corner = [corner for corner in core.corners(os.path.join(ROOT, core.LIMITS)) if corner["process"] == "tt"][0]
+    arc = [arc for arc in arcs.cell_arcs("amble_fa_1") if arc.name == "X_S_Y0_CI0"][0]
+    netlist = os.path.join(ROOT, "build", "extracted", "amble_fa_1.spice")
+    assert os.path.isfile(netlist), "run make extract first"
+    counts = []
+
+    def watch(process):
+        def sample():
+            while process.poll() is None:
+                try:
+                    counts.append(len(os.listdir(f"/proc/{process.pid}/task")))
+                except FileNotFoundError:
+                    break
+                time.sleep(0.05)
+        threading.Thread(target=sample, daemon=True).start()
+
+    core.arc_point(arc, corner, netlist, 0.0186, [0.001, 0.3], str(tmp_path / "run"), started=watch)
+    time.sleep(0.1)
+    assert counts, "ngspice ended before its threads could be counted"
+    assert max(counts) == 1
+
+
+# A SECOND DECK
+def test_one_point_against_a_separate_deck(tmp_path):
+    """X rising into S of amble_fa_1 with Y and CI low, at slew 329.4 ps and 64.8 fF."""
+    deck = open(os.path.join(ROOT, "benches", "fa_point.sp")).read()
+    deck = deck.replace("../build/extracted", os.path.join(ROOT, "build", "extracted"))
+    (tmp_path / "fa_point.sp").write_text(deck)
+    spice.spiceinit(str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "fa_point.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = spice.measures(result.stdout, ["s_rise_delay", "s_rise_slew"], "fa_point.sp")
+
+    slews, loads = liberty.kit_grid()
+    point = (slews.index(0.3294), loads.index(0.0648))
+    text = open(TYPICAL).read()
+    cell = text[text.index("cell (amble_fa_1)"):]
+    block = re.search(r'related_pin : "X";\s*when : "!Y&!CI";.*?\n      \}', cell, re.S).group(0)
+    tables = verilog.groups(block, "amble_fa_1 X to S")
+    rise = verilog.table_value(tables, "cell_rise", point, "amble_fa_1")
+    fall = verilog.table_value(tables, "cell_fall", point, "amble_fa_1")
+    transition = verilog.table_value(tables, "rise_transition", point, "amble_fa_1")
+    assert abs(rise - measured["s_rise_delay"] * 1e9) <= 0.03 * rise
+    assert abs(transition - measured["s_rise_slew"] * 1e9) <= 0.03 * transition
+    # a swapped edge would be caught: the falling table differs by more than the tolerance here
+    assert abs(fall - measured["s_rise_delay"] * 1e9) > 0.03 * rise
+
+
+# VERILOG TIMING
+def test_specify_delays_lie_inside_their_tables():
+    delays = verilog.liberty_delays(TYPICAL)
+    text = open(os.path.join(ROOT, "views", "verilog", "amble_fa_1.v")).read()
+    for (related, pin), (rise, fall) in delays["amble_fa_1"].items():
+        assert f"({related} *> {pin}) = ({rise:.4f}, {fall:.4f});" in text
+
+
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "broken.lib"
+    path.write_text("library (broken) {\n  cell (amble_fa_1) {\n")
+    with pytest.raises(verilog.LibertyError, match="not closed"):
+        verilog.liberty_delays(str(path))

@@ -4,7 +4,7 @@ Approximate and exact adder cells for the IHP SG13G2 kit, drawn to drop into sg1
 
 ## Set-up
 
-Build the library (schematics, layouts, LEF, Verilog and extracted netlists) into `build/`:
+Build the library (schematics, layouts, LEF, extracted netlists, Liberty at every corner and timed Verilog) into `build/`:
 
     make
 
@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 
 | cell | state |
 |---|---|
-| amble_inxa2_1, amble_fa_1 | drawn, pass drc, abutment, lvs, pex, lef, original and logic |
+| amble_inxa2_1, amble_fa_1 | drawn and characterised at the three locked corners, pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | the other eight cells | not drawn yet (see `signoff/pending`) |
 
-The datasheet is in `doc/datasheet.rst`, the stick format in `doc/stick.rst` and the review of the plan in `doc/design_review.rst`.
+The datasheet is in `doc/datasheet.rst`, the stick format in `doc/stick.rst`, the characterisation method in `doc/characterisation.rst` and the review of the plan in `doc/design_review.rst`. `make views` copies the rebuilt LEF, Liberty and Verilog into `views/`, which sign-off holds equal to the rebuilt ones.
