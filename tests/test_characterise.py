@@ -181,3 +181,33 @@ def test_garbled_liberty_fails(tmp_path):
     path.write_text("library (broken) {\n  cell (amble_fa_1) {\n")
     with pytest.raises(verilog.LibertyError, match="not closed"):
         verilog.liberty_delays(str(path))
+
+
+# TABLES FROM RAW POINTS
+def test_energy_takes_off_leakage_and_the_charged_load():
+    corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
+    arc = [arc for arc in arcs.cell_arcs("amble_fa_1") if arc.name == "X_S_Y0_CI0"][0]
+    edge = {"delay": 0.1, "slew": 0.05, "supply_charge": 50e-15, "input_charge": 6e-15}
+    result = {"window": 1e-9, "points": [{"first": {**edge, "output": "rise"},
+                                          "second": {**edge, "output": "fall"}}]}
+    leakage = {tuple(sorted({"X": x, "Y": 0, "CI": 0}.items())): picowatts
+               for x, picowatts in ((1, 200e3), (0, 100e3))}
+    tables, charge = core.tables(arc, corner, [result], leakage, [0.01])
+    # rise, in pJ: 50 fC * 1.2 V = 60 fJ, less 200 nW over 1 ns (0.2 fJ), less 10 fF * 1.44 V2 (14.4 fJ)
+    assert tables["rise_power"][0][0] == pytest.approx((60 - 0.2 - 14.4) * 1e-3, rel=1e-9)
+    # fall: the supply does not charge the load, and the state after the edge leaks 100 nW
+    assert tables["fall_power"][0][0] == pytest.approx((60 - 0.1) * 1e-3, rel=1e-9)
+    assert charge == {"rise": pytest.approx(0.005), "fall": pytest.approx(0.005)}   # 6 fC over 1.2 V, in pF
+
+
+def test_inverting_arc_puts_the_first_edge_in_the_fall_tables():
+    corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
+    arc = [arc for arc in arcs.cell_arcs("amble_fa_1") if arc.name == "X_S_Y1_CI0"][0]
+    assert arc.sense == "negative_unate"
+    first = {"delay": 0.3, "slew": 0.1, "supply_charge": 0.0, "input_charge": 0.0, "output": "fall"}
+    second = {"delay": 0.2, "slew": 0.2, "supply_charge": 0.0, "input_charge": 0.0, "output": "rise"}
+    result = {"window": 1e-9, "points": [{"first": first, "second": second}]}
+    leakage = {tuple(sorted({"X": x, "Y": 1, "CI": 0}.items())): 0.0 for x in (0, 1)}
+    tables, _ = core.tables(arc, corner, [result], leakage, [0.001])
+    assert tables["cell_fall"] == [[0.3]] and tables["cell_rise"] == [[0.2]]
+    assert tables["fall_transition"] == [[0.1]] and tables["rise_transition"] == [[0.2]]
