@@ -8,9 +8,11 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 SIGNOFF := signoff/amble.toml
 TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
-.PHONY: all venv schematics layout lef verilog extract lib views test pytest signoff clean
+FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-all: extract lib verilog
+.PHONY: all venv schematics layout lef verilog extract lib block views test pytest signoff clean
+
+all: extract lib verilog block
 
 # VENV
 # Only the dependencies go into the venv. The package itself runs from the work tree, so that
@@ -31,7 +33,8 @@ $(BUILD)/schematic/%.spice: $(VENV)/.done amble_carry/schematics/*.py amble_carr
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: cells/%.stick $(VENV)/.done amble_carry/*.py amble_carry/pcells/*.py
+$(BUILD)/gds/%.gds: cells/%.stick $(VENV)/.done amble_carry/stick.py amble_carry/tech.py amble_carry/layout.py \
+		amble_carry/pcells/*.py
 	$(PYTHON) -m amble_carry.layout $(BUILD)/gds $*
 
 lef: $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -56,6 +59,18 @@ $(BUILD)/lib/.done: $(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/characteri
 verilog: $(BUILD)/lib/.done
 	$(PYTHON) -m amble_carry.verilog $(BUILD)/verilog --liberty $(TYPICAL_LIB)
 
+# BLOCK (OpenROAD-flow-scripts on the ihp-sg13g2 platform, slow and fast corners)
+block: $(BUILD)/block/6_final.odb
+
+$(BUILD)/block/6_final.odb: $(BUILD)/lib/.done $(CELLS:%=$(BUILD)/lef/%.lef) $(CELLS:%=$(BUILD)/gds/%.gds) \
+		rtl/adder_bank.v rtl/rca8.v $(wildcard block/*)
+	rm -rf $(BUILD)/block
+	mkdir -p $(BUILD)/block/flow
+	$(MAKE) -C $(BUILD)/block/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		AMBLE_ROOT=$(CURDIR) AMBLE_CELLS="$(CELLS)" WORK_HOME=. NUM_CORES=$$(nproc) > $(BUILD)/block/flow.log 2>&1 \
+		|| { tail -40 $(BUILD)/block/flow.log; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
+
 # COMMITTED VIEWS
 views: lef lib verilog
 	mkdir -p views/lef views/lib views/verilog
@@ -66,10 +81,10 @@ views: lef lib verilog
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: extract lib verilog
+pytest: extract lib verilog block
 	$(PYTHON) -m pytest -q
 
-signoff: extract lib verilog
+signoff: extract lib verilog block
 	signoff run $(SIGNOFF)
 
 clean:

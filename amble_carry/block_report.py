@@ -1,0 +1,73 @@
+import argparse
+import json
+import os
+import re
+import sys
+
+RESULTS = os.path.join("build", "block", "flow")
+SUBPATH = ("ihp-sg13g2", "adder_bank", "base")
+FIGURES = {
+    "area_um2": "finish__design__instance__area",
+    "utilisation": "finish__design__instance__utilization",
+    "cells": "finish__design__instance__count",
+}
+
+
+class ReportError(ValueError):
+    pass
+
+
+def slowest_setup_slack(text, corner="slow", where="report"):
+    """Least slack of the max paths that the finish report gives for one corner."""
+    slacks = []
+    for block in re.split(r"\n(?=Startpoint: )", text):
+        if "Path Type: max" not in block:
+            continue
+        corner_match = re.search(r"^Corner: (\S+)", block, re.M)
+        slack_match = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", block, re.M)
+        if not corner_match or not slack_match:
+            raise ReportError(f"{where}: a max path without its corner or slack")
+        if corner_match.group(1) == corner:
+            slacks.append(float(slack_match.group(1)))
+    if not slacks:
+        raise ReportError(f"{where}: no max path at the {corner} corner")
+    return min(slacks)
+
+
+def figures(flow=RESULTS):
+    metrics = os.path.join(flow, "logs", *SUBPATH, "6_report.json")
+    finish = os.path.join(flow, "reports", *SUBPATH, "6_finish.rpt")
+    try:
+        with open(metrics) as handle:
+            data = json.load(handle)
+        with open(finish) as handle:
+            report = handle.read()
+    except OSError as error:
+        raise ReportError(f"{error.filename}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{metrics}: {error}") from None
+    found = {}
+    for name, key in FIGURES.items():
+        if key not in data:
+            raise ReportError(f"{metrics}: no {key}")
+        found[name] = data[key]
+    found["slow_setup_slack_ns"] = slowest_setup_slack(report, "slow", finish)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m amble_carry.block_report")
+    parser.add_argument("--flow", default=RESULTS)
+    args = parser.parse_args(argv)
+    try:
+        found = figures(args.flow)
+    except ReportError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"block: area {found['area_um2']:.1f} um2, utilisation {100 * found['utilisation']:.1f}%, "
+          f"{found['cells']} cells, worst setup slack {found['slow_setup_slack_ns']:.2f} ns at the slow corner")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

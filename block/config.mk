@@ -1,0 +1,29 @@
+export DESIGN_NAME = adder_bank
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES = $(AMBLE_ROOT)/rtl/adder_bank.v $(AMBLE_ROOT)/rtl/rca8.v
+export SDC_FILE      = $(AMBLE_ROOT)/block/adder_bank.sdc
+
+# AMBLE-CARRY CELLS
+export ADDITIONAL_LEFS      = $(foreach cell,$(AMBLE_CELLS),$(AMBLE_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS       = $(foreach cell,$(AMBLE_CELLS),$(AMBLE_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_SLOW_LIBS = $(AMBLE_ROOT)/build/lib/amble_carry_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(AMBLE_ROOT)/build/lib/amble_carry_fast_1p32V_m40C.lib
+export ADDITIONAL_TYP_LIBS  = $(AMBLE_ROOT)/build/lib/amble_carry_typ_1p20V_27C.lib
+
+# CORNERS
+export CORNERS = slow fast
+export LIB_FILES = $(SLOW_LIB_FILES)
+export HOLD_SLACK_MARGIN = 0.05
+
+# FLOORPLAN (the platform's power ring wants a core of 100 um or more)
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 20 20 140 140
+export PLACE_DENSITY = 0.35
+export MAKE_TRACKS = $(AMBLE_ROOT)/block/make_tracks.tcl
+export FASTROUTE_TCL = $(AMBLE_ROOT)/block/fastroute.tcl
+export POST_PDN_TCL = $(AMBLE_ROOT)/block/dont_touch.tcl
+
+# Decap cells break M1.b next to the cells, so only fill cells fill the rows.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 1

@@ -1,0 +1,65 @@
+Proof block
+===========
+
+The cells are signed off in a real block. ``rtl/adder_bank.v`` registers two 8-bit operands and a 3-bit select in kit flip-flops, holds up to eight ``rca8`` adders and registers the selected 9-bit result. ``rtl/rca8.v`` is a ripple-carry adder whose low NAB bits are approximate cells of one KIND, with bit 0 fed a low carry from an sg13g2_tielo, and whose other bits are amble_fa cells (bit 0 is amble_ha at NAB 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sel
+     - adder
+     - cells
+   * - 0, 4
+     - exact at drive 1, 2
+     - amble_ha, amble_fa
+   * - 1, 5
+     - KIND 1 at NAB 4, drive 1, 2
+     - amble_inxa1, amble_fa
+   * - 2, 6
+     - KIND 2 at NAB 4, drive 1, 2
+     - amble_inxa2, amble_fa
+   * - 3, 7
+     - KIND 3 at NAB 4, drive 1, 2
+     - amble_inxa3, amble_fa
+
+An adder is in the bank only when all its cells are drawn. The parameter BUILT of ``adder_bank`` is the one list of them, and ``tests/test_block.py`` holds it to the drawn cells. Today only sel 2 (amble_inxa2_1 and amble_fa_1) is built, and the other seven stand on ``signoff/pending``. A sel with no adder reads as zero.
+
+Flow
+----
+
+``make block`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with ``block/config.mk``, and copies 6_final.odb, 6_final.gds and 6_final.v into build/block. Our LEF, GDS and Liberty come from build/. Notes on the set-up:
+
+* The flow repairs at the slow and fast corners (CORNERS = slow fast), with our slow and fast Liberty next to the kit's.
+* The adder cells are marked dont_touch after the power grid is built (``block/dont_touch.tcl``). Marked earlier, they are skipped by the global connections and their supply pins stay open, which sign-off's LVS reports.
+* Routing tracks lie on the cells' pin grid, 0.48 um across and 0.42 um up, on Metal1 to Metal5, with a layer adjustment of 0.3.
+* The rows are filled with fill cells only, because decap cells break M1.b.
+* The core is 120 um square, because the platform's power ring wants a core of 100 um or more.
+
+Results
+-------
+
+Run of ``make block`` on 2026-12-20, after the commit that adds the block, with a 5 ns clock (``block/adder_bank.sdc``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - flow time
+     - 49 s on 8 cores
+   * - instance area
+     - 2295.2 um2
+   * - utilisation
+     - 16.4%
+   * - standard cells (fill excluded)
+     - 110
+   * - worst setup slack, slow corner
+     - 2.15 ns
+   * - routed check of ``signoff`` (uses, LVS, DRC)
+     - pass, 1428 devices match
+
+The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.96 ns at the slow corner. ``python -m amble_carry.block_report`` prints the figures of the last run, and ``.ci/run`` prints them in every CI run.
+
+``tests/test_block.py`` simulates build/block/6_final.v in Icarus with our Verilog views and the kit's models, over all 65,536 operand pairs of every built adder, against the bit-level rule of its cells taken from the catalogue (and against A + B for the exact adder).
+
+A picture of the routed block is written by ``build/venv/bin/python block/render.py build/block/6_final.gds build/block/adder_bank.png $FLOW_HOME/platforms/ihp-sg13g2/sg13g2.lyp``. It is about 300 kB, so it is not committed.
