@@ -59,6 +59,19 @@ def header(title, corner, netlist):
     ]
 
 
+def copy_nodes(cell, index, inputs):
+    """Nodes of copy index of the cell in port order: inputs as given, its own outputs and supply."""
+    nodes = []
+    for pin in cell.ports:
+        if pin in cell.inputs:
+            nodes.append(inputs[pin])
+        elif pin in cell.outputs:
+            nodes.append(f"{pin.lower()}{index}")
+        else:
+            nodes.append(f"vdd{index}" if pin == "VDD" else "vss")
+    return nodes
+
+
 def arc_deck(arc, cell, corner, netlist, slew, loads):
     """One transient: seven copies of the cell, one a load, on one input ramp up and down."""
     vdd = corner["vdd"]
@@ -70,18 +83,9 @@ def arc_deck(arc, cell, corner, netlist, slew, loads):
     side = dict(arc.side)
     lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
     for index, load in enumerate(loads):
-        nodes = []
-        for pin in cell.ports:
-            if pin == arc.related:
-                nodes.append(f"in{index}")
-            elif pin in cell.inputs:
-                nodes.append("high" if side.get(pin, 0) else "vss")
-            elif pin in cell.outputs:
-                nodes.append(f"{pin.lower()}{index}")
-            elif pin == "VDD":
-                nodes.append(f"vdd{index}")
-            else:
-                nodes.append("vss")
+        inputs = {pin: "high" if side.get(pin, 0) else "vss" for pin in cell.inputs}
+        inputs[arc.related] = f"in{index}"
+        nodes = copy_nodes(cell, index, inputs)
         lines += [
             f"vdd{index} vdd{index} 0 {vdd}",
             f"vin{index} in{index} 0 pwl(0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} "
@@ -122,16 +126,7 @@ def leakage_deck(cell, corner, netlist, states):
     """
     lines = header(f"{cell.name} leakage", corner, netlist)
     for index, state in enumerate(states):
-        nodes = []
-        for pin in cell.ports:
-            if pin in cell.inputs:
-                nodes.append(f"high{index}" if state[pin] else "vss")
-            elif pin in cell.outputs:
-                nodes.append(f"{pin.lower()}{index}")
-            elif pin == "VDD":
-                nodes.append(f"vdd{index}")
-            else:
-                nodes.append("vss")
+        nodes = copy_nodes(cell, index, {pin: f"high{index}" if state[pin] else "vss" for pin in cell.inputs})
         lines += [f"vdd{index} vdd{index} 0 {corner['vdd']}", f"vhigh{index} high{index} 0 {corner['vdd']}",
                   f"x{index} {' '.join(nodes)} {cell.name}"]
     lines += [".control", "op"]
