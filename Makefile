@@ -70,6 +70,8 @@ $(BUILD)/block/6_final.odb: $(BUILD)/lib/.done $(CELLS:%=$(BUILD)/lef/%.lef) $(C
 		AMBLE_ROOT=$(CURDIR) AMBLE_CELLS="$(CELLS)" WORK_HOME=. NUM_CORES=$$(nproc) > $(BUILD)/block/flow.log 2>&1 \
 		|| { tail -40 $(BUILD)/block/flow.log; exit 1; }
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
+	$(PYTHON) block/render.py $(BUILD)/block/6_final.gds $(BUILD)/block/adder_bank.png \
+		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp
 
 # COMMITTED VIEWS
 views: lef lib verilog

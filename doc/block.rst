@@ -62,4 +62,4 @@ The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the f
 
 ``tests/test_block.py`` simulates build/block/6_final.v in Icarus with our Verilog views and the kit's models, over all 65,536 operand pairs of every built adder, against the bit-level rule of its cells taken from the catalogue (and against A + B for the exact adder).
 
-A picture of the routed block is written by ``build/venv/bin/python block/render.py build/block/6_final.gds build/block/adder_bank.png $FLOW_HOME/platforms/ihp-sg13g2/sg13g2.lyp``. It is about 300 kB, so it is not committed.
+``make block`` also renders the routed layout with KLayout into build/block/adder_bank.png (``block/render.py``, with the platform's layer properties). The picture is about 300 kB, so it is not committed.

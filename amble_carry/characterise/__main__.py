@@ -115,7 +115,6 @@ def main(argv=None):
             leakage = results[("leakage", corner["name"], cell_name, None)]
             arc_results = {key[3]: value for key, value in results.items()
                            if key[0] == "arc" and key[1] == corner["name"] and key[2] == cell_name}
-            arc_results = {(arc, slew): value for (arc, slew), value in arc_results.items()}
             cells[cell_name] = cell_data(cell_name, corner, leakage, arc_results, slews, loads, args.lef)
         name = f"amble_carry_{corner['name']}"
         text = liberty.library(name, corner, cells, slews, loads,
