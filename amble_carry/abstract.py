@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -284,6 +285,19 @@ def format_lef(abstract, source):
 
     lines += [f"END {abstract.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def read_size(path):
+    """Width and height (um) of the macro in a LEF file written here."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise AbstractError(f"{path}: {error.strerror}") from None
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
+    if not match:
+        raise AbstractError(f"{path}: no SIZE statement")
+    return float(match.group(1)), float(match.group(2))
 
 
 def write_abstract(out_dir, path, signals=SIGNALS):

@@ -7,6 +7,8 @@ import sys
 import time
 
 from . import catalogue, tech
+from .abstract import AbstractError, read_size
+from .rst import list_table
 from .schematics import check
 
 TABLE3 = os.path.join("tests", "fixtures", "inexact_adders_table3.txt")
@@ -40,18 +42,6 @@ def paper_transistors(path=TABLE3):
     return counts
 
 
-def lef_size(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not match:
-        raise DatasheetError(f"{path}: no SIZE statement")
-    return float(match.group(1)), float(match.group(2))
-
-
 def rows(cells, report_path, lef_folder, schematic_folder, table_path=TABLE3):
     try:
         with open(report_path) as handle:
@@ -67,7 +57,7 @@ def rows(cells, report_path, lef_folder, schematic_folder, table_path=TABLE3):
         cell = catalogue.cell(name)
         with open(os.path.join(schematic_folder, name + ".spice")) as handle:
             _, _, devices = check.read_subckt(handle.read(), name)
-        width, _height = lef_size(os.path.join(lef_folder, name + ".lef"))
+        width, _height = read_size(os.path.join(lef_folder, name + ".lef"))
         key = f"{name}.area_um2"
         if key not in figures:
             raise DatasheetError(f"{report_path}: no figure {key}")
@@ -103,24 +93,11 @@ def render(table, report, report_path, run):
         f"Transistor counts are the devices of our schematics, next to the count of Table 3 of \"{PAPER}\".",
         "Area is the cell box that the lvs check reports.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - cell",
-        "     - transistors",
-        "     - paper (Table 3)",
-        "     - width (sites)",
-        "     - area (um2)",
     ]
-    for row in table:
-        paper = str(row["paper"]) if row["paper"] is not None else "not listed"
-        lines += [
-            f"   * - {row['cell']}",
-            f"     - {row['transistors']}",
-            f"     - {paper}",
-            f"     - {row['sites']}",
-            f"     - {row['area']:.3f}",
-        ]
+    lines += list_table(("cell", "transistors", "paper (Table 3)", "width (sites)", "area (um2)"),
+                        [(row["cell"], row["transistors"],
+                          row["paper"] if row["paper"] is not None else "not listed", row["sites"],
+                          f"{row['area']:.3f}") for row in table])
     return "\n".join(lines) + "\n"
 
 
@@ -135,7 +112,7 @@ def main(argv=None):
     from .layout import drawn_cells
     try:
         table, report = rows(args.cells or drawn_cells(), args.report, args.lef, args.schematics)
-    except (DatasheetError, check.NetlistError, KeyError, OSError) as error:
+    except (DatasheetError, AbstractError, check.NetlistError, KeyError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
     try:

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .rst import list_table
+
 CELLS = ("inxa1", "inxa2", "inxa3")
 KINDS = {1: "inxa1", 2: "inxa2", 3: "inxa3"}
 LABELS = {"inxa1": "InXA1", "inxa2": "InXA2", "inxa3": "InXA3"}
@@ -193,16 +195,10 @@ def rst(bits, cells, nabs, command):
         "The rows in which each approximate cell differs from the full adder are the entries that Table 1 "
         "marks as errors, and their counts are those of Table 2 of the paper.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - cell",
-        "     - erroneous S rows",
-        "     - erroneous CO rows",
     ]
-    for cell in cells:
-        wrong = erroneous_rows(cell)
-        lines += [f"   * - {LABELS[cell]}", f"     - {wrong['S']}", f"     - {wrong['CO']}"]
+    wrong = {cell: erroneous_rows(cell) for cell in cells}
+    lines += list_table(("cell", "erroneous S rows", "erroneous CO rows"),
+                        [(LABELS[cell], wrong[cell]["S"], wrong[cell]["CO"]) for cell in cells])
     lines += [
         "",
         "Figures",
@@ -211,21 +207,15 @@ def rst(bits, cells, nabs, command):
         "We add every pair of operands A and B. The exact sum is R = A + B, and the approximate result "
         "R_hat includes CO.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - figure",
-        "     - definition",
-        "   * - ER",
-        "     - share of pairs for which R_hat differs from R",
-        "   * - ED",
-        "     - \\|R - R_hat\\|",
-        "   * - NMED",
-        "     - mean ED divided by R_max = 2 (2^n - 1)",
-        "   * - MRED",
-        "     - mean of ED / max(R, 1)",
-        "   * - WCE",
-        "     - largest ED",
+    ]
+    lines += list_table(("figure", "definition"), [
+        ("ER", "share of pairs for which R_hat differs from R"),
+        ("ED", "\\|R - R_hat\\|"),
+        ("NMED", "mean ED divided by R_max = 2 (2^n - 1)"),
+        ("MRED", "mean of ED / max(R, 1)"),
+        ("WCE", "largest ED"),
+    ])
+    lines += [
         "",
         "The pair A = B = 0 enters MRED with a divisor of 1. InXA3 turns 0 + 0 into 2^NAB - 1, so that one "
         "pair has a RED of 2^NAB - 1, and its share of MRED is given in parentheses beside MRED.",
@@ -245,24 +235,13 @@ def rst(bits, cells, nabs, command):
             title,
             "~" * len(title),
             "",
-            ".. list-table::",
-            "   :header-rows: 1",
-            "",
-            "   * - NAB",
-            "     - ER",
-            "     - NMED",
-            "     - MRED (A = B = 0 share)",
-            "     - WCE",
         ]
+        rows = []
         for nab in nabs:
             found = figures(bits, nab, cell)
-            lines += [
-                f"   * - {nab}",
-                f"     - {found.er:.4f}",
-                f"     - {found.nmed:.3e}",
-                f"     - {found.mred:.3e} ({100 * found.zero_share:.1f}%)",
-                f"     - {found.wce}",
-            ]
+            rows.append((nab, f"{found.er:.4f}", f"{found.nmed:.3e}",
+                         f"{found.mred:.3e} ({100 * found.zero_share:.1f}%)", found.wce))
+        lines += list_table(("NAB", "ER", "NMED", "MRED (A = B = 0 share)", "WCE"), rows)
     return "\n".join(lines) + "\n"
 
 

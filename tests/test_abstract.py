@@ -110,3 +110,18 @@ def test_bad_cell(kit_layout, tmp_path, setup, message):
     gds = flat_copy(kit_layout, tmp_path, "sg13g2_inv_1", **setup)
     with pytest.raises(abstract.AbstractError, match=message):
         abstract.extract(str(gds), KIT_SIGNALS)
+
+
+def test_size_is_read_back(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO amble_fa_1\n  CLASS CORE ;\n  SIZE 10.56 BY 3.78 ;\nEND amble_fa_1\n")
+    assert abstract.read_size(str(lef)) == (10.56, 3.78)
+
+
+def test_size_without_a_size_statement_fails(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO amble_fa_1\n  SIZE 10.56 3.78 ;\nEND amble_fa_1\n")
+    with pytest.raises(abstract.AbstractError, match="no SIZE statement"):
+        abstract.read_size(str(lef))
+    with pytest.raises(abstract.AbstractError, match="missing.lef"):
+        abstract.read_size(str(tmp_path / "missing.lef"))

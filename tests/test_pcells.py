@@ -20,13 +20,7 @@ CONTACT_Y = tech.NMOS_WIDTH / 2
 
 
 def amble_carry():
-    # AmbleCarry is bound to the sg13g2 technology, which library_by_name() without a
-    # technology never finds, so the library is looked up by id.
-    for index in db.Library.library_ids():
-        found = db.Library.library_by_id(index)
-        if found.name() == library.LIBRARY_NAME:
-            return found
-    return None
+    return library.register()
 
 
 library.register()

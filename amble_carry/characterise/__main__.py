@@ -6,6 +6,7 @@ import sys
 import time
 
 from .. import catalogue
+from ..abstract import AbstractError
 from . import arcs as arcs_module
 from . import core, liberty, spice
 
@@ -115,7 +116,11 @@ def main(argv=None):
             leakage = results[("leakage", corner["name"], cell_name, None)]
             arc_results = {key[3]: value for key, value in results.items()
                            if key[0] == "arc" and key[1] == corner["name"] and key[2] == cell_name}
-            cells[cell_name] = cell_data(cell_name, corner, leakage, arc_results, slews, loads, args.lef)
+            try:
+                cells[cell_name] = cell_data(cell_name, corner, leakage, arc_results, slews, loads, args.lef)
+            except (AbstractError, ValueError) as error:
+                print(f"{cell_name}: {error}", file=sys.stderr)
+                return 1
         name = f"amble_carry_{corner['name']}"
         text = liberty.library(name, corner, cells, slews, loads,
                                f"{GENERATOR} from {args.netlists} with ngspice")

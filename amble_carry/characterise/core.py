@@ -3,6 +3,7 @@ import os
 import tomllib
 
 from .. import catalogue
+from ..abstract import read_size
 from . import arcs as arcs_module
 from . import spice
 
@@ -115,9 +116,5 @@ def combine(group, per_arc):
 
 
 def lef_area(path):
-    with open(path) as handle:
-        for line in handle:
-            words = line.replace(";", " ").split()
-            if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-                return round(float(words[1]) * float(words[3]), 4)
-    raise ValueError(f"{path}: no SIZE statement")
+    width, height = read_size(path)
+    return round(width * height, 4)
