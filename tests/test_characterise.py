@@ -75,6 +75,48 @@ def test_missing_leakage_current_fails():
         spice.currents("i(vdd0) = -1e-10\ni(vhigh0) = 0\ni(vdd1) = -1e-10\n", 2)
 
 
+# SIMULATOR WORK
+RUSAGE = "Total iterations = 3567\nTransient iterations = 3547\nTransient timepoints = 1683\n"
+
+
+def test_counts_read_the_rusage_report():
+    assert spice.counts(RUSAGE) == {"iterations": 3567, "points": 1683}
+
+
+def test_counts_take_the_last_report():
+    assert spice.counts(RUSAGE.replace("3567", "10") + RUSAGE)["iterations"] == 3567
+
+
+def test_missing_count_fails():
+    with pytest.raises(spice.SpiceError, match="no 'Transient timepoints'"):
+        spice.counts("Total iterations = 3567\n")
+
+
+def test_garbled_count_fails():
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.counts(RUSAGE.replace("= 1683", "= 16B3"))
+
+
+def test_work_weighs_iterations_by_transistors():
+    output = spice.Output(RUSAGE, 2.5)
+    assert spice.cost(output, 7 * 28, "deck") == {"processes": 1, "iterations": 3567, "points": 1683,
+                                                 "work": 3567 * 196, "seconds": 2.5}
+
+
+def test_devices_count_the_transistors(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                    "X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\nCw0 A VSS 1f\n.ends\n")
+    assert spice.devices(str(path)) == 2
+
+
+def test_netlist_without_transistors_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A Y\nCw0 A Y 1f\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no sg13 transistor"):
+        spice.devices(str(path))
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"

@@ -17,14 +17,13 @@ def job(task):
     kind, corner, cell_name, payload, folder, netlist, loads = task
     try:
         if kind == "leakage":
-            return task[:4], core.leakage(cell_name, corner, netlist, folder), None
+            leakage, cost = core.leakage(cell_name, corner, netlist, folder)
+            return task[:4], leakage, cost, None
         arc, slew = payload
-        started = time.time()
         result = core.arc_point(arc, corner, netlist, slew, loads, folder)
-        result["seconds"] = time.time() - started
-        return task[:4], result, None
+        return task[:4], result, result["cost"], None
     except (spice.SpiceError, OSError, ValueError) as error:
-        return task[:4], None, str(error)
+        return task[:4], None, None, str(error)
 
 
 def sdf_condition(side):
@@ -89,24 +88,27 @@ def main(argv=None):
                     tasks.append(("arc", corner, cell_name, (arc, slew), folder, netlist, loads))
 
     started = time.time()
-    results, errors, seconds = {}, [], []
+    results, errors, costs = {}, [], []
     with multiprocessing.Pool(args.workers) as pool:
-        for key, result, error in pool.imap(job, tasks):
+        for key, result, cost, error in pool.imap(job, tasks):
             if error:
                 errors.append(error)
             else:
                 results[(key[0], key[1]["name"], key[2], key[3] if key[0] == "arc" else None)] = result
-                if key[0] == "arc":
-                    seconds.append(result["seconds"])
+                costs.append(cost)
     if errors:
         for error in errors:
             print(error, file=sys.stderr)
         return 1
     transients = sum(1 for task in tasks if task[0] == "arc")
     arcs = transients // len(slews)
+    total = {key: sum(cost[key] for cost in costs) for key in ("processes", "iterations", "points", "work", "seconds")}
     print(f"characterisation: {transients} transients for {arcs} arcs at {len(corners)} corners in "
           f"{time.time() - started:.0f} s with {args.workers} workers, "
-          f"{sum(seconds) / max(arcs, 1):.1f} core-seconds an arc")
+          f"{total['seconds'] / max(arcs, 1):.1f} core-seconds an arc")
+    print(f"characterisation cost: {total['processes']} ngspice processes, "
+          f"{total['work'] / max(arcs, 1):.4g} transistor-iterations and "
+          f"{total['points'] / max(arcs, 1):.4g} time points an arc")
 
     # LIBERTY
     os.makedirs(args.out, exist_ok=True)

@@ -32,19 +32,20 @@ def input_states(cell):
 def leakage(cell_name, corner, netlist, folder):
     cell = catalogue.cell(cell_name)
     states = input_states(cell)
-    text = spice.run(folder, spice.leakage_deck(cell, corner, netlist, states))
-    amps = spice.currents(text, len(states), folder)
-    return [(state, current * corner["vdd"] * 1e12) for state, current in zip(states, amps)]
+    output = spice.run(folder, spice.leakage_deck(cell, corner, netlist, states))
+    amps = spice.currents(output.text, len(states), folder)
+    cost = spice.cost(output, len(states) * spice.devices(netlist), folder)
+    return [(state, current * corner["vdd"] * 1e12) for state, current in zip(states, amps)], cost
 
 
 def arc_point(arc, corner, netlist, slew, loads, folder, started=None):
     """Delays, slews, supply and input charges of both edges for every load, raw from ngspice."""
     cell = catalogue.cell(arc.cell)
     deck, timing = spice.arc_deck(arc, cell, corner, netlist, slew, loads)
-    text = spice.run(folder, deck, started=started)
+    output = spice.run(folder, deck, started=started)
     names = [f"{kind}_{label}_{index}" for index in range(len(loads)) for label in ("first", "second")
              for kind in ("delay", "slew", "supply", "input", "end")]
-    values = spice.measures(text, names, folder)
+    values = spice.measures(output.text, names, folder)
     vdd = corner["vdd"]
     rises_first = arc.sense == "positive_unate"
     points = []
@@ -70,7 +71,8 @@ def arc_point(arc, corner, netlist, slew, loads, folder, started=None):
                 "input_charge": abs(values[f"input_{label}_{index}"]),
             }
         points.append(point)
-    return {"points": points, "window": timing["window"]}
+    cost = spice.cost(output, len(loads) * spice.devices(netlist), folder)
+    return {"points": points, "window": timing["window"], "cost": cost}
 
 
 def tables(arc, corner, results, leakage_by_state, loads):

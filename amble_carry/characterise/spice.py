@@ -1,8 +1,10 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
+from dataclasses import dataclass
 
 from .. import tech
 
@@ -12,7 +14,6 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START = 50e-12                  # first edge
 MARGIN = 10e-12                 # keeps the settling probe inside the simulated time
 SETTLE = 0.01                   # an output counts as settled within 1% of its rail
-RUN_LIMIT = 600                 # seconds for one ngspice run
 
 # Settling time per pF of load at each process corner. The window is checked after the run, so a
 # short guess fails loudly instead of measuring an unsettled edge.
@@ -27,6 +28,12 @@ STEP_LIMIT = 5e-12
 
 class SpiceError(Exception):
     pass
+
+
+@dataclass
+class Output:
+    text: str
+    seconds: float           # CPU time of the ngspice process, user and system
 
 
 def ramp_time(slew):
@@ -114,7 +121,7 @@ def arc_deck(arc, cell, corner, netlist, slew, loads):
                 f"to={start + ramp + span:.6e}",
                 f"meas tran end_{label}_{index} find {out} at={start + ramp + span - MARGIN:.6e}",
             ]
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", {"first": first, "second": second, "window": ramp + span}
 
 
@@ -131,12 +138,17 @@ def leakage_deck(cell, corner, netlist, states):
                   f"x{index} {' '.join(nodes)} {cell.name}"]
     lines += [".control", "op"]
     lines += [f"print i(vdd{index}) i(vhigh{index})" for index in range(len(states))]
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, deck, limit=RUN_LIMIT, started=None):
-    """Runs ngspice in its own folder and returns its output. Any failure raises SpiceError."""
+def run(folder, deck, started=None):
+    """Runs ngspice in its own folder. Any failure raises SpiceError.
+
+    A run has no time-out, because ngspice 45 offers no limit on the count of time points or
+    iterations of a transient (it answers option itl5 with "currently unsupported"). CI's own
+    bound ends a hung run.
+    """
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     path = os.path.join(folder, "deck.sp")
@@ -145,25 +157,24 @@ def run(folder, deck, limit=RUN_LIMIT, started=None):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, "ngspice.out"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=environment)
         if started:
             started(process)
-        try:
-            code = process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            raise SpiceError(f"{folder}: ngspice did not finish within {limit} s") from None
+        process.wait()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # one ngspice at a time in this process, so the children's usage grew by this run alone
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(os.path.join(folder, "ngspice.out")) as handle:
         text = handle.read()
-    if code != 0:
-        raise SpiceError(f"{folder}: ngspice exited with {code}")
+    if process.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {process.returncode}")
     for line in text.splitlines():
         if re.match(r"\s*(Error|ERROR)\b", line) or "could not find a valid modelname" in line:
             raise SpiceError(f"{folder}: {line.strip()}")
-    return text
+    return Output(text, seconds)
 
 
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -188,6 +199,45 @@ def measures(text, names, where="ngspice output"):
             raise SpiceError(f"{where}: measure {name} is {value}")
         values[name] = value
     return values
+
+
+# ngspice's rusage report, counted over every analysis of the process
+COUNTS = {"iterations": "Total iterations", "points": "Transient timepoints"}
+DEVICE = re.compile(r"^[xm]\S*\s.*\bsg13_(lv|hv)_(nmos|pmos)\b", re.I)
+
+
+def counts(text, where="ngspice output"):
+    """Newton iterations and transient time points from the last rusage report of a run."""
+    found = {}
+    for line in text.splitlines():
+        for key, label in COUNTS.items():
+            if line.strip().startswith(label + " ="):
+                found[key] = line.strip()
+    values = {}
+    for key, label in COUNTS.items():
+        if key not in found:
+            raise SpiceError(f"{where}: no '{label}' in the rusage report")
+        match = re.fullmatch(re.escape(label) + r"\s*=\s*(\d+)", found[key])
+        if not match:
+            raise SpiceError(f"{where}: cannot read {found[key]!r}")
+        values[key] = int(match.group(1))
+    return values
+
+
+def devices(netlist):
+    """Transistors in an extracted netlist."""
+    with open(netlist) as handle:
+        count = sum(1 for line in handle if DEVICE.match(line.strip()))
+    if count == 0:
+        raise SpiceError(f"{netlist}: no sg13 transistor")
+    return count
+
+
+def cost(output, transistors, where):
+    """Work of one ngspice process: Newton iterations times the transistors each one evaluates."""
+    found = counts(output.text, where)
+    return {"processes": 1, "iterations": found["iterations"], "points": found["points"],
+            "work": found["iterations"] * transistors, "seconds": output.seconds}
 
 
 def currents(text, count, where="ngspice output"):
