@@ -10,7 +10,7 @@ TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
 FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-.PHONY: all venv schematics layout lef verilog extract lib block views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib char-bench block views test pytest signoff clean
 
 all: extract lib verilog block
 
@@ -54,6 +54,10 @@ lib: $(BUILD)/lib/.done
 $(BUILD)/lib/.done: $(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/characterise/*.py
 	$(PYTHON) -m amble_carry.characterise $(CELLS)
 	touch $@
+
+# CHARACTERISATION BENCHMARK (both methods side by side on fixed arcs, tables compared point by point)
+char-bench: $(CELLS:%=$(BUILD)/extracted/%.spice)
+	$(PYTHON) -m amble_carry.characterise.bench
 
 # VERILOG (specify delays from the typical Liberty)
 verilog: $(BUILD)/lib/.done

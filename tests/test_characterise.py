@@ -177,7 +177,7 @@ def test_characterisation_ngspice_runs_one_thread(tmp_path):
                 time.sleep(0.05)
         threading.Thread(target=sample, daemon=True).start()
 
-    core.arc_point(arc, corner, netlist, 0.0186, [0.001, 0.3], str(tmp_path / "run"), started=watch)
+    core.arc_points(arc, corner, netlist, [0.0186], [0.001, 0.3], str(tmp_path / "run"), started=watch)
     time.sleep(0.1)
     assert counts, "ngspice ended before its threads could be counted"
     assert max(counts) == 1
@@ -230,8 +230,7 @@ def test_energy_takes_off_leakage_and_the_charged_load():
     corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
     arc = [arc for arc in arcs.cell_arcs("amble_fa_1") if arc.name == "X_S_Y0_CI0"][0]
     edge = {"delay": 0.1, "slew": 0.05, "supply_charge": 50e-15, "input_charge": 6e-15}
-    result = {"window": 1e-9, "points": [{"first": {**edge, "output": "rise"},
-                                          "second": {**edge, "output": "fall"}}]}
+    result = [{"window": 1e-9, "first": {**edge, "output": "rise"}, "second": {**edge, "output": "fall"}}]
     leakage = {tuple(sorted({"X": x, "Y": 0, "CI": 0}.items())): picowatts
                for x, picowatts in ((1, 200e3), (0, 100e3))}
     tables, charge = core.tables(arc, corner, [result], leakage, [0.01])
@@ -248,8 +247,56 @@ def test_inverting_arc_puts_the_first_edge_in_the_fall_tables():
     assert arc.sense == "negative_unate"
     first = {"delay": 0.3, "slew": 0.1, "supply_charge": 0.0, "input_charge": 0.0, "output": "fall"}
     second = {"delay": 0.2, "slew": 0.2, "supply_charge": 0.0, "input_charge": 0.0, "output": "rise"}
-    result = {"window": 1e-9, "points": [{"first": first, "second": second}]}
+    result = [{"window": 1e-9, "first": first, "second": second}]
     leakage = {tuple(sorted({"X": x, "Y": 1, "CI": 0}.items())): 0.0 for x in (0, 1)}
     tables, _ = core.tables(arc, corner, [result], leakage, [0.001])
     assert tables["cell_fall"] == [[0.3]] and tables["cell_rise"] == [[0.2]]
     assert tables["fall_transition"] == [[0.1]] and tables["rise_transition"] == [[0.2]]
+
+
+# PIN CAPACITANCE
+def test_capacitance_range_in_both_orders():
+    forward = core.pin_capacitance({"rise": [0.002, 0.003], "fall": [0.004, 0.001]})
+    backward = core.pin_capacitance({"rise": [0.003, 0.002], "fall": [0.001, 0.004]})
+    assert forward == backward
+    assert forward["rise_range"] == (0.002, 0.003) and forward["fall_range"] == (0.001, 0.004)
+    assert forward["rise"] == pytest.approx(0.0025)
+
+
+def test_capacitance_without_arcs_fails():
+    with pytest.raises(ValueError, match="no fall capacitance"):
+        core.pin_capacitance({"rise": [0.002], "fall": []})
+
+
+def test_footprint_is_shared_by_the_drives():
+    from amble_carry import catalogue
+    assert liberty.footprint(catalogue.cell("amble_inxa2_1")) == liberty.footprint(catalogue.cell("amble_inxa2_2"))
+    assert liberty.footprint(catalogue.cell("amble_fa_1")) != liberty.footprint(catalogue.cell("amble_inxa2_1"))
+
+
+# ONE ENERGY AGAINST ITS DECK
+def test_one_energy_entry_against_a_hand_calculation():
+    """amble_fa_1 X rising into S with Y and CI low, at 18.6 ps and 1 fF, typical corner.
+
+    The entry is worked out here from the deck's own supply integral: charge times VDD, less the
+    leakage of state X&!Y&!CI over the window, less the 1 fF load's C V^2.
+    """
+    run = os.path.join(ROOT, "build", "char", "typ_1p20V_27C", "amble_fa_1", "X_S_Y0_CI0", "ngspice.out")
+    library = os.path.join(ROOT, "build", "lib", "amble_carry_typ_1p20V_27C.lib")
+    assert os.path.isfile(run) and os.path.isfile(library), "run make lib first"
+    supply = spice.measures(open(run).read(), ["supply_first_0_0"], run)["supply_first_0_0"]
+    text = open(library).read()
+    cell = text[text.index("cell (amble_fa_1)"):]
+    leakage = float(re.search(r'value : (\S+);\s*when : "X&!Y&!CI";', cell).group(1))    # pW
+    window = 0.0186e-9 / 0.6 + 0.8e-9 + 11e-9 * 0.001      # ramp, then the settling time of 1 fF
+    energy = -supply * 1.2 - leakage * 1e-12 * window - 1e-15 * 1.2 ** 2
+
+    power = cell[cell.index("internal_power"):]
+    block = re.search(r'related_pin : "X";\s*when : "!Y&!CI";\s*rise_power.*?\n      \}', power, re.S)
+    tables = verilog.groups(block.group(0), "amble_fa_1 X to S power")
+    rise = verilog.table_value(tables, "rise_power", (0, 0), "amble_fa_1")
+    fall = verilog.table_value(tables, "fall_power", (0, 0), "amble_fa_1")
+    assert energy < 0                   # the input's coupling charges part of the 1 fF load
+    assert rise == pytest.approx(energy * 1e12, rel=1e-4)
+    # a swapped edge would be caught: the other edge's entry is far from this one
+    assert abs(fall - energy * 1e12) > 0.5 * abs(energy * 1e12)

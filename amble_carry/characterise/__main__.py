@@ -11,6 +11,7 @@ from . import arcs as arcs_module
 from . import core, liberty, spice
 
 GENERATOR = "amble_carry.characterise"
+PROGRESS = 48                   # transients between progress lines
 
 
 def job(task):
@@ -19,11 +20,22 @@ def job(task):
         if kind == "leakage":
             leakage, cost = core.leakage(cell_name, corner, netlist, folder)
             return task[:4], leakage, cost, None
-        arc, slew = payload
-        result = core.arc_point(arc, corner, netlist, slew, loads, folder)
-        return task[:4], result, result["cost"], None
+        arc, slews = payload
+        results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder)
+        return task[:4], results, cost, None
     except (spice.SpiceError, OSError, ValueError) as error:
         return task[:4], None, None, str(error)
+
+
+def release_arcs():
+    """Arcs of every cell of the catalogue at every locked corner."""
+    return len(core.corners()) * sum(len(arcs_module.cell_arcs(name)) for name in catalogue.cells())
+
+
+def projection(per_arc, cores=(8, 2)):
+    count = release_arcs()
+    return (f"characterisation projection: {count} arcs at {per_arc:.1f} core-seconds an arc take "
+            + ", ".join(f"{count * per_arc / number / 60:.1f} min on {number} cores" for number in cores))
 
 
 def sdf_condition(side):
@@ -35,8 +47,7 @@ def cell_data(cell_name, corner, leakage, arc_results, slews, loads, lef_folder)
     by_state = {tuple(sorted(state.items())): value for state, value in leakage}
     per_arc, charges = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for arc in arcs_module.cell_arcs(cell_name):
-        results = [arc_results[(arc, slew)] for slew in slews]
-        per_arc[arc], charge = core.tables(arc, corner, results, by_state, loads)
+        per_arc[arc], charge = core.tables(arc, corner, arc_results[arc], by_state, loads)
         for direction in ("rise", "fall"):
             charges[arc.related][direction].append(charge[direction])
     entries = []
@@ -51,7 +62,7 @@ def cell_data(cell_name, corner, leakage, arc_results, slews, loads, lef_folder)
     for pin, values in charges.items():
         if not values["rise"]:
             raise ValueError(f"{cell_name}: input {pin} has no arc, so no capacitance")
-        capacitance[pin] = {direction: sum(values[direction]) / len(values[direction]) for direction in values}
+        capacitance[pin] = core.pin_capacitance(values)
     return {"area": core.lef_area(os.path.join(lef_folder, cell_name + ".lef")), "leakage": leakage,
             "arcs": entries, "capacitance": capacitance}
 
@@ -83,32 +94,40 @@ def main(argv=None):
             base = os.path.join(args.runs, corner["name"], cell_name)
             tasks.append(("leakage", corner, cell_name, None, os.path.join(base, "leakage"), netlist, loads))
             for arc in arcs_module.cell_arcs(cell_name):
-                for index, slew in enumerate(slews):
-                    folder = os.path.join(base, arc.name, f"slew{index}")
-                    tasks.append(("arc", corner, cell_name, (arc, slew), folder, netlist, loads))
+                tasks.append(("arc", corner, cell_name, (arc, slews), os.path.join(base, arc.name), netlist, loads))
 
+    arcs = sum(1 for task in tasks if task[0] == "arc")
+    transients = arcs * len(slews) * len(loads)
     started = time.time()
     results, errors, costs = {}, [], []
+    done, reported = 0, 0
     with multiprocessing.Pool(args.workers) as pool:
-        for key, result, cost, error in pool.imap(job, tasks):
+        for key, result, cost, error in pool.imap_unordered(job, tasks):
             if error:
                 errors.append(error)
+                continue
+            if key[0] == "arc":
+                results[(key[0], key[1]["name"], key[2], key[3][0])] = result
+                done += len(slews) * len(loads)
             else:
-                results[(key[0], key[1]["name"], key[2], key[3] if key[0] == "arc" else None)] = result
-                costs.append(cost)
+                results[(key[0], key[1]["name"], key[2], None)] = result
+            costs.append(cost)
+            if done - reported >= PROGRESS or done == transients and reported < done:
+                print(f"characterisation: {done} of {transients} transients done, {time.time() - started:.0f} s",
+                      flush=True)
+                reported = done
     if errors:
         for error in errors:
             print(error, file=sys.stderr)
         return 1
-    transients = sum(1 for task in tasks if task[0] == "arc")
-    arcs = transients // len(slews)
+    wall = time.time() - started
     total = {key: sum(cost[key] for cost in costs) for key in ("processes", "iterations", "points", "work", "seconds")}
+    per_arc = total["seconds"] / arcs
     print(f"characterisation: {transients} transients for {arcs} arcs at {len(corners)} corners in "
-          f"{time.time() - started:.0f} s with {args.workers} workers, "
-          f"{total['seconds'] / max(arcs, 1):.1f} core-seconds an arc")
+          f"{wall:.0f} s with {args.workers} workers, {per_arc:.1f} core-seconds an arc")
     print(f"characterisation cost: {total['processes']} ngspice processes, "
-          f"{total['work'] / max(arcs, 1):.4g} transistor-iterations and "
-          f"{total['points'] / max(arcs, 1):.4g} time points an arc")
+          f"{total['work'] / arcs:.4g} transistor-iterations and {total['points'] / arcs:.4g} time points an arc")
+    print(projection(per_arc))
 
     # LIBERTY
     os.makedirs(args.out, exist_ok=True)

@@ -38,62 +38,95 @@ def leakage(cell_name, corner, netlist, folder):
     return [(state, current * corner["vdd"] * 1e12) for state, current in zip(states, amps)], cost
 
 
-def arc_point(arc, corner, netlist, slew, loads, folder, started=None):
-    """Delays, slews, supply and input charges of both edges for every load, raw from ngspice."""
-    cell = catalogue.cell(arc.cell)
-    deck, timing = spice.arc_deck(arc, cell, corner, netlist, slew, loads)
-    output = spice.run(folder, deck, started=started)
-    names = [f"{kind}_{label}_{index}" for index in range(len(loads)) for label in ("first", "second")
-             for kind in ("delay", "slew", "supply", "input", "end")]
-    values = spice.measures(output.text, names, folder)
+def edges(arc, corner, values, key, load, window, folder):
+    """Both edges of one load from the measures named KIND_LABEL_KEY, checked for settling."""
     vdd = corner["vdd"]
     rises_first = arc.sense == "positive_unate"
-    points = []
-    for index, load in enumerate(loads):
-        point = {}
+    point = {"window": window}
+    for label in ("first", "second"):
+        rising = (label == "first") == rises_first
+        end = values[f"end_{label}_{key}"]
+        settled = end >= vdd * (1 - spice.SETTLE) if rising else end <= vdd * spice.SETTLE
+        if not settled:
+            raise spice.SpiceError(f"{folder}: output at {end:.3f} V has not settled at the end of the "
+                                   f"{label} window (load {load} pF)")
+        delay = values[f"delay_{label}_{key}"]
+        slew_value = values[f"slew_{label}_{key}"]
+        if delay <= 0 or slew_value <= 0:
+            raise spice.SpiceError(f"{folder}: {label} edge of load {load} pF gives a delay of {delay} "
+                                   f"and a slew of {slew_value}")
+        point[label] = {
+            "output": "rise" if rising else "fall",
+            "delay": delay * 1e9,
+            "slew": slew_value * 1e9,
+            "supply_charge": -values[f"supply_{label}_{key}"],
+            "input_charge": abs(values[f"input_{label}_{key}"]),
+        }
+    return point
+
+
+def measure_names(keys):
+    return [f"{kind}_{label}_{key}" for key in keys for label in ("first", "second")
+            for kind in ("delay", "slew", "supply", "input", "end")]
+
+
+def arc_points(arc, corner, netlist, slews, loads, folder, started=None):
+    """Raw points of one arc at every slew and load, from one ngspice process.
+
+    Returns the points by slew (each a list by load of both edges) and the cost of the process.
+    """
+    cell = catalogue.cell(arc.cell)
+    deck, windows = spice.arc_deck(arc, cell, corner, netlist, slews, loads)
+    output = spice.run(folder, deck, started=started)
+    values = spice.measures(output.text, measure_names(windows), folder)
+    results = [[edges(arc, corner, values, f"{slew_index}_{load_index}", load,
+                      windows[f"{slew_index}_{load_index}"], folder)
+                for load_index, load in enumerate(loads)]
+               for slew_index in range(len(slews))]
+    return results, spice.cost(output, spice.devices(netlist), folder)
+
+
+def shared_points(arc, corner, netlist, slew, loads, folder, started=None):
+    """Raw points of one arc at one slew by the first method (seven copies in one transient).
+
+    Returns the points with the supply charge over the first method's window, the same points with
+    the supply charge over each load's own window, and the cost of the process.
+    """
+    cell = catalogue.cell(arc.cell)
+    deck, windows, fitted = spice.shared_deck(arc, cell, corner, netlist, slew, loads)
+    output = spice.run(folder, deck, started=started)
+    names = measure_names(windows) + [f"fitted_{label}_{index}" for index in fitted for label in ("first", "second")]
+    values = spice.measures(output.text, names, folder)
+    points = [edges(arc, corner, values, index, load, windows[index], folder) for index, load in enumerate(loads)]
+    refitted = []
+    for index, point in enumerate(points):
+        copy = {"window": fitted[index]}
         for label in ("first", "second"):
-            rising = (label == "first") == rises_first
-            end = values[f"end_{label}_{index}"]
-            settled = end >= vdd * (1 - spice.SETTLE) if rising else end <= vdd * spice.SETTLE
-            if not settled:
-                raise spice.SpiceError(f"{folder}: output at {end:.3f} V has not settled at the end of the "
-                                       f"{label} window (load {load} pF)")
-            delay = values[f"delay_{label}_{index}"]
-            slew_value = values[f"slew_{label}_{index}"]
-            if delay <= 0 or slew_value <= 0:
-                raise spice.SpiceError(f"{folder}: {label} edge of load {index} gives a delay of {delay} "
-                                       f"and a slew of {slew_value}")
-            point[label] = {
-                "output": "rise" if rising else "fall",
-                "delay": delay * 1e9,
-                "slew": slew_value * 1e9,
-                "supply_charge": -values[f"supply_{label}_{index}"],
-                "input_charge": abs(values[f"input_{label}_{index}"]),
-            }
-        points.append(point)
-    cost = spice.cost(output, len(loads) * spice.devices(netlist), folder)
-    return {"points": points, "window": timing["window"], "cost": cost}
+            copy[label] = {**point[label], "supply_charge": -values[f"fitted_{label}_{index}"]}
+        refitted.append(copy)
+    return points, refitted, spice.cost(output, len(loads) * spice.devices(netlist), folder)
 
 
 def tables(arc, corner, results, leakage_by_state, loads):
     """Liberty tables of one arc from its raw points, by slew (rows) and load (columns).
 
-    results[slew index] is what arc_point gave. Energy is the supply charge times VDD, less leakage
-    over the window, less the load's C V^2 on an edge where the supply charges it.
+    results[slew index] holds the points by load. Energy is the supply charge times VDD, less the
+    leakage of the new state over the point's window, less the load's C V^2 on an edge where the
+    supply charges it.
     """
     vdd = corner["vdd"]
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                     "rise_power", "fall_power")}
     charges = {"rise": [], "fall": []}
     side = dict(arc.side)
-    for result in results:
+    for by_load in results:
         rows = {name: [] for name in tables}
-        for load, point in zip(loads, result["points"]):
+        for load, point in zip(loads, by_load):
             for label, value in (("first", 1), ("second", 0)):
                 edge = point[label]
                 state = {**{pin: 0 for pin in catalogue.cell(arc.cell).inputs}, **side, arc.related: value}
                 leak_watts = leakage_by_state[tuple(sorted(state.items()))] * 1e-12
-                energy = edge["supply_charge"] * vdd - leak_watts * result["window"]
+                energy = edge["supply_charge"] * vdd - leak_watts * point["window"]
                 if edge["output"] == "rise":
                     energy -= load * 1e-12 * vdd * vdd
                 direction = edge["output"]
@@ -104,6 +137,18 @@ def tables(arc, corner, results, leakage_by_state, loads):
         for name in tables:
             tables[name].append(rows[name])
     return tables, {direction: charges[direction][0] for direction in charges}
+
+
+def pin_capacitance(charges):
+    """Mean and range of a pin's capacitance over its arcs, for each input edge (pF)."""
+    result = {}
+    for direction in ("rise", "fall"):
+        values = charges[direction]
+        if not values:
+            raise ValueError(f"no {direction} capacitance to take")
+        result[direction] = sum(values) / len(values)
+        result[f"{direction}_range"] = (min(values), max(values))
+    return result
 
 
 def combine(group, per_arc):

@@ -97,10 +97,16 @@ def library(name, corner, cells, slews, loads, generator):
     return "\n".join(lines) + "\n"
 
 
+def footprint(cell):
+    """One footprint for every drive of a family, so that a resizer can swap them."""
+    return f"amble_{cell.family}"
+
+
 def cell_lines(cell_name, data, slews, loads):
     cell = catalogue.cell(cell_name)
     lines = [f"  cell ({cell_name}) {{",
              f"    area : {number(data['area'])};",
+             f'    cell_footprint : "{footprint(cell)}";',
              f"    cell_leakage_power : {number(sum(v for _, v in data['leakage']) / len(data['leakage']))};"]
     for state, value in data["leakage"]:
         when = "&".join(pin if state[pin] else "!" + pin for pin in cell.inputs)
@@ -127,7 +133,9 @@ def cell_lines(cell_name, data, slews, loads):
                   f"      max_transition : {number(slews[-1])};",
                   f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
                   f"      rise_capacitance : {number(capacitance['rise'])};",
+                  f"      rise_capacitance_range ({', '.join(number(v) for v in capacitance['rise_range'])});",
                   f"      fall_capacitance : {number(capacitance['fall'])};",
+                  f"      fall_capacitance_range ({', '.join(number(v) for v in capacitance['fall_range'])});",
                   "    }"]
     lines.append("  }")
     return lines

@@ -21,9 +21,19 @@ SETTLE_PER_PF = {"tt": 11e-9, "ss": 22e-9, "ff": 9e-9}
 SETTLE_BASE = 0.8e-9
 
 # The output of the smallest load switches in about 25 ps even behind the slowest input ramp, so the
-# step is held short in every run. A step tied to the input ramp gave output slews up to twice too
-# long. 5 ps stayed within 1% of 2 ps on such an edge.
-STEP_LIMIT = 5e-12
+# first method holds the step at 5 ps in every run. A step tied to the input ramp gave output slews up
+# to twice too long. The second method gives each load its own limit, which grows with the load's
+# slower output edge up to 20 ps.
+STEP_BASE = 5e-12
+STEP_PER_PF = 150e-12
+STEP_MAX = 20e-12
+
+# Inner nodes still switch in tens of ps when the load is large. The kit's PSP transistors add nothing
+# to the truncation error, and the extracted wiring capacitors hold far less than the default charge
+# tolerance (10 fC), so nothing shortens the step there, and a 50 ps step missed up to 10% of the
+# internal energy. At 1e-19 C those capacitors hold the step short wherever an inner node moves.
+TRAN_OPTIONS = "chgtol=1e-19"
+TRAN_STEP = 10e-12              # print step of every transient, not its limit
 
 
 class SpiceError(Exception):
@@ -41,9 +51,19 @@ def ramp_time(slew):
     return slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def window(slew, loads, process):
-    """Time (s) left after the ramp for the largest load (pF) to settle."""
-    return SETTLE_BASE + SETTLE_PER_PF[process] * max(loads)
+def settle_time(load, process):
+    """Time (s) left after the ramp for a load (pF) to settle."""
+    return SETTLE_BASE + SETTLE_PER_PF[process] * load
+
+
+def step_limit(load):
+    """Largest time step (s) of a transient whose output drives a load (pF)."""
+    return min(STEP_BASE + STEP_PER_PF * load, STEP_MAX)
+
+
+def plan(loads, process):
+    """Step limit and settling time of each load's own transient, by load."""
+    return {load: (step_limit(load), settle_time(load, process)) for load in loads}
 
 
 def spiceinit(folder):
@@ -79,50 +99,117 @@ def copy_nodes(cell, index, inputs):
     return nodes
 
 
-def arc_deck(arc, cell, corner, netlist, slew, loads):
-    """One transient: seven copies of the cell, one a load, on one input ramp up and down."""
+def input_nodes(arc, cell, index):
+    """Inputs of copy index: the related pin on its own ramp, side inputs held at their state."""
+    side = dict(arc.side)
+    inputs = {pin: "high" if side.get(pin, 0) else "vss" for pin in cell.inputs}
+    inputs[arc.related] = f"in{index}"
+    return inputs
+
+
+def ramp_source(vdd, first, second, ramp):
+    return f"0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} {second:.6e} {vdd} {second + ramp:.6e} 0"
+
+
+def measure_lines(arc, vdd, index, key, edges):
+    """Delay, slew, supply and input charge, and end level of both edges of copy index.
+
+    edges holds (label, start, end) of the first and second window. Measures are named KIND_LABEL_KEY.
+    """
+    out = f"v({arc.pin.lower()}{index})"
+    out_rises_first = arc.sense == "positive_unate"
+    lines = []
+    for (label, start, end), in_edge in zip(edges, ("rise", "fall")):
+        rising = (in_edge == "rise") == out_rises_first
+        out_edge = "rise" if rising else "fall"
+        low, high = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+        lines += [
+            f"meas tran delay_{label}_{key} trig v(in{index}) val={vdd * DELAY_THRESHOLD} {in_edge}=1 "
+            f"targ {out} val={vdd * DELAY_THRESHOLD} {out_edge}=1",
+            f"meas tran slew_{label}_{key} trig {out} val={vdd * low} {out_edge}=1 "
+            f"targ {out} val={vdd * high} {out_edge}=1",
+            f"meas tran supply_{label}_{key} integ i(vdd{index}) from={start:.6e} to={end:.6e}",
+            f"meas tran input_{label}_{key} integ i(vin{index}) from={start:.6e} to={end:.6e}",
+            f"meas tran end_{label}_{key} find {out} at={end - MARGIN:.6e}",
+        ]
+    return lines
+
+
+def shared_deck(arc, cell, corner, netlist, slew, loads):
+    """The first method: one transient of seven copies of the cell, one a load, on one ramp up and down.
+
+    Every copy takes the step of the smallest load and the window of the largest. The benchmark keeps
+    it to compare with the method that the characteriser uses. Each copy's supply charge is also taken
+    over the window of its own load (fitted_LABEL_INDEX), as the second method takes it.
+    """
     vdd = corner["vdd"]
     ramp = ramp_time(slew)
-    span = window(slew, loads, corner["process"])
+    span = ramp + settle_time(max(loads), corner["process"])
     first = START
-    second = first + ramp + span
-    stop = second + ramp + span + MARGIN
-    side = dict(arc.side)
+    second = first + span
+    stop = second + span + MARGIN
     lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
     for index, load in enumerate(loads):
-        inputs = {pin: "high" if side.get(pin, 0) else "vss" for pin in cell.inputs}
-        inputs[arc.related] = f"in{index}"
-        nodes = copy_nodes(cell, index, inputs)
+        nodes = copy_nodes(cell, index, input_nodes(arc, cell, index))
         lines += [
             f"vdd{index} vdd{index} 0 {vdd}",
-            f"vin{index} in{index} 0 pwl(0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} "
-            f"{second:.6e} {vdd} {second + ramp:.6e} 0)",
+            f"vin{index} in{index} 0 pwl({ramp_source(vdd, first, second, ramp)})",
             f"x{index} {' '.join(nodes)} {arc.cell}",
             f"cload{index} {arc.pin.lower()}{index} 0 {load}p",
         ]
-    lines.append(f".tran 10p {stop:.6e} 0 {STEP_LIMIT:.3e}")
+    lines.append(f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {STEP_BASE:.3e}")
     lines += [".control", "run"]
-    out_rises_first = arc.sense == "positive_unate"
-    edges = (("first", "rise", first), ("second", "fall", second))
-    for index in range(len(loads)):
-        out = f"v({arc.pin.lower()}{index})"
-        for label, in_edge, start in edges:
-            rising = (in_edge == "rise") == out_rises_first
-            out_edge = "rise" if rising else "fall"
-            low, high = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
-            lines += [
-                f"meas tran delay_{label}_{index} trig v(in{index}) val={vdd * DELAY_THRESHOLD} {in_edge}=1 "
-                f"targ {out} val={vdd * DELAY_THRESHOLD} {out_edge}=1",
-                f"meas tran slew_{label}_{index} trig {out} val={vdd * low} {out_edge}=1 "
-                f"targ {out} val={vdd * high} {out_edge}=1",
-                f"meas tran supply_{label}_{index} integ i(vdd{index}) from={start:.6e} "
-                f"to={start + ramp + span:.6e}",
-                f"meas tran input_{label}_{index} integ i(vin{index}) from={start:.6e} "
-                f"to={start + ramp + span:.6e}",
-                f"meas tran end_{label}_{index} find {out} at={start + ramp + span - MARGIN:.6e}",
-            ]
+    edges = (("first", first, first + span), ("second", second, second + span))
+    fitted = {}
+    for index, load in enumerate(loads):
+        lines += measure_lines(arc, vdd, index, index, edges)
+        fitted[index] = ramp + settle_time(load, corner["process"])
+        lines += [f"meas tran fitted_{label}_{index} integ i(vdd{index}) from={start:.6e} to={start + fitted[index]:.6e}"
+                  for label, start, _ in edges]
     lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", {"first": first, "second": second, "window": ramp + span}
+    windows = {index: span for index in range(len(loads))}
+    return "\n".join(lines) + "\n", windows, fitted
+
+
+def arc_deck(arc, cell, corner, netlist, slews, loads):
+    """Every slew and load of one arc in one ngspice process, one copy of the cell.
+
+    Each transient has its own load, ramp, step limit and window: the ramp source and the load
+    capacitor are altered before each run, and its vectors are dropped once it is measured.
+    """
+    vdd = corner["vdd"]
+    steps = plan(loads, corner["process"])
+    nodes = copy_nodes(cell, 0, input_nodes(arc, cell, 0))
+    lines = header(f"{arc.cell} {arc.name}, every slew and load", corner, netlist)
+    lines += [
+        f"vdd0 vdd0 0 {vdd}",
+        f"vin0 in0 0 pwl({ramp_source(vdd, START, 2 * START, START / 2)})",
+        f"x0 {' '.join(nodes)} {arc.cell}",
+        f"cload0 {arc.pin.lower()}0 0 {loads[0]}p",
+        f".option {TRAN_OPTIONS}",
+        ".control",
+    ]
+    windows = {}
+    for slew_index, slew in enumerate(slews):
+        ramp = ramp_time(slew)
+        for load_index, load in enumerate(loads):
+            step, settle = steps[load]
+            span = ramp + settle
+            first = START
+            second = first + span
+            stop = second + span + MARGIN
+            key = f"{slew_index}_{load_index}"
+            windows[key] = span
+            lines += [
+                f"alter @vin0[pwl] = [ {ramp_source(vdd, first, second, ramp)} ]",
+                f"alter cload0 = {load * 1e-12:.6e}",
+                f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {step:.3e}",
+            ]
+            lines += measure_lines(arc, vdd, 0, key, (("first", first, first + span),
+                                                     ("second", second, second + span)))
+            lines.append("destroy all")
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
 
 
 def leakage_deck(cell, corner, netlist, states):

@@ -1,0 +1,186 @@
+import argparse
+import math
+import multiprocessing
+import os
+import sys
+import time
+
+from . import arcs as arcs_module
+from . import core, liberty, spice
+
+# Fixed arcs of the benchmark (process, cell, arc). The slow one is the full adder's slowest arc.
+ARCS = (
+    ("ss", "amble_fa_1", "Y_S_X0_CI1"),
+    ("ff", "amble_fa_1", "CI_CO_X0_Y1"),
+    ("tt", "amble_inxa2_1", "X_S_Y0_CI0"),
+)
+
+# A table point of the two methods may differ by 1% of the first method's value or by the
+# absolute limit of its kind, whichever is larger. The energy limit is a tenth of the smallest
+# magnitude in the first method's tables (-1.07 fJ, amble_fa_1 X to S rise at 1 fF).
+RELATIVE = 0.01
+ABSOLUTE = {"cell": 1e-3, "transition": 1e-3, "power": 1e-4}     # ns, ns, pJ
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+TABLES = TIMING + POWER
+
+METHODS = ("shared", "per_load")
+COUNTED = ("processes", "work", "points", "seconds")
+
+
+def table_kind(name):
+    for kind in ABSOLUTE:
+        if kind in name.split("_"):
+            return kind
+    raise ValueError(f"table {name} has no comparison limit")
+
+
+def differences(reference, candidate, names=TABLES):
+    """Points where candidate differs from reference by more than 1% and the absolute limit."""
+    misses = []
+    for name in names:
+        if name not in reference or name not in candidate:
+            raise ValueError(f"table {name} is missing")
+        first, second = reference[name], candidate[name]
+        if [len(row) for row in first] != [len(row) for row in second]:
+            raise ValueError(f"table {name} has different shapes")
+        limit = ABSOLUTE[table_kind(name)]
+        for row, values in enumerate(first):
+            for column, value in enumerate(values):
+                other = second[row][column]
+                gap = abs(other - value)
+                if gap > RELATIVE * abs(value) and gap > limit:
+                    misses.append((name, row, column, value, other))
+    return misses
+
+
+def largest_gap(reference, candidate, names):
+    """Largest relative gap between two sets of tables, with its table and absolute size."""
+    gaps = [(abs(other - value) / abs(value) if value else math.inf, abs(other - value), name)
+            for name in names for first, second in zip(reference[name], candidate[name])
+            for value, other in zip(first, second)]
+    if not gaps:
+        raise ValueError("no table point to compare")
+    return max(gaps)
+
+
+def find_arc(cell_name, name):
+    for arc in arcs_module.cell_arcs(cell_name):
+        if arc.name == name:
+            return arc
+    raise ValueError(f"{cell_name} has no arc {name}")
+
+
+def job(task):
+    method, corner, arc, slews, loads, netlist, folder = task
+    try:
+        if method == "leakage":
+            leakage, cost = core.leakage(arc.cell, corner, netlist, folder)
+            return task, leakage, cost, None
+        if method == "shared":
+            points, refitted, cost = core.shared_points(arc, corner, netlist, slews[0], loads, folder)
+            return task, (points, refitted), cost, None
+        results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder)
+        return task, results, cost, None
+    except (spice.SpiceError, OSError, ValueError) as error:
+        return task, None, None, str(error)
+
+
+def ratio_line(label, totals, key):
+    first, second = totals["shared"][key], totals["per_load"][key]
+    if second <= 0:
+        raise ValueError(f"{label}: the second method counts {second}")
+    return f"{label}: {first:.4g} against {second:.4g}, ratio {first / second:.2f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m amble_carry.characterise.bench")
+    parser.add_argument("--runs", default="build/char-bench")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    slews, loads = liberty.kit_grid()
+    by_process = {corner["process"]: corner for corner in core.corners()}
+
+    # JOBS (both methods in one pool, so that they share the machine)
+    tasks = []
+    for process, cell_name, arc_name in ARCS:
+        corner = by_process[process]
+        arc = find_arc(cell_name, arc_name)
+        netlist = os.path.join(args.netlists, cell_name + ".spice")
+        if not os.path.isfile(netlist):
+            print(f"{netlist}: no extracted netlist (run signoff extract)", file=sys.stderr)
+            return 1
+        base = os.path.join(args.runs, corner["name"], cell_name)
+        tasks.append(("leakage", corner, arc, slews, loads, netlist, os.path.join(base, f"{arc.name}_leakage")))
+        tasks.append(("per_load", corner, arc, slews, loads, netlist, os.path.join(base, arc.name, "per_load")))
+        for index, slew in enumerate(slews):
+            tasks.append(("shared", corner, arc, [slew], loads, netlist,
+                          os.path.join(base, arc.name, "shared", f"slew{index}")))
+
+    started = time.time()
+    found, errors = {}, []
+    totals = {method: {key: 0 for key in COUNTED} for method in METHODS}
+    with multiprocessing.Pool(args.workers) as pool:
+        for task, result, cost, error in pool.imap_unordered(job, tasks):
+            method, corner, arc, task_slews = task[:4]
+            if error:
+                errors.append(error)
+                continue
+            found[(method, corner["name"], arc, task_slews[0] if method == "shared" else None)] = result
+            if method in totals:
+                for key in COUNTED:
+                    totals[method][key] += cost[key]
+    if errors:
+        for error in errors:
+            print(error, file=sys.stderr)
+        return 1
+
+    # TABLES
+    status = 0
+    for process, cell_name, arc_name in ARCS:
+        corner = by_process[process]
+        arc = find_arc(cell_name, arc_name)
+        leakage = {tuple(sorted(state.items())): value
+                   for state, value in found[("leakage", corner["name"], arc, None)]}
+        shared = [found[("shared", corner["name"], arc, slew)] for slew in slews]
+        reference, _ = core.tables(arc, corner, [first for first, _ in shared], leakage, loads)
+        refitted, _ = core.tables(arc, corner, [fitted for _, fitted in shared], leakage, loads)
+        candidate, _ = core.tables(arc, corner, found[("per_load", corner["name"], arc, None)], leakage, loads)
+
+        # timing against the first method, energy over the same window
+        misses = differences(reference, candidate, TIMING) + differences(refitted, candidate, POWER)
+        label = f"char-bench: {corner['name']} {cell_name} {arc_name}"
+        timing = largest_gap(reference, candidate, TIMING)
+        energy = largest_gap(refitted, candidate, POWER)
+        window = largest_gap(reference, refitted, POWER)
+        print(f"{label}: {len(misses)} of {len(TABLES) * len(slews) * len(loads)} points past 1% and the "
+              f"absolute limit; largest gaps {100 * timing[0]:.2f}% ({timing[1] * 1e3:.2f} ps) in {timing[2]}, "
+              f"{100 * energy[0]:.2f}% ({energy[1] * 1e3:.3f} fJ) in {energy[2]}")
+        print(f"{label}: each load's own window against the first method's moves energy by up to "
+              f"{100 * window[0]:.2f}% ({window[1] * 1e3:.3f} fJ) in {window[2]}")
+        for name, row, column, value, other in misses:
+            print(f"char-bench: miss {cell_name} {arc_name} {name}[{row}][{column}]: {value:.6g} against {other:.6g}")
+            status = 1
+
+    # COST
+    count = len(ARCS)
+    for method in METHODS:
+        total = totals[method]
+        print(f"char-bench: {method}: {total['processes']} ngspice processes, {total['work'] / count:.4g} "
+              f"transistor-iterations, {total['points'] / count:.4g} time points and "
+              f"{total['seconds'] / count:.1f} core-seconds an arc")
+    try:
+        for label, key in (("transistor-iterations", "work"), ("core-seconds", "seconds"),
+                           ("ngspice processes", "processes")):
+            print("char-bench: " + ratio_line(label, totals, key))
+    except ValueError as error:
+        print(f"char-bench: {error}", file=sys.stderr)
+        return 1
+    print(f"char-bench: {len(tasks)} runs in {time.time() - started:.0f} s with {args.workers} workers")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

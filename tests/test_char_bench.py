@@ -1,0 +1,133 @@
+import pytest
+
+from amble_carry.characterise import bench, spice
+
+NAMES = bench.TABLES
+
+
+def tables(delay=0.5, energy=0.01):
+    """One-point tables: a delay and transition in ns, an energy in pJ."""
+    values = {name: [[energy if name.endswith("power") else delay]] for name in NAMES}
+    return values
+
+
+def changed(name, value, base=None):
+    result = base or tables()
+    result = {key: [row[:] for row in rows] for key, rows in result.items()}
+    result[name][0][0] = value
+    return result
+
+
+# COMPARISON LIMITS
+def test_equal_tables_pass():
+    assert bench.differences(tables(), tables()) == []
+
+
+def test_just_past_one_percent_fails():
+    # 500 ps: 1% is 5 ps, over the 1 ps limit
+    assert [miss[0] for miss in bench.differences(tables(), changed("cell_rise", 0.50506))] == ["cell_rise"]
+    assert bench.differences(tables(), changed("cell_rise", 0.50494)) == []
+
+
+def test_just_past_one_picosecond_fails():
+    # 50 ps: 1% is 0.5 ps, under the 1 ps limit
+    base = tables(delay=0.05)
+    assert [miss[0] for miss in bench.differences(base, changed("fall_transition", 0.05101, base))] == \
+        ["fall_transition"]
+    assert bench.differences(base, changed("fall_transition", 0.05099, base)) == []
+
+
+def test_just_past_the_energy_limit_fails():
+    base = tables(energy=-0.00107)
+    assert [miss[0] for miss in bench.differences(base, changed("rise_power", -0.00118, base))] == ["rise_power"]
+    assert bench.differences(base, changed("rise_power", -0.00098, base)) == []
+
+
+def test_a_miss_is_seen_in_both_orders():
+    low, high = tables(), changed("cell_fall", 0.52)
+    assert len(bench.differences(low, high)) == 1
+    assert len(bench.differences(high, low)) == 1
+
+
+def test_missing_table_fails():
+    broken = tables()
+    del broken["fall_power"]
+    with pytest.raises(ValueError, match="fall_power is missing"):
+        bench.differences(tables(), broken)
+
+
+def test_tables_of_different_shapes_fail():
+    broken = changed("cell_rise", 0.5)
+    broken["cell_rise"] = [[0.5, 0.6]]
+    with pytest.raises(ValueError, match="different shapes"):
+        bench.differences(tables(), broken)
+
+
+def test_unknown_table_has_no_limit():
+    with pytest.raises(ValueError, match="no comparison limit"):
+        bench.table_kind("rise_constraint")
+
+
+# STEP AND WINDOW OF EACH LOAD
+def test_each_load_gets_the_same_pick_in_either_order():
+    forward = spice.plan([0.001, 0.3], "ss")
+    backward = spice.plan([0.3, 0.001], "ss")
+    assert forward == backward
+    assert forward[0.001] != forward[0.3]
+
+
+def test_small_load_keeps_the_short_step_and_window():
+    step, settle = spice.plan([0.001], "ss")[0.001]
+    assert step == pytest.approx(5.15e-12)
+    assert settle == pytest.approx(0.822e-9)
+    step, settle = spice.plan([0.0648], "ss")[0.0648]
+    assert step == pytest.approx(14.72e-12)
+    step, settle = spice.plan([0.3], "ss")[0.3]
+    assert step == pytest.approx(20e-12)
+    assert settle == pytest.approx(7.4e-9)
+
+
+def test_unknown_process_has_no_window():
+    with pytest.raises(KeyError):
+        spice.plan([0.001], "nokit")
+
+
+# THE FIXED ARCS
+def test_benchmark_arcs_exist_at_every_corner():
+    assert sorted(process for process, _, _ in bench.ARCS) == ["ff", "ss", "tt"]
+    for _, cell, name in bench.ARCS:
+        assert bench.find_arc(cell, name).name == name
+
+
+def test_unknown_arc_fails():
+    with pytest.raises(ValueError, match="has no arc"):
+        bench.find_arc("amble_fa_1", "X_S_Y2_CI0")
+
+
+def test_ratio_of_a_zero_count_fails():
+    totals = {"shared": {"work": 10}, "per_load": {"work": 0}}
+    with pytest.raises(ValueError, match="counts 0"):
+        bench.ratio_line("work", totals, "work")
+
+
+def test_slow_arc_is_the_full_adders_slowest():
+    """By the last point (slowest ramp, largest load) of the committed slow Liberty."""
+    import os
+    from amble_carry import verilog
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    path = os.path.join(root, "views", "lib", "amble_carry_slow_1p08V_125C.lib")
+    library = verilog.groups(open(path).read(), path)[0]
+    cell = [group for group in library[3] if group[0] == "cell" and group[1] == "amble_fa_1"][0]
+    delays = []
+    for pin in (group for group in cell[3] if group[0] == "pin"):
+        for timing in (group for group in pin[3] if group[0] == "timing"):
+            when = verilog.attribute(timing[2], "when")
+            if not when:
+                continue
+            for name in ("cell_rise", "cell_fall"):
+                table = [group for group in timing[3] if group[0] == name][0]
+                last = float(table[2].replace("\\", "").split('"')[-2].split(",")[-1])
+                delays.append((last, verilog.attribute(timing[2], "related_pin"), pin[1], when))
+    slowest = max(delays)
+    arc = bench.find_arc("amble_fa_1", [name for process, _, name in bench.ARCS if process == "ss"][0])
+    assert (slowest[1], slowest[2], slowest[3]) == (arc.related, arc.pin, arc.when)
