@@ -30,7 +30,7 @@ The plan of the first release was read by three reviewers before any cell was dr
    * - R4
      - Characterisation of 366 arcs at about 23 s each, with sign-off and the block, reaches 52 to 60 minutes of CI on 8 cores and far more on 2.
      - high
-     - Only sensitising side states are simulated, seven loads share one transient, slow and fast corners run first. The 2-core miss stays written down in the budget.
+     - Only sensitising side states are simulated, seven loads share one transient, slow and fast corners run first. The 2-core miss stays written down in the budget. The shared transient was later replaced (R9).
      - ``.ci/run`` prints each stage's time, and the characteriser prints its transient count and core-seconds an arc.
    * - R5
      - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
@@ -52,3 +52,28 @@ The plan of the first release was read by three reviewers before any cell was dr
      - medium
      - Targets per drive, kept as targets and not limits.
      - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 19 sites against its target of 12 and amble_fa_1 is 22 against 18. The kit equivalent's area is not in the datasheet yet.
+
+Review of the second plan
+-------------------------
+
+After the first two cells landed, the plan changed in characterisation cost, in the pin and diffusion rows of the row template and in the block's density. One reviewer read the change. The rows that the characterisation work covers are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - Splitting the shared deck of seven loads into one transient a load gives only 1.5 to 2.5 times less work, because the 1 fF load needs the fine step over its whole window.
+     - high
+     - Each load's transient has its own window and step limit, and every transient of an arc runs in one ngspice process. Inner-node switching is caught by a tighter charge tolerance instead of a short step for every load.
+     - ``make char-bench``, run by ``.ci/run``, runs both methods side by side on three fixed arcs, prints the ratios and fails on a table point past its limit. On commit 0cd4d66 the work ratio was 3.82 and the core-second ratio 4.34, so the row ``release:char:work`` stands on ``signoff/pending``.
+   * - R10
+     - Time points leave out ngspice's start-up of about 0.32 s, so a method of one process a load would look cheap while spending 12 minutes on starts.
+     - medium
+     - The characteriser counts the processes it starts beside the transistor-iterations, and the transients of an arc share one process (96 processes for 90 arcs, against 636).
+     - The characteriser's cost lines in ``make lib`` and the benchmark's process ratio, both printed by ``.ci/run``. ``tests/test_characterise.py`` holds the count reader to a missing and a garbled report.

@@ -159,6 +159,15 @@ def test_corners_come_slow_and_fast_first():
     assert [corner["process"] for corner in core.corners(os.path.join(ROOT, core.LIMITS))] == ["ss", "ff", "tt"]
 
 
+# NO LIMIT BY COUNT
+def test_ngspice_offers_no_transient_iteration_limit(tmp_path):
+    """The characteriser has no time-out because ngspice has no total limit to use in its place."""
+    deck = "* itl5\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.option itl5=10\n.tran 10p 2n\n.end\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert "option itl5 is currently unsupported" in result.stdout + result.stderr
+
+
 # ONE THREAD A RUN
 def test_characterisation_ngspice_runs_one_thread(tmp_path):
     corner = [corner for corner in core.corners(os.path.join(ROOT, core.LIMITS)) if corner["process"] == "tt"][0]

@@ -16,8 +16,8 @@ ARCS = (
 )
 
 # A table point of the two methods may differ by 1% of the first method's value or by the
-# absolute limit of its kind, whichever is larger. The energy limit is a tenth of the smallest
-# magnitude in the first method's tables (-1.07 fJ, amble_fa_1 X to S rise at 1 fF).
+# absolute limit of its kind, whichever is larger. The energy limit is under a tenth of the smallest
+# load's C V^2 (1.44 fJ at 1.2 V).
 RELATIVE = 0.01
 ABSOLUTE = {"cell": 1e-3, "transition": 1e-3, "power": 1e-4}     # ns, ns, pJ
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
