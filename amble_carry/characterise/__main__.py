@@ -11,7 +11,6 @@ from . import arcs as arcs_module
 from . import core, liberty, spice
 
 GENERATOR = "amble_carry.characterise"
-PROGRESS = 48                   # transients between progress lines
 
 
 def job(task):
@@ -100,22 +99,19 @@ def main(argv=None):
     transients = arcs * len(slews) * len(loads)
     started = time.time()
     results, errors, costs = {}, [], []
-    done, reported = 0, 0
+    done = 0
     with multiprocessing.Pool(args.workers) as pool:
         for key, result, cost, error in pool.imap_unordered(job, tasks):
             if error:
                 errors.append(error)
                 continue
-            if key[0] == "arc":
-                results[(key[0], key[1]["name"], key[2], key[3][0])] = result
-                done += len(slews) * len(loads)
-            else:
-                results[(key[0], key[1]["name"], key[2], None)] = result
             costs.append(cost)
-            if done - reported >= PROGRESS or done == transients and reported < done:
-                print(f"characterisation: {done} of {transients} transients done, {time.time() - started:.0f} s",
-                      flush=True)
-                reported = done
+            if key[0] == "leakage":
+                results[(key[0], key[1]["name"], key[2], None)] = result
+                continue
+            results[(key[0], key[1]["name"], key[2], key[3][0])] = result
+            done += len(slews) * len(loads)
+            print(f"characterisation: {done} of {transients} transients done, {time.time() - started:.0f} s", flush=True)
     if errors:
         for error in errors:
             print(error, file=sys.stderr)

@@ -136,7 +136,7 @@ def measure_lines(arc, vdd, index, key, edges):
 
 
 def shared_deck(arc, cell, corner, netlist, slew, loads):
-    """The first method: one transient of seven copies of the cell, one a load, on one ramp up and down.
+    """The first method: one transient of seven copies of the cell, one for each load, on one ramp up and down.
 
     Every copy takes the step of the smallest load and the window of the largest. The benchmark keeps
     it to compare with the method that the characteriser uses. Each copy's supply charge is also taken
