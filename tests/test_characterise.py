@@ -159,6 +159,36 @@ def test_corners_come_slow_and_fast_first():
     assert [corner["process"] for corner in core.corners(os.path.join(ROOT, core.LIMITS))] == ["ss", "ff", "tt"]
 
 
+# COUNTS AGAINST A SECOND COUNT
+RC_DECK = """* two transients of one rc
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 10p 4n 0 20p
+alter c1 = 2e-12
+tran 10p 8n 0 20p
+rusage all
+.endc
+.end
+"""
+
+
+def test_time_points_equal_the_rows_of_every_transient(tmp_path):
+    output = spice.run(str(tmp_path / "run"), RC_DECK)
+    rows = [int(value) for value in re.findall(r"No\. of Data Rows : (\d+)", output.text)]
+    assert len(rows) == 2
+    assert spice.counts(output.text)["points"] == sum(rows)
+
+
+def test_cpu_seconds_of_a_run_that_burns_half_a_second(fake_ngspice, tmp_path):
+    """CPU time, not wall time: a busy child of 0.5 CPU seconds reads about 0.5 s on any load."""
+    fake_ngspice('python3 -c "import time\nstart = time.process_time()\n'
+                 'while time.process_time() - start < 0.5: pass"')
+    output = spice.run(str(tmp_path / "run"), "* deck\n.end\n")
+    assert 0.45 <= output.seconds <= 0.8
+
+
 # NO LIMIT BY COUNT
 def test_ngspice_offers_no_transient_iteration_limit(tmp_path):
     """The characteriser has no time-out because ngspice has no total limit to use in its place."""
