@@ -131,3 +131,18 @@ def test_slow_arc_is_the_full_adders_slowest():
     slowest = max(delays)
     arc = bench.find_arc("amble_fa_1", [name for process, _, name in bench.ARCS if process == "ss"][0])
     assert (slowest[1], slowest[2], slowest[3]) == (arc.related, arc.pin, arc.when)
+
+
+# LARGEST GAP
+def test_largest_gap_in_either_position():
+    base = {"cell_rise": [[0.5, 0.5]], "cell_fall": [[0.5, 0.5]]}
+    first = {"cell_rise": [[0.51, 0.5]], "cell_fall": [[0.5, 0.52]]}
+    second = {"cell_rise": [[0.52, 0.5]], "cell_fall": [[0.5, 0.51]]}
+    assert bench.largest_gap(base, first, ("cell_rise", "cell_fall"))[2] == "cell_fall"
+    assert bench.largest_gap(base, second, ("cell_rise", "cell_fall"))[2] == "cell_rise"
+    assert bench.largest_gap(base, second, ("cell_rise", "cell_fall"))[0] == pytest.approx(0.04)
+
+
+def test_largest_gap_of_nothing_fails():
+    with pytest.raises(ValueError, match="no table point"):
+        bench.largest_gap({"cell_rise": []}, {"cell_rise": []}, ("cell_rise",))
