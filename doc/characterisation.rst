@@ -83,7 +83,7 @@ Cost
 The characteriser counts its own work in figures that do not depend on the machine:
 
 * simulator work, the Newton iterations of each process (ngspice's ``rusage`` report, "Total iterations", summed over its analyses) times the transistors that each iteration evaluates (copies of the cell times the transistors of its extracted netlist). Every iteration loads every transistor's model, and in one deck of the first method (slow corner, amble_fa_1 X to S with Y and CI low, 2.507 ns) loading took 19.9 s of the 22.6 s of analysis;
-* time points, from the same report. They are printed but not used as the cost, because a time point takes one or several iterations;
+* time points, from the same report. They are printed but not used as the cost, because a time point takes one or several iterations. Weighted by the transistors, time points fall 4.11 times on the benchmark's arcs, but iterations only 3.82 times, because the longer steps of the method by load take more iterations each;
 * ngspice processes started, each of which costs about 0.32 s before its first time point.
 
 It also prints the CPU seconds of its ngspice processes (user and system time of each child) and the wall time. These depend on the machine and are never gated. The characterisation of both drawn cells at the three corners (90 arcs) measured, on one 8-core machine of this project:
@@ -120,7 +120,7 @@ It also prints the CPU seconds of its ngspice processes (user and system time of
      - 228 s
      -
 
-At 19.5 core-seconds an arc, the 366 arcs of the first release take 14.9 minutes on 8 cores and 59.6 minutes on 2. The CI runs of commits 7c2f6af and fbe8c07 measured 21.4 and 21.8 core-seconds an arc (252 s and 254 s with 8 workers), which project to at most 16.6 minutes on 8 cores and 66.4 on 2. The counts of simulator work, time points and processes were the same in every run.
+At 19.5 core-seconds an arc, the 366 arcs of the first release take 14.9 minutes on 8 cores and 59.6 minutes on 2. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 measured 21.4, 21.8 and 20.8 core-seconds an arc (242 s to 254 s with 8 workers), which project to at most 16.6 minutes on 8 cores and 66.4 on 2. The counts of simulator work, time points and processes were the same in every run.
 
 Benchmark
 ---------
@@ -146,7 +146,7 @@ Benchmark
 For each method it prints the processes, transistor-iterations, time points and core-seconds an arc, and the ratios. It fails when a delay or slew point of the two methods differs by more than 1% and 1 ps, or an energy point by more than 1% and 0.1 fJ (under a tenth of the smallest load's C V^2, 1.44 fJ at 1.2 V). Energy is compared over the same window, which the first method's deck also integrates for every copy, so that the comparison sees the step and not the window. The effect of the window is printed apart. On commit 0cd4d66 the run measured:
 
 * no point past the limits. The largest gaps were 1.45% (0.29 ps) in a fast-corner slew and 0.069 fJ in energy;
-* 3.82 times less simulator work, 4.34 times fewer core-seconds and 7 times fewer processes. The CI runs of commits 7c2f6af and fbe8c07 gave the same counts and 4.21 and 4.39 times fewer core-seconds;
+* 3.82 times less simulator work, 4.34 times fewer core-seconds and 7 times fewer processes. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 gave the same counts and 4.21, 4.39 and 4.05 times fewer core-seconds;
 * energy moved by the window up to 0.32 fJ (1.48%) at the slow corner and 0.18 fJ (11%) for a 1.6 fJ entry of amble_inxa2_1 at the typical corner.
 
 The work ratio misses the factor of four asked of the method, and the window's energy effect misses the 1% against the first method. Both stand on ``signoff/pending``, with the projection for a 2-core machine, on which characterisation alone would take about an hour.

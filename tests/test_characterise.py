@@ -100,7 +100,7 @@ def test_garbled_count_fails():
 def test_work_weighs_iterations_by_transistors():
     output = spice.Output(RUSAGE, 2.5)
     assert spice.cost(output, 7 * 28, "deck") == {"processes": 1, "iterations": 3567, "points": 1683,
-                                                 "work": 3567 * 196, "seconds": 2.5}
+                                                 "work": 3567 * 196, "point_work": 1683 * 196, "seconds": 2.5}
 
 
 def test_devices_count_the_transistors(tmp_path):

@@ -25,7 +25,7 @@ POWER = ("rise_power", "fall_power")
 TABLES = TIMING + POWER
 
 METHODS = ("shared", "per_load")
-COUNTED = ("processes", "work", "points", "seconds")
+COUNTED = ("processes", "work", "point_work", "points", "seconds")
 
 
 def table_kind(name):
@@ -172,8 +172,8 @@ def main(argv=None):
               f"transistor-iterations, {total['points'] / count:.4g} time points and "
               f"{total['seconds'] / count:.1f} core-seconds an arc")
     try:
-        for label, key in (("transistor-iterations", "work"), ("core-seconds", "seconds"),
-                           ("ngspice processes", "processes")):
+        for label, key in (("transistor-iterations", "work"), ("time points weighted by transistors", "point_work"),
+                           ("core-seconds", "seconds"), ("ngspice processes", "processes")):
             print("char-bench: " + ratio_line(label, totals, key))
     except ValueError as error:
         print(f"char-bench: {error}", file=sys.stderr)

@@ -324,7 +324,8 @@ def cost(output, transistors, where):
     """Work of one ngspice process: Newton iterations times the transistors each one evaluates."""
     found = counts(output.text, where)
     return {"processes": 1, "iterations": found["iterations"], "points": found["points"],
-            "work": found["iterations"] * transistors, "seconds": output.seconds}
+            "work": found["iterations"] * transistors, "point_work": found["points"] * transistors,
+            "seconds": output.seconds}
 
 
 def currents(text, count, where="ngspice output"):
