@@ -16,14 +16,18 @@ export CORNERS = slow fast
 export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
-# FLOORPLAN (the platform's power ring wants a core of 100 um or more)
-export DIE_AREA  = 0 0 160 160
-export CORE_AREA = 20 20 140 140
-export PLACE_DENSITY = 0.35
+# FLOORPLAN (a square core for 50% utilisation, with the platform's power ring in the 20 um margin).
+# At 55% the core of today's bank was too narrow for the stock grid (PDN-0185, 52.92 um of room for
+# 53.6 um of TopMetal2 straps).
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 20
+export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(AMBLE_ROOT)/block/make_tracks.tcl
 export FASTROUTE_TCL = $(AMBLE_ROOT)/block/fastroute.tcl
 export POST_PDN_TCL = $(AMBLE_ROOT)/block/dont_touch.tcl
 
-# Decap cells break M1.b next to the cells, so only fill cells fill the rows.
+# Only fill cells fill the rows. The flow fills after detailed routing, and decap cells placed then
+# can break M1.b against routed Metal1 (platform notes of signoff help closing).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1

@@ -32,13 +32,13 @@ Flow
 * The flow repairs at the slow and fast corners (CORNERS = slow fast), with our slow and fast Liberty next to the kit's.
 * The adder cells are marked dont_touch after the power grid is built (``block/dont_touch.tcl``). Marked earlier, they are skipped by the global connections and their supply pins stay open, which sign-off's LVS reports.
 * Routing tracks lie on the cells' pin grid, 0.48 um across and 0.42 um up, on Metal1 to Metal5, with a layer adjustment of 0.3.
-* The rows are filled with fill cells only, because decap cells break M1.b.
-* The core is 120 um square, because the platform's power ring wants a core of 100 um or more.
+* The rows are filled with fill cells only. The flow fills after detailed routing, and the platform notes of ``signoff help closing`` say that decap cells placed then can break M1.b against the routed Metal1, while placed before detailed routing they are clean. Our cells are not the reason.
+* The core is square and sized by the flow for 50% utilisation of the synthesised cells (CORE_UTILIZATION = 50), with a 20 um margin for the platform's power ring, and the placer runs at PLACE_DENSITY 0.65. At 55% the core of today's bank was too narrow for the platform's stock power grid (PDN-0185: 52.92 um of room for 53.6 um of TopMetal2 straps).
 
 Results
 -------
 
-Run of ``make block`` on 2026-12-20, after the commit that adds the block, with a 5 ns clock (``block/adder_bank.sdc``):
+Run of ``make block`` on 2026-12-20 with the floorplan above (the commit that sizes the core by utilisation), on 8 cores, with a 5 ns clock (``block/adder_bank.sdc``):
 
 .. list-table::
    :header-rows: 1
@@ -46,17 +46,23 @@ Run of ``make block`` on 2026-12-20, after the commit that adds the block, with 
    * - figure
      - value
    * - flow time
-     - 49 s on 8 cores
+     - 124 s on 8 cores
+   * - core
+     - 3375 um2 (58.1 um square), die 100 um square
    * - instance area
-     - 2295.2 um2
+     - 2268.0 um2
    * - utilisation
-     - 16.4%
+     - 67.2%
    * - standard cells (fill excluded)
      - 110
    * - worst setup slack, slow corner
-     - 2.15 ns
+     - 2.14 ns
    * - routed check of ``signoff`` (uses, LVS, DRC)
-     - pass, 1428 devices match
+     - pass
+   * - the kit's antenna deck (``tests/test_antenna.py``)
+     - 0 markers over 31 rules
+
+The utilisation is higher than the 50% that sized the core. The floorplan reported an effective utilisation of 53.6%, and 59% for the 2005 um2 of synthesised cells. The timing repair and the clock tree then added 30 buffers and 5 clock buffers (263 um2). The kit cells that the placer put beside ours were sg13g2_fill_2 (6 times), sg13g2_fill_1 (4), sg13g2_dfrbpq_1 (2), sg13g2_and3_1 and sg13g2_tiehi. ``library.abuts`` in ``signoff/amble.toml`` names these with the other cells that fill and finish rows (sg13g2_decap_4, sg13g2_decap_8, sg13g2_tielo) and the block's most common cell (sg13g2_buf_1), so that the abutment check of ``signoff`` covers them on every run (82 junctions).
 
 The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.96 ns at the slow corner. ``python -m amble_carry.block_report`` prints the figures of the last run, and ``.ci/run`` prints them in every CI run.
 
