@@ -204,8 +204,11 @@ def extract(path, signals=SIGNALS):
             raise AbstractError(f"{path}: label {name} of cell {cell.name} is on two unconnected nets")
         island_names[island] = name
 
-    # PINS
+    # PINS (a signal's Metal1.pin pad, the one a router should use, with the rest of its metal in OBS;
+    # a supply's whole metal, as the kit's cells give them)
+    pads = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1.pin"]))).merged()
     pins = []
+    obstructions = {}
     for name in list(signals) + list(SUPPLIES):
         owned = [island for island, label in island_names.items() if label == name]
         if not owned:
@@ -217,10 +220,19 @@ def extract(path, signals=SIGNALS):
             pin = Pin(name, signals[name], "SIGNAL", gate_area, diff_area)
         for island in owned:
             for index in groups[island]:
-                pin.ports.setdefault(pieces[index].layer, []).extend(pieces[index].boxes)
+                piece = pieces[index]
+                if piece.layer != "Metal1" or name in SUPPLIES:
+                    pin.ports.setdefault(piece.layer, []).extend(piece.boxes)
+                    continue
+                metal = db.Region(piece.polygon)
+                for polygon in (metal & pads).each():
+                    pin.ports.setdefault("Metal1", []).extend(decompose(polygon, "Metal1", cell.name))
+                for polygon in (metal - pads).each():
+                    obstructions.setdefault("Metal1", []).extend(decompose(polygon, "Metal1", cell.name))
+        if "Metal1" not in pin.ports and name in signals:
+            raise AbstractError(f"{path}: pin {name} of cell {cell.name} has no Metal1.pin pad")
         pins.append(pin)
 
-    obstructions = {}
     for island, group in enumerate(groups):
         if island in island_names:
             continue

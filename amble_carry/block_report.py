@@ -4,7 +4,13 @@ import os
 import re
 import sys
 
+import klayout.db as db
+
+from .tech import LAYERS
+
 RESULTS = os.path.join("build", "block", "flow")
+FINAL_GDS = os.path.join("build", "block", "6_final.gds")
+TRACK_PITCH = 480                   # nm, the Metal2 tracks of block/make_tracks.tcl
 SUBPATH = ("ihp-sg13g2", "adder_bank", "base")
 FIGURES = {
     "area_um2": "finish__design__instance__area",
@@ -34,6 +40,36 @@ def slowest_setup_slack(text, corner="slow", where="report"):
     return min(slacks)
 
 
+def pad_access(path, prefix="amble_", pitch=TRACK_PITCH):
+    """Via1 cuts on the signal pads of our cells in a routed GDS, and those off the Metal2 tracks.
+
+    A signal pad is an upright Metal1.pin shape. The rails are pads too, but lie flat.
+    """
+    if not os.path.isfile(path):
+        raise ReportError(f"{path}: no routed GDS")
+    layout = db.Layout()
+    layout.read(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ReportError(f"{path}: {len(tops)} top cells")
+    top = tops[0]
+    cuts = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))
+    pad_layer = layout.layer(*LAYERS["Metal1.pin"])
+    cells = total = off_grid = 0
+    for instance in top.each_inst():
+        if not instance.cell.name.startswith(prefix):
+            continue
+        cells += 1
+        pads = [shape.box for shape in instance.cell.shapes(pad_layer).each() if shape.box.height() > shape.box.width()]
+        for pad in db.Region(pads).transformed(instance.cplx_trans).each():
+            for cut in cuts.interacting(db.Region(pad)).each():
+                total += 1
+                off_grid += cut.bbox().center().x % pitch != 0
+    if not cells:
+        raise ReportError(f"{path}: no {prefix}* cell")
+    return total, off_grid
+
+
 def figures(flow=RESULTS):
     metrics = os.path.join(flow, "logs", *SUBPATH, "6_report.json")
     finish = os.path.join(flow, "reports", *SUBPATH, "6_finish.rpt")
@@ -58,6 +94,7 @@ def figures(flow=RESULTS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amble_carry.block_report")
     parser.add_argument("--flow", default=RESULTS)
+    parser.add_argument("--gds", default=FINAL_GDS)
     args = parser.parse_args(argv)
     try:
         found = figures(args.flow)
@@ -66,6 +103,12 @@ def main(argv=None):
         return 1
     print(f"block: area {found['area_um2']:.1f} um2, utilisation {100 * found['utilisation']:.1f}%, "
           f"{found['cells']} cells, worst setup slack {found['slow_setup_slack_ns']:.2f} ns at the slow corner")
+    try:
+        total, off_grid = pad_access(args.gds)
+    except ReportError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"block: {total} Via1 cuts on the signal pads of our cells, {off_grid} off the 0.48 um Metal2 tracks")
     return 0
 
 

@@ -38,7 +38,7 @@ Flow
 Results
 -------
 
-Run of ``make block`` on 2026-12-20 with the floorplan above (the commit that sizes the core by utilisation), on 8 cores, with a 5 ns clock (``block/adder_bank.sdc``):
+Run of ``make block`` on 2026-12-20 with the floorplan above and the LEF whose signal pins are the Metal1 pads (the commit that declares them so), on 8 cores, with a 5 ns clock (``block/adder_bank.sdc``):
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ Run of ``make block`` on 2026-12-20 with the floorplan above (the commit that si
    * - figure
      - value
    * - flow time
-     - 124 s on 8 cores
+     - 100 s on 8 cores
    * - core
      - 3375 um2 (58.1 um square), die 100 um square
    * - instance area
@@ -56,15 +56,17 @@ Run of ``make block`` on 2026-12-20 with the floorplan above (the commit that si
    * - standard cells (fill excluded)
      - 110
    * - worst setup slack, slow corner
-     - 2.14 ns
+     - 2.12 ns
    * - routed check of ``signoff`` (uses, LVS, DRC)
      - pass
    * - the kit's antenna deck (``tests/test_antenna.py``)
      - 0 markers over 31 rules
+   * - Via1 cuts on the signal pads of our cells
+     - 40, one for each pin, none off the 0.48 um Metal2 tracks
 
 The utilisation is higher than the 50% that sized the core. The floorplan reported an effective utilisation of 53.6%, and 59% for the 2005 um2 of synthesised cells. The timing repair and the clock tree then added 30 buffers and 5 clock buffers (263 um2). The kit cells that the placer put beside ours were sg13g2_fill_2 (6 times), sg13g2_fill_1 (4), sg13g2_dfrbpq_1 (2), sg13g2_and3_1 and sg13g2_tiehi. ``library.abuts`` in ``signoff/amble.toml`` names these with the other cells that fill and finish rows (sg13g2_decap_4, sg13g2_decap_8, sg13g2_tielo) and the block's most common cell (sg13g2_buf_1), so that the abutment check of ``signoff`` covers them on every run (82 junctions).
 
-The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.96 ns at the slow corner. ``python -m amble_carry.block_report`` prints the figures of the last run, and ``.ci/run`` prints them in every CI run.
+The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.96 ns at the slow corner. ``python -m amble_carry.block_report`` prints the figures of the last run, with the Via1 cuts on our signal pads and those off the 0.48 um tracks, and ``.ci/run`` prints them in every CI run. The run before the pads became the pins (the CI run of commit 22c2ae7, at 16% utilisation) had 30 cuts on our pads for 40 pins, so ten pins were reached off their pads, on metal that the LEF then declared as PIN too.
 
 ``tests/test_block.py`` simulates build/block/6_final.v in Icarus with our Verilog views and the kit's models, over all 65,536 operand pairs of every built adder, against the bit-level rule of its cells taken from the catalogue (and against A + B for the exact adder).
 

@@ -60,7 +60,7 @@ widths only t3 qualifies. The parser does not check this rule, and the kit's
 DRC reports a violation as Cnt.e. We narrow devices where more gate tracks are needed, as
 amble_inxa2_1 does with ``wn 0.64`` and ``wp 1.00`` to open t2 and t4.
 
-Pins are vertical Metal1 on x = k × 0.48 um. Every pin must cover at least two
+Pins are vertical Metal1 on x = k × 0.48 um. Each pin is also drawn on Metal1.pin, and the LEF abstract (``amble_carry/abstract.py``) declares that pad as the signal's PIN and puts the rest of the net's Metal1 in OBS, as the kit's cells do for their inputs. The supplies keep all their metal in the PIN. Every pin must cover at least two
 Metal2 tracks, so that the router can land a Via1 on it. The Metal2 tracks lie
 at multiples of 0.42 um from 0.84 um to 2.94 um, and a pin covers a track when
 it reaches 0.145 um past the track centre on both sides.

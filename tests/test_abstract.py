@@ -52,6 +52,13 @@ def macro(text, name):
     return re.search(r"SIZE (.*) ;", body).group(1), pins
 
 
+def obstructions(text, name):
+    body = re.search(rf"^MACRO {name}\n(.*?)^END {name}\n", text, re.S | re.M).group(1)
+    block = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
+    boxes = re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block.group(1)) if block else []
+    return db.Region([db.DBox(*map(float, corners)).to_itype(0.001) for corners in boxes])
+
+
 def run(tmp_path, gds):
     target = abstract.write_abstract(str(tmp_path / "lef"), str(gds), KIT_SIGNALS)
     with open(target) as stream:
@@ -69,8 +76,17 @@ def test_matches_kit(kit_layout, kit_lef, tmp_path, cell_name):
     kit_size, kit_pins = macro(kit_lef, cell_name)
     assert size == kit_size
     assert pins.keys() == kit_pins.keys()
+    covered = obstructions(ours, cell_name)
+    pads = db.Region(kit_layout.cell(cell_name).begin_shapes_rec(kit_layout.layer(8, 2))).merged()
     for name, (_, kit_region) in kit_pins.items():
-        assert (kit_region - pins[name][1]).is_empty(), name
+        ours_region = pins[name][1]
+        # every metal of the kit's pin is in our abstract, as our pin or as OBS
+        assert (kit_region - ours_region - covered).is_empty(), name
+        if name in abstract.SUPPLIES:
+            assert (kit_region - ours_region).is_empty(), name
+        else:
+            # a signal pin is exactly the kit's Metal1.pin pad of that net
+            assert (ours_region ^ (pads & kit_region)).is_empty(), name
 
 
 def test_antenna_areas(kit_layout, tmp_path):
@@ -125,3 +141,32 @@ def test_size_without_a_size_statement_fails(tmp_path):
         abstract.read_size(str(lef))
     with pytest.raises(abstract.AbstractError, match="missing.lef"):
         abstract.read_size(str(tmp_path / "missing.lef"))
+
+
+# PINS ARE PADS
+def test_signal_pin_without_a_pad_fails(kit_layout, tmp_path):
+    gds = flat_copy(kit_layout, tmp_path, "sg13g2_inv_1", drop=[(8, 2)])
+    with pytest.raises(abstract.AbstractError, match="has no Metal1.pin pad"):
+        abstract.extract(str(gds), KIT_SIGNALS)
+
+
+def test_drawn_cell_pins_are_their_pads():
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    gds = os.path.join(root, "build", "gds", "amble_inxa2_1.gds")
+    assert os.path.isfile(gds), "run make layout first"
+    found = abstract.extract(gds)
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.top_cells()[0]
+    pads = db.Region(cell.begin_shapes_rec(layout.layer(8, 2))).merged()
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
+    shapes = db.Region()
+    for pin in found.pins:
+        ports = db.Region(pin.ports["Metal1"])
+        shapes += ports
+        if pin.use == "SIGNAL":
+            assert (ports ^ (pads & ports)).is_empty() and not ports.is_empty(), pin.name
+            assert len(pin.ports["Metal1"]) == 1, pin.name          # one pad, no inner wire
+    shapes += db.Region(found.obstructions["Metal1"])
+    assert (metal ^ shapes.merged()).is_empty()

@@ -1,6 +1,7 @@
 import json
 import os
 
+import klayout.db as db
 import pytest
 
 from amble_carry import block_report
@@ -58,3 +59,36 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(block_report.ReportError, match="6_report.json"):
         block_report.figures(str(tmp_path))
+
+
+# VIA1 ON OUR PADS
+def routed(tmp_path, cell_name="amble_case"):
+    """Two instances of a cell with an upright pad and a flat rail, and cuts on both pads and the rail."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    cell.shapes(layout.layer(8, 2)).insert(db.Box(0, 500, 210, 1200))       # upright signal pad
+    cell.shapes(layout.layer(8, 2)).insert(db.Box(0, -220, 960, 220))       # flat rail
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(400, 0))))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(1300, 0))))
+    for x in (480, 1400, 960):                                              # on grid, off grid, rail
+        y = 0 if x == 960 else 800
+        top.shapes(layout.layer(19, 0)).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
+    path = tmp_path / "routed.gds"
+    layout.write(str(path))
+    return str(path)
+
+
+def test_cuts_on_pads_on_and_off_the_tracks(tmp_path):
+    assert block_report.pad_access(routed(tmp_path)) == (2, 1)
+
+
+def test_block_without_our_cells_fails(tmp_path):
+    with pytest.raises(block_report.ReportError, match="no amble_\\* cell"):
+        block_report.pad_access(routed(tmp_path, "kit_case"))
+
+
+def test_missing_routed_gds_fails(tmp_path):
+    with pytest.raises(block_report.ReportError, match="no routed GDS"):
+        block_report.pad_access(str(tmp_path / "none.gds"))
