@@ -56,7 +56,7 @@ The plan of the first release was read by three reviewers before any cell was dr
 Review of the second plan
 -------------------------
 
-After the first two cells landed, the plan changed in characterisation cost, in the pin and diffusion rows of the row template and in the block's density. One reviewer read the change. The rows that the characterisation work covers are listed here.
+After the first two cells landed, the plan changed in characterisation cost, in the pin and diffusion rows of the row template and in the block's density. One reviewer read the change. The rows covered so far are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,8 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - medium
      - The characteriser counts the processes it starts beside the transistor-iterations, and the transients of an arc share one process (96 processes for 90 arcs, against 636).
      - The characteriser's cost lines in ``make lib`` and the benchmark's process ratio, both printed by ``.ci/run``. ``tests/test_characterise.py`` holds the count reader to a missing and a garbled report.
+   * - R11
+     - The pin row asked for reach on the stock 0.42 um Metal2 grid only, while the block flow keeps 0.48 um tracks, so a pad could meet the one and miss the other.
+     - medium
+     - Pin tracks at x = k * 0.48 um, and every pad also meets the stock grid.
+     - ``tests/test_pin_access.py`` counts the placements from the LEF on both grids, in R0 and MY, and holds every drawn pin to the bar. S, CO and Y of both drawn cells miss the stock-grid bar and stand as listed misses, with the row ``release:pins:stock_grid`` on ``signoff/pending``.

@@ -65,6 +65,13 @@ Metal2 tracks, so that the router can land a Via1 on it. The Metal2 tracks lie
 at multiples of 0.42 um from 0.84 um to 2.94 um, and a pin covers a track when
 it reaches 0.145 um past the track centre on both sides.
 
+Pin access
+----------
+
+``python -m amble_carry.pin_access LEF...`` counts, from the LEF, the placements at which each signal pin takes a Via1 on a Metal2 track: on the 0.48 um grid of our block flow and on the platform's stock grid of 0.42 um, whose tracks meet a cell at one of seven site offsets, in R0 and MY. A Via1 counts when its Metal1 landing (the via with 0.01 um of enclosure, and 0.05 um at two opposite ends, upright or flat) overlaps the pad within the pad's height, and keeps 0.18 um from every other Metal1 rectangle of the LEF that does not touch the pad. That is stricter than the rule where a far piece of the pin's own net is near, and it leaves notches out. Every pin must land on the 0.48 um grid, outputs at all seven stock offsets and inputs at five or more, in both orientations.
+
+On the kit's LEF the count gives all seven offsets for every pin of sg13g2_xor2_1, and 3, 6 and 6 for the inputs A1, A2 and B1 of sg13g2_a21oi_1. On today's LEF of amble_inxa2_1 and amble_fa_1, X and CI land everywhere, S and CO at 5 of 7 stock offsets and Y at 3 of 7. Those misses are listed in ``tests/test_pin_access.py`` and on ``signoff/pending``.
+
 Statements
 ----------
 

@@ -1,0 +1,118 @@
+import os
+
+import pytest
+
+from amble_carry import pin_access
+from amble_carry.tech import kit_path
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DRAWN = ("amble_inxa2_1", "amble_fa_1")
+
+# Listed misses: pins of the drawn cells that do not yet reach their bar on the stock grid
+# (signoff/pending, release:pins:stock_grid). Each runs as a strict xfail, so a fix shows up.
+MISSES = {
+    ("amble_inxa2_1", "Y"): "3 of 7 offsets on the stock grid, 5 needed",
+    ("amble_inxa2_1", "S"): "5 of 7 offsets on the stock grid, 7 needed",
+    ("amble_inxa2_1", "CO"): "5 of 7 offsets on the stock grid, 7 needed",
+    ("amble_fa_1", "Y"): "3 of 7 offsets on the stock grid, 5 needed",
+    ("amble_fa_1", "S"): "5 of 7 offsets on the stock grid, 7 needed",
+    ("amble_fa_1", "CO"): "5 of 7 offsets on the stock grid, 7 needed",
+}
+
+CASE = """MACRO case
+  SIZE 4.8 BY 3.78 ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 1 1.61 2 ;
+    END
+  END A
+  OBS
+    LAYER Metal1 ;
+      RECT 0.5 0.5 {edge} 2.5 ;
+  END
+END case
+"""
+
+
+# SPACING AT THE LANDING
+def test_landing_that_keeps_the_space_counts():
+    # the only track, 1.44 um, takes a landing from 1.335 um, 0.18 um from the obstacle
+    macro = pin_access.read_lef(CASE.format(edge="1.155"))["case"]
+    assert pin_access.placements(macro, "A", 480, False) == ([0], 1)
+
+
+def test_landing_short_of_the_space_by_5_nm_does_not_count():
+    macro = pin_access.read_lef(CASE.format(edge="1.16"))["case"]
+    assert pin_access.placements(macro, "A", 480, False) == ([], 1)
+
+
+def test_mirror_is_seen():
+    # 4.865 um wide, the mirrored pad is centred on the track at 3.36 um, so its landing needs no room
+    macro = pin_access.read_lef(CASE.format(edge="1.16").replace("SIZE 4.8 BY", "SIZE 4.865 BY"))["case"]
+    assert pin_access.placements(macro, "A", 480, False) == ([], 1)
+    assert pin_access.placements(macro, "A", 480, True) == ([0], 1)
+
+
+def test_stock_grid_has_seven_offsets():
+    macro = pin_access.read_lef(CASE.format(edge="0.6"))["case"]
+    assert pin_access.placements(macro, "A", 420, False)[1] == 7
+
+
+# BROKEN INPUT
+def test_garbled_rectangle_fails():
+    with pytest.raises(pin_access.LefError, match="cannot read"):
+        pin_access.read_lef(CASE.format(edge="1.1x"))
+
+
+def test_text_without_macro_fails():
+    with pytest.raises(pin_access.LefError, match="no MACRO"):
+        pin_access.read_lef("VERSION 5.7 ;\n")
+
+
+def test_macro_without_size_fails():
+    with pytest.raises(pin_access.LefError, match="no SIZE"):
+        pin_access.read_lef(CASE.format(edge="0.6").replace("  SIZE 4.8 BY 3.78 ;\n", ""))
+
+
+def test_pin_without_metal1_fails():
+    macro = pin_access.read_lef(CASE.format(edge="0.6").replace("LAYER Metal1 ;\n        RECT",
+                                                                  "LAYER Metal2 ;\n        RECT"))["case"]
+    with pytest.raises(pin_access.LefError, match="no Metal1"):
+        pin_access.placements(macro, "A", 480, False)
+
+
+def test_missed_offsets_are_named():
+    rows = [("S", "OUTPUT", "stock", "R0", [0, 1, 2, 3, 6], 7), ("A", "INPUT", "stock", "MY", [0, 1, 2, 3, 4], 7),
+            ("A", "INPUT", "block", "R0", [], 1)]
+    assert pin_access.misses(rows) == [("S", "stock", "R0", 5, 7, [4, 5]), ("A", "block", "R0", 0, 1, [0])]
+
+
+# THE KIT'S CELLS
+def test_kit_xor2_pins_land_at_every_offset():
+    with open(kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")) as handle:
+        macro = pin_access.read_lef(handle.read(), "kit")["sg13g2_xor2_1"]
+    rows = pin_access.report(macro)
+    assert pin_access.misses(rows) == []
+    assert all(len(landed) == count for _, _, _, _, landed, count in rows)
+
+
+# THE DRAWN CELLS
+def cases():
+    for cell in DRAWN:
+        for pin in ("X", "Y", "CI", "S", "CO"):
+            marks = [pytest.mark.xfail(strict=True, reason=MISSES[(cell, pin)])] if (cell, pin) in MISSES else []
+            yield pytest.param(cell, pin, marks=marks, id=f"{cell}-{pin}")
+
+
+@pytest.mark.parametrize("cell, pin", list(cases()))
+def test_drawn_pin_lands_on_both_grids(cell, pin):
+    path = os.path.join(ROOT, "build", "lef", f"{cell}.lef")
+    assert os.path.isfile(path), "run make lef first"
+    with open(path) as handle:
+        macro = pin_access.read_lef(handle.read(), path)[cell]
+    rows = pin_access.report(macro, [pin])
+    for row in rows:
+        print(f"{cell} {row[0]} {row[2]} grid {row[3]}: {len(row[4])} of {row[5]}")
+    assert pin_access.misses(rows) == []
