@@ -10,7 +10,7 @@ from .tech import LAYERS
 
 RESULTS = os.path.join("build", "block", "flow")
 FINAL_GDS = os.path.join("build", "block", "6_final.gds")
-TRACK_PITCH = 480                   # nm, the Metal2 tracks of block/make_tracks.tcl
+TRACK_PITCH = 0.48                  # um, the Metal2 tracks of block/make_tracks.tcl
 SUBPATH = ("ihp-sg13g2", "adder_bank", "base")
 FIGURES = {
     "area_um2": "finish__design__instance__area",
@@ -53,6 +53,7 @@ def pad_access(path, prefix="amble_", pitch=TRACK_PITCH):
     if len(tops) != 1:
         raise ReportError(f"{path}: {len(tops)} top cells")
     top = tops[0]
+    step = round(pitch / layout.dbu)
     cuts = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))
     pad_layer = layout.layer(*LAYERS["Metal1.pin"])
     cells = total = off_grid = 0
@@ -64,7 +65,7 @@ def pad_access(path, prefix="amble_", pitch=TRACK_PITCH):
         for pad in db.Region(pads).transformed(instance.cplx_trans).each():
             for cut in cuts.interacting(db.Region(pad)).each():
                 total += 1
-                off_grid += cut.bbox().center().x % pitch != 0
+                off_grid += cut.bbox().center().x % step != 0
     if not cells:
         raise ReportError(f"{path}: no {prefix}* cell")
     return total, off_grid
