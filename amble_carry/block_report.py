@@ -6,11 +6,10 @@ import sys
 
 import klayout.db as db
 
-from .tech import LAYERS
+from .tech import LAYERS, PIN_PITCH
 
 RESULTS = os.path.join("build", "block", "flow")
 FINAL_GDS = os.path.join("build", "block", "6_final.gds")
-TRACK_PITCH = 0.48                  # um, the Metal2 tracks of block/make_tracks.tcl
 SUBPATH = ("ihp-sg13g2", "adder_bank", "base")
 FIGURES = {
     "area_um2": "finish__design__instance__area",
@@ -40,7 +39,7 @@ def slowest_setup_slack(text, corner="slow", where="report"):
     return min(slacks)
 
 
-def pad_access(path, prefix="amble_", pitch=TRACK_PITCH):
+def pad_access(path, prefix="amble_", pitch=PIN_PITCH):
     """Via1 cuts on the signal pads of our cells in a routed GDS, and those off the Metal2 tracks.
 
     A signal pad is an upright Metal1.pin shape. The rails are pads too, but lie flat.

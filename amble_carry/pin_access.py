@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 
 from . import tech
 
-SITE = 480                  # nm
-GRIDS = {"block": 480, "stock": 420}        # Metal2 track pitch (nm) of our block flow and of the platform
+SITE = round(tech.SITE_WIDTH * 1000)                    # nm
+GRIDS = {"block": round(tech.PIN_PITCH * 1000),          # Metal2 track pitch (nm) of our block flow
+         "stock": round(tech.M2_TRACK_PITCH * 1000)}     # and of the platform
 OFFSETS = 7                 # site offsets against the stock grid: 7 sites make 8 tracks
-STEP = 5                    # manufacturing grid (nm)
+STEP = round(tech.GRID * 1000)
 
 VIA = round(tech.V1_A * 1000)
 SIDE = round(tech.V1_C * 1000)

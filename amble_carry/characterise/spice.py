@@ -111,6 +111,13 @@ def ramp_source(vdd, first, second, ramp):
     return f"0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} {second:.6e} {vdd} {second + ramp:.6e} 0"
 
 
+def edge_windows(span):
+    """First and second edge windows of a transient whose window after each edge start is span (s),
+    and its stop time."""
+    first, second = START, START + span
+    return (("first", first, first + span), ("second", second, second + span)), second + span + MARGIN
+
+
 def measure_lines(arc, vdd, index, key, edges):
     """Delay, slew, supply and input charge, and end level of both edges of copy index.
 
@@ -145,9 +152,8 @@ def shared_deck(arc, cell, corner, netlist, slew, loads):
     vdd = corner["vdd"]
     ramp = ramp_time(slew)
     span = ramp + settle_time(max(loads), corner["process"])
-    first = START
-    second = first + span
-    stop = second + span + MARGIN
+    edges, stop = edge_windows(span)
+    first, second = edges[0][1], edges[1][1]
     lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
     for index, load in enumerate(loads):
         nodes = copy_nodes(cell, index, input_nodes(arc, cell, index))
@@ -159,7 +165,6 @@ def shared_deck(arc, cell, corner, netlist, slew, loads):
         ]
     lines.append(f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {STEP_BASE:.3e}")
     lines += [".control", "run"]
-    edges = (("first", first, first + span), ("second", second, second + span))
     fitted = {}
     for index, load in enumerate(loads):
         lines += measure_lines(arc, vdd, index, index, edges)
@@ -195,18 +200,15 @@ def arc_deck(arc, cell, corner, netlist, slews, loads):
         for load_index, load in enumerate(loads):
             step, settle = steps[load]
             span = ramp + settle
-            first = START
-            second = first + span
-            stop = second + span + MARGIN
+            edges, stop = edge_windows(span)
             key = f"{slew_index}_{load_index}"
             windows[key] = span
             lines += [
-                f"alter @vin0[pwl] = [ {ramp_source(vdd, first, second, ramp)} ]",
+                f"alter @vin0[pwl] = [ {ramp_source(vdd, edges[0][1], edges[1][1], ramp)} ]",
                 f"alter cload0 = {load * 1e-12:.6e}",
                 f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {step:.3e}",
             ]
-            lines += measure_lines(arc, vdd, 0, key, (("first", first, first + span),
-                                                     ("second", second, second + span)))
+            lines += measure_lines(arc, vdd, 0, key, edges)
             lines.append("destroy all")
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
