@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from .tech import LAYERS, PIN_PITCH
+from .tech import LAYERS, PIN_PITCH, ROW_HEIGHT
 
 RESULTS = os.path.join("build", "block", "flow")
 FINAL_GDS = os.path.join("build", "block", "6_final.gds")
@@ -42,7 +42,8 @@ def slowest_setup_slack(text, corner="slow", where="report"):
 def pad_access(path, prefix="amble_", pitch=PIN_PITCH):
     """Via1 cuts on the signal pads of our cells in a routed GDS, and those off the Metal2 tracks.
 
-    A signal pad is an upright Metal1.pin shape. The rails are pads too, but lie flat.
+    A signal pad is a Metal1.pin shape clear of the rails, upright or flat. The rails are pads too,
+    and each reaches past the row's edge at y = 0 or y = ROW_HEIGHT.
     """
     if not os.path.isfile(path):
         raise ReportError(f"{path}: no routed GDS")
@@ -53,6 +54,7 @@ def pad_access(path, prefix="amble_", pitch=PIN_PITCH):
         raise ReportError(f"{path}: {len(tops)} top cells")
     top = tops[0]
     step = round(pitch / layout.dbu)
+    top_edge = round(ROW_HEIGHT / layout.dbu)
     cuts = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))
     pad_layer = layout.layer(*LAYERS["Metal1.pin"])
     cells = total = off_grid = 0
@@ -60,7 +62,8 @@ def pad_access(path, prefix="amble_", pitch=PIN_PITCH):
         if not instance.cell.name.startswith(prefix):
             continue
         cells += 1
-        pads = [shape.box for shape in instance.cell.shapes(pad_layer).each() if shape.box.height() > shape.box.width()]
+        pads = [polygon for polygon in db.Region(instance.cell.shapes(pad_layer)).each()
+                if polygon.bbox().bottom > 0 and polygon.bbox().top < top_edge]
         for pad in db.Region(pads).transformed(instance.cplx_trans).each():
             for cut in cuts.interacting(db.Region(pad)).each():
                 total += 1

@@ -88,15 +88,17 @@ def clear(box, obstacles):
     return True
 
 
-def lands(pad, obstacles, track):
+def lands(pad, obstacles, track, sides):
     """True when a Via1 centred on the track takes a Metal1 landing that joins the pad.
 
     The landing is the via with its enclosure, upright or flat. It lies within the pad's height and
-    overlaps the pad across, and where it leaves the pad it keeps the space to every obstacle.
+    within the cell's sides (x0, x1), overlaps the pad across, and where it leaves the pad it keeps
+    the space to every obstacle. Beyond the sides lies the neighbour's metal, which the LEF does not
+    show.
     """
     for width, height in ((VIA + 2 * SIDE, VIA + 2 * END), (VIA + 2 * END, VIA + 2 * SIDE)):
         x0, x1 = track - width // 2, track + width // 2
-        if x1 <= pad[0] or x0 >= pad[2]:
+        if x1 <= pad[0] or x0 >= pad[2] or x0 < sides[0] or x1 > sides[1]:
             continue
         for bottom in range(pad[1], pad[3] - height + 1, STEP):
             if clear((x0, bottom, x1, bottom + height), obstacles):
@@ -128,7 +130,8 @@ def placements(macro, pin, pitch, mirror):
             obstacles = [rect for rect in others if not touches(rect, pad)]
             first = (pad[0] - VIA + shift) // pitch
             last = (pad[2] + VIA + shift) // pitch + 1
-            if any(lands(pad, obstacles, number * pitch - shift) for number in range(first, last + 1)):
+            if any(lands(pad, obstacles, number * pitch - shift, (0, macro.width))
+                   for number in range(first, last + 1)):
                 hit = True
                 break
         if hit:

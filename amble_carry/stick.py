@@ -53,11 +53,15 @@ class Wire:
 @dataclass
 class Pin:
     net: str
-    at: str
-    start: str
-    end: str
+    at: str                  # x of a vertical pin; for a horizontal pin its lower edge
+    start: str               # y0 of a vertical pin; for a horizontal pin its upper edge
+    end: str                 # y1 of a vertical pin
     wide: bool
     line: int
+    horizontal: bool = False
+    x0: str = ""             # ends of a horizontal pin
+    x1: str = ""
+    width: float = 0.0       # a wide vertical pin's width, when not the 0.26 um strip
 
 
 @dataclass
@@ -71,6 +75,7 @@ class Diagram:
     islands: list = field(default_factory=list)
     align: tuple = ("d0", "k1")
     spaces: dict = field(default_factory=dict)
+    ends: dict = field(default_factory=dict)            # gate -> (Activ edge to gate edge, line)
     pads: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     pins: list = field(default_factory=list)
@@ -128,6 +133,8 @@ def parse(text, path="<stick>"):
             diagram.align = (words[1], words[2])
         elif keyword == "space" and len(words) == 3 and re.fullmatch(r"g\d+", words[1]):
             diagram.spaces[int(words[1][1:])] = (_number(words[2], number, fail), number)
+        elif keyword == "end" and len(words) == 3 and re.fullmatch(r"g\d+", words[1]):
+            diagram.ends[int(words[1][1:])] = (_number(words[2], number, fail), number)
         elif keyword == "gate" and 3 <= len(words) <= 6:
             diagram.pads.append(_pad(words, number, fail))
         elif keyword == "wire" and len(words) in (6, 7) and words[2] in ("h", "v"):
@@ -135,10 +142,17 @@ def parse(text, path="<stick>"):
                 fail(number, f"unknown wire option {words[6]!r}")
             diagram.wires.append(Wire(words[1], words[2] == "v", words[3], words[4], words[5],
                                       len(words) == 7, number))
+        elif keyword == "pin" and len(words) == 7 and words[2] == "h":
+            diagram.pins.append(Pin(words[1], words[3], words[4], "", False, number, True, words[5], words[6]))
         elif keyword == "pin" and len(words) in (5, 6):
+            pin = Pin(words[1], words[2], words[3], words[4], len(words) == 6, number)
             if len(words) == 6 and words[5] != "wide":
-                fail(number, f"unknown pin option {words[5]!r}")
-            diagram.pins.append(Pin(words[1], words[2], words[3], words[4], len(words) == 6, number))
+                if not re.fullmatch(r"\d*\.\d+", words[5]):
+                    fail(number, f"unknown pin option {words[5]!r}")
+                pin.width = _number(words[5], number, fail)
+                if pin.width < tech.STRIP_WIDTH - 1e-6:
+                    fail(number, f"pin {words[1]} of {pin.width} um is narrower than a {tech.STRIP_WIDTH} um bar")
+            diagram.pins.append(pin)
         else:
             fail(number, f"cannot read {line!r}")
 
@@ -233,9 +247,13 @@ def _check_references(diagram, fail):
         if pad.gate >= gates:
             fail(pad.line, f"gate {pad.gate} does not exist ({gates} gates)")
     for wire in diagram.wires + diagram.pins:
-        vertical = getattr(wire, "vertical", True)
-        kinds = (X_PLACE, Y_PLACE, Y_PLACE) if vertical else (Y_PLACE, X_PLACE, X_PLACE)
-        for word, kind in zip((wire.at, wire.start, wire.end), kinds):
+        if getattr(wire, "horizontal", False):
+            words, kinds = (wire.at, wire.start, wire.x0, wire.x1), (Y_PLACE, Y_PLACE, X_PLACE, X_PLACE)
+        else:
+            vertical = getattr(wire, "vertical", True)
+            words = (wire.at, wire.start, wire.end)
+            kinds = (X_PLACE, Y_PLACE, Y_PLACE) if vertical else (Y_PLACE, X_PLACE, X_PLACE)
+        for word, kind in zip(words, kinds):
             if not kind.fullmatch(word):
                 what = "a place across" if kind is X_PLACE else "a track or height"
                 fail(wire.line, f"{word!r} is not {what}")
@@ -259,9 +277,10 @@ class Plan:
         for island in diagram.islands:
             nodes_n, nodes_p = island.nodes["n"], island.nodes["p"]
             left = 0.0 if right is None else right + island.gap
-            start_ext = extension(nodes_n[0], nodes_p[0])
-            end_ext = extension(nodes_n[-1], nodes_p[-1])
             first_gate, first_node = len(self.gate_x), len(self.node_x)
+            last_gate = first_gate + len(island.gates["n"]) - 1
+            start_ext = self._end(first_gate, extension(nodes_n[0], nodes_p[0]))
+            end_ext = self._end(last_gate, extension(nodes_n[-1], nodes_p[-1]))
             self.node_x.append(left + tech.CNT_C + tech.CNT_A / 2)
             x = left + start_ext + half
             for index in range(len(island.gates["n"])):
@@ -278,6 +297,10 @@ class Plan:
             right = x + half + end_ext
             self.node_x.append(right - tech.CNT_C - tech.CNT_A / 2)
             self.islands.append((first_gate, len(self.gate_x) - 1, first_node, left, start_ext, end_ext))
+
+        for gate, (_, line) in diagram.ends.items():
+            if not any(gate in (first, last) for first, last, *_ in self.islands):
+                raise StickError(f"{diagram.path}:{line}: g{gate} is not the first or last gate of an island")
 
         # shift everything so that the aligned place lands where asked
         self.gate_x = [round(x, 4) for x in self.gate_x]
@@ -298,6 +321,14 @@ class Plan:
                              f"under {tech.EDGE_MARGIN} um from the cell's side")
         if least > self.width + 1e-6:
             raise StickError(f"{diagram.path}: the devices need {least:.3f} um, more than {sites} sites")
+
+    def _end(self, gate, least):
+        """Activ from the island's edge to the near edge of its first or last gate."""
+        asked, line = self.diagram.ends.get(gate, (0, 0))
+        if asked and asked < least - 1e-6:
+            raise StickError(f"{self.diagram.path}:{line}: end of g{gate} of {asked} um is under the "
+                             f"{least} um that its contacts need")
+        return max(least, asked)
 
     def x(self, word):
         match = re.fullmatch(r"([gdk])(\d+)([+-]\d*\.?\d+)?", word)
@@ -378,13 +409,22 @@ def draw(diagram, cell):
     for pad in diagram.pads:
         for row in pad.rows:
             pad_rows.setdefault((pad.gate, row), pad)
-    half_pad = tech.POLY_PAD / 2
+    # a bridge joins two whole gates of one net, and one of them carries the contact
+    bridged = set()
+    for first, second, _, line in diagram.bridges:
+        nets = {plan.gate_nets(first), plan.gate_nets(second)}
+        if len(nets) != 1 or len(set(next(iter(nets)))) != 1:
+            raise StickError(f"{diagram.path}:{line}: bridge joins gates {first} and {second} of nets "
+                             f"{sorted(nets)}, not one net")
+        for gate, other in ((first, second), (second, first)):
+            if any(pad.gate == other for pad in diagram.pads):
+                bridged.add(gate)
     for index, x in enumerate(plan.gate_x):
         net_n, net_p = plan.gate_nets(index)
         n_top = tech.NMOS_BOTTOM + plan.gate_width("n", index)
         p_bottom = tech.PMOS_TOP - plan.gate_width("p", index)
         pad_n, pad_p = pad_rows.get((index, "n")), pad_rows.get((index, "p"))
-        if pad_n is None and pad_p is None:
+        if pad_n is None and pad_p is None and index not in bridged:
             raise StickError(f"{diagram.path}: gate {index} ({net_n}) has no contact")
         if net_n == net_p:
             primitives.add_box(cell, "GatPoly", x - half_gate, n_top, x + half_gate, p_bottom)
@@ -418,8 +458,11 @@ def draw(diagram, cell):
     # Kit devices bring Metal1.pin and GatPoly.pin shapes of their own. They go before the cell's
     # pins are drawn, so that only labelled cell pins remain.
     flatten(cell, drop=tech.DEVICE_MARKERS)
+    labelled = set()
     for pin in diagram.pins:
-        _pin(cell, plan, pin)
+        # a net's second pin overlaps its first (a bar and its widening) and takes no second label
+        _pin(cell, plan, pin, pin.net not in labelled)
+        labelled.add(pin.net)
     for net, y in (("VSS", 0.0), ("VDD", tech.ROW_HEIGHT)):
         half = tech.RAIL_WIDTH / 2
         primitives.add_box(cell, "Metal1.pin", 0, y - half, plan.width, y + half)
@@ -460,10 +503,15 @@ def pin_tracks(y0, y1):
     return tracks
 
 
-def _pin(cell, plan, pin):
+def _pin(cell, plan, pin, label=True):
+    if pin.horizontal:
+        _flat_pin(cell, plan, pin, label)
+        return
     x = plan.x(pin.at)
     sites = x / tech.PIN_PITCH
-    if abs(sites - round(sites)) > 1e-6:
+    # An input pad stands on the pin grid. A wide output bar lies over its diffusion contacts, and
+    # its reach on both Metal2 grids is counted from the LEF (amble_carry.pin_access).
+    if not pin.wide and abs(sites - round(sites)) > 1e-6:
         raise StickError(f"{plan.diagram.path}:{pin.line}: pin {pin.net} at x = {x} um is off the "
                          f"{tech.PIN_PITCH} um grid")
     half_wire = tech.WIRE_WIDTH / 2
@@ -474,10 +522,46 @@ def _pin(cell, plan, pin):
     if len(tracks) < tech.PIN_MIN_TRACKS:
         raise StickError(f"{plan.diagram.path}:{pin.line}: pin {pin.net} from y = {y0} to {y1} um covers "
                          f"{len(tracks)} Metal2 tracks, fewer than {tech.PIN_MIN_TRACKS}")
-    half = (tech.STRIP_WIDTH if pin.wide else tech.PIN_WIDTH) / 2
+    half = (pin.width or (tech.STRIP_WIDTH if pin.wide else tech.PIN_WIDTH)) / 2
     primitives.add_box(cell, "Metal1", x - half, y0, x + half, y1)
     primitives.add_box(cell, "Metal1.pin", x - half, y0, x + half, y1)
-    _label(cell, pin.net, x, (y0 + y1) / 2)
+    if label:
+        _label(cell, pin.net, x, (y0 + y1) / 2)
+
+
+def flat_reach(x0, x1):
+    """Pin-grid places k * 0.48 um whose whole input window a flat Via1 landing reaches on a pad."""
+    half = tech.V1_A / 2 + tech.V1_C1
+    low, high = x0 + half, x1 - half
+    places = []
+    k = max(0, int((low + tech.PIN_REACH) // tech.PIN_PITCH))
+    while k * tech.PIN_PITCH - tech.PIN_REACH <= high + 1e-6:
+        place = round(k * tech.PIN_PITCH, 4)
+        if low - 1e-6 <= place - tech.PIN_REACH and place + tech.PIN_REACH <= high + 1e-6:
+            places.append(place)
+        k += 1
+    return places
+
+
+def _flat_pin(cell, plan, pin, label=True):
+    """Horizontal pin pad. A flat Via1 landing fits its height and reaches 0.48k +- PIN_REACH."""
+    half_wire = tech.WIRE_WIDTH / 2
+    edges = []
+    for word, side in ((pin.at, -1), (pin.start, +1)):
+        y = plan.y(word)
+        edges.append(y + side * half_wire if word in tech.TRACKS else y)
+    y0, y1 = sorted(edges)
+    x0, x1 = sorted((plan.x(pin.x0), plan.x(pin.x1)))
+    where = f"{plan.diagram.path}:{pin.line}: pin {pin.net}"
+    if y1 - y0 < tech.PIN_WIDTH - 1e-6:
+        raise StickError(f"{where} is {y1 - y0:.3f} um high, under the {tech.PIN_WIDTH} um of a flat Via1 landing")
+    if not flat_reach(x0, x1):
+        raise StickError(f"{where} from x = {x0} to {x1} um reaches no k * {tech.PIN_PITCH} um "
+                         f"+- {tech.PIN_REACH} um with a Via1")
+    primitives.add_box(cell, "Metal1", x0, y0, x1, y1)
+    primitives.add_box(cell, "Metal1.pin", x0, y0, x1, y1)
+    if label:
+        _label(cell, pin.net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
 def _label(cell, net, x, y):

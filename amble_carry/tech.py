@@ -96,7 +96,9 @@ PSD_PMOS_BOTTOM = 1.76
 PSD_PMOS_TOP = 3.60
 PSD_TAP_HALF = 0.18           # ptap pSD from -0.18 to 0.18
 PSD_OVERHANG = 0.07           # past the cell's sides
-EDGE_MARGIN = ACT_B / 2       # Activ to the cell's side, so that two cells abut
+# Activ to the cell's side: half of Act.b, so that two cells abut, and pSD.c inside the row's pSD,
+# which overhangs the side by PSD_OVERHANG (0.11 um, as the kit keeps)
+EDGE_MARGIN = round(max(ACT_B / 2, PSD_C - PSD_OVERHANG), 4)
 
 # DEVICE ROWS
 NMOS_BOTTOM = PSD_TAP_HALF + PSD_J                     # 0.48
@@ -122,6 +124,9 @@ M2_TRACK_PITCH = 0.42
 PIN_Y_RANGE = (0.84, 2.94)
 PIN_MIN_TRACKS = 2
 PIN_WIDTH = V1_A + 2 * V1_C                            # 0.21, room for a Via1
+# An input's Via1 range covers k * 0.48 um plus or minus this, so that the pin lands at five of the
+# seven site offsets of the platform's stock 0.42 um Metal2 grid (design review R11)
+PIN_REACH = 0.12
 
 # WIDTH TARGETS (sites), not limits
 WIDTH_TARGET = {

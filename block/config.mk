@@ -16,11 +16,12 @@ export CORNERS = slow fast
 export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
-# FLOORPLAN (a square core for 50% utilisation, with the platform's power ring in the 20 um margin).
-# At 55% the core of today's bank was too narrow for the stock grid (PDN-0185, 52.92 um of room for
-# 53.6 um of TopMetal2 straps).
+# FLOORPLAN (a core for 50% utilisation, with the platform's power ring in the 20 um margin).
+# The stock grid's TopMetal2 straps need 53.6 um of core height (PDN-0185). With the relaid cells a
+# square core at 50% is 14 rows, 52.92 um, high and fails, as a square core at 55% did before; 10%
+# taller than wide, it is 15 rows (56.70 um).
 export CORE_UTILIZATION = 50
-export CORE_ASPECT_RATIO = 1
+export CORE_ASPECT_RATIO = 1.1
 export CORE_MARGIN = 20
 export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(AMBLE_ROOT)/block/make_tracks.tcl

@@ -33,12 +33,12 @@ Flow
 * The adder cells are marked dont_touch after the power grid is built (``block/dont_touch.tcl``). Marked earlier, they are skipped by the global connections and their supply pins stay open, which sign-off's LVS reports.
 * Routing tracks lie on the cells' pin grid, 0.48 um across and 0.42 um up, on Metal1 to Metal5, with a layer adjustment of 0.3.
 * The rows are filled with fill cells only. The flow fills after detailed routing, and the platform notes of ``signoff help closing`` say that decap cells placed then can break M1.b against the routed Metal1, while placed before detailed routing they are clean. Our cells are not the reason.
-* The core is square and sized by the flow for 50% utilisation of the synthesised cells (CORE_UTILIZATION = 50), with a 20 um margin for the platform's power ring, and the placer runs at PLACE_DENSITY 0.65. At 55% the core of today's bank was too narrow for the platform's stock power grid (PDN-0185: 52.92 um of room for 53.6 um of TopMetal2 straps).
+* The core is sized by the flow for 50% utilisation of the synthesised cells (CORE_UTILIZATION = 50), with a 20 um margin for the platform's power ring, and the placer runs at PLACE_DENSITY 0.65. The platform's stock power grid needs 53.6 um of core height for its TopMetal2 straps (PDN-0185). With the relaid cells a square core at 50% is 14 rows (52.92 um) high and fails, so the core is 10% taller than wide (CORE_ASPECT_RATIO = 1.1), which gives 15 rows (56.70 um). Before the relayout, a square core at 55% failed the same way.
 
 Results
 -------
 
-Run of ``make block`` on 2026-12-20 with the floorplan above and the LEF whose signal pins are the Metal1 pads (the commit that declares them so), on 8 cores, with a 5 ns clock (``block/adder_bank.sdc``):
+Run of ``make block`` on 2026-12-20 with the floorplan above, the relaid cells (15 and 18 sites, flat input pads) and their Liberty, on 8 cores, with a 5 ns clock (``block/adder_bank.sdc``). The ``signoff`` and antenna rows come from the runs of ``signoff run`` and ``tests/test_antenna.py`` on that block, in the same session:
 
 .. list-table::
    :header-rows: 1
@@ -46,27 +46,29 @@ Run of ``make block`` on 2026-12-20 with the floorplan above and the LEF whose s
    * - figure
      - value
    * - flow time
-     - 100 s on 8 cores
+     - 40 s, the sum of the stage times in the flow's log, on 8 cores
    * - core
-     - 3375 um2 (58.1 um square), die 100 um square
+     - 3184 um2 (56.16 um wide, 56.70 um high), die 96.4 um by 102.1 um
    * - instance area
-     - 2268.0 um2
+     - 2209.9 um2
    * - utilisation
-     - 67.2%
+     - 69.4%
    * - standard cells (fill excluded)
      - 110
    * - worst setup slack, slow corner
-     - 2.12 ns
+     - 2.29 ns
    * - routed check of ``signoff`` (uses, LVS, DRC)
      - pass
    * - the kit's antenna deck (``tests/test_antenna.py``)
      - 0 markers over 31 rules
    * - Via1 cuts on the signal pads of our cells
-     - 40, one for each pin, none off the 0.48 um Metal2 tracks
+     - 40, one for each pin; 5 off the 0.48 um Metal2 tracks, all on inputs of amble_inxa2_1 (4 on CI, 1 on X)
 
-The utilisation is higher than the 50% that sized the core. The floorplan reported an effective utilisation of 53.6%, and 59% for the 2005 um2 of synthesised cells. The timing repair and the clock tree then added 30 buffers and 5 clock buffers (263 um2). The kit cells that the placer put beside ours were sg13g2_fill_2 (6 times), sg13g2_fill_1 (4), sg13g2_dfrbpq_1 (2), sg13g2_and3_1 and sg13g2_tiehi. ``library.abuts`` in ``signoff/amble.toml`` names these with the other cells that fill and finish rows (sg13g2_decap_4, sg13g2_decap_8, sg13g2_tielo) and the block's most common cell (sg13g2_buf_1), so that the abutment check of ``signoff`` covers them on every run (82 junctions).
+The utilisation is higher than the 50% that sized the core. The floorplan reported an effective utilisation of 55.0% for the 1751 um2 of synthesised cells. The timing repair and the clock tree then added 30 buffers and 5 clock buffers (263 um2). The cells that the placer put beside ours were sg13g2_fill_2 (7 times), sg13g2_dfrbpq_1 (4), sg13g2_fill_1 (2), sg13g2_tielo (1) and amble_inxa2_1 itself (2), counted from the cell boxes of 6_final.gds. ``library.abuts`` in ``signoff/amble.toml`` names these kit cells with the other cells that fill and finish rows (sg13g2_decap_4, sg13g2_decap_8, sg13g2_tiehi) and cells that earlier runs placed beside ours (sg13g2_and3_1, sg13g2_buf_1), so that the abutment check of ``signoff`` covers them on every run.
 
-The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.96 ns at the slow corner. ``python -m amble_carry.block_report`` prints the figures of the last run, with the Via1 cuts on our signal pads and those off the 0.48 um tracks, and ``.ci/run`` prints them in every CI run. The run before the pads became the pins (the CI run of commit 22c2ae7, at 16% utilisation) had 30 cuts on our pads for 40 pins, so ten pins were reached off their pads, on metal that the LEF then declared as PIN too.
+The worst path runs from a_q[0] through the four amble_inxa2_1 carries and the four amble_fa_1 carries into result[7], 2.82 ns at the slow corner (2.96 ns before the relayout). ``python -m amble_carry.block_report`` prints the figures of the last run, with the Via1 cuts on our signal pads, upright or flat, and those off the 0.48 um tracks, and ``.ci/run`` prints them in every CI run.
+
+The router reaches every pin on its pad. The flat input pads let it choose where along the pad the Via1 goes, and it put 5 of the 24 input cuts between tracks although each pad also holds a Via1 on a track; the output bars, which hold one whole Via1 on the track next to the cell's side, were all reached on the track. Before the relayout, with upright input pads on the track grid and output bars centred on it, no cut was off the tracks; in the first run of this relayout, with 0.26 um output bars at the cell's sides, 12 of the 16 output cuts were off the tracks, at the centre of the bar. The run before the pads became the pins (the CI run of commit 22c2ae7, at 16% utilisation) had 30 cuts on our pads for 40 pins, so ten pins were reached off their pads, on metal that the LEF then declared as PIN too.
 
 ``tests/test_block.py`` simulates build/block/6_final.v in Icarus with our Verilog views and the kit's models, over all 65,536 operand pairs of every built adder, against the bit-level rule of its cells taken from the catalogue (and against A + B for the exact adder).
 

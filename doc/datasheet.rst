@@ -53,14 +53,14 @@ amble_inxa2_1
 
 The carry is a mirror stage (cob = !MAJ) with five NMOS and five PMOS. The sum uses the identity that S = CI | (X ^ Y) equals CI | ((X | Y) & cob), because cob equals !(X & Y) whenever CI is low. Its stage sb = !(CI | (X | Y) & cob) has four NMOS and four PMOS. Two inv_1 stages drive S and CO. The 22 devices compare with 8 in the paper, whose circuit figure is not in our copy. Inputs on gates only and two restored outputs cost the difference.
 
-The inner NMOS are 0.64 um and the inner PMOS 1.00 um wide, so that gate contacts fit on tracks t2 and t4 (Cnt.e). The cell is 19 sites wide against a target of 12. The input pins must each cover two Metal2 tracks, which blocks four Metal1 tracks at the pin, and X, Y, CI and cob all cross from the carry stage to the sum stage. The Y pin therefore sits in a 2 um break in the Activ, where CI, X and cob pass under and over it on tracks t1, t6 and t7.
+The inner NMOS are 0.64 um and the inner PMOS 1.00 um wide, so that gate contacts fit on tracks t2 and t4 (Cnt.e). The cell is 15 sites wide against a target of 12 (19 before the relayout that closed the Activ break). The carry stage and the sum stage each leave two nodes of odd degree besides the outputs (a and c in the NMOS row, d and f in the PMOS row), so no single Activ strip holds either row, and the two stages sit on two strips 0.21 um apart (Act.b). The last Y gate of the carry stage and the first of the sum stage face each other across that space and are joined in GatPoly. X, Y, CI and cob cross the cell on tracks t4, t3, t2 and t5. cob joins its NMOS and PMOS drains through a loop over t1 and t6 around the CO inverter's gate, and sb does the same around the S inverter's gate, so that no vertical Metal1 cuts the four tracks between the stages. Each input pin is a flat pad that widens its wire where the next track is free: Y over t2 beside the carry stage's first gates, X over t3 where Y has ended, CI over t3 near its last gate. The output bars stand at the cell's sides, each widened to hold a whole Via1 on the 0.48 um track next to the side; CO widens over 0.9 um of its height only, so that it keeps M1.e's 0.22 um beside the cob column.
 
 amble_fa_1
 ----------
 
 The exact cell is the 28-device mirror adder. Its carry stage is the one of amble_inxa2_1. The sum stage sb = !((X | Y | CI) & cob | X & Y & CI) has seven NMOS and seven PMOS, with the parallel branch (three devices) and the series branch (three devices) on one Activ. Two inv_1 stages drive S and CO.
 
-Inner devices follow amble_inxa2_1 (NMOS 0.64 um, PMOS 1.00 um), except the PMOS gated by cob in the sum stage. It is 0.67 um wide, because its gate contact sits on track t5, which is the only free track where X, Y and CI pass over it. The pins lie as in amble_inxa2_1 (X at the left, Y in a 2 um break of the Activ, CI after its last gate). The cell is 22 sites wide against a target of 18.
+Inner devices follow amble_inxa2_1 (NMOS 0.64 um, PMOS 1.00 um), except the PMOS gated by cob in the sum stage. It is 0.67 um wide, because its gate contact sits on track t5, the track on which cob arrives while X, Y and CI pass under it. The carry stage is that of amble_inxa2_1, and the sum stage's Activ starts 0.21 um after it, where the two Y gates are joined in GatPoly. The series branch of the sum stage takes Y, X and CI in that order from sb, so that Y leaves t3 first and CI's pad can widen its wire over t3 before the S inverter. X's pad widens its wire over t5 after cob's last gate, and Y's pad lies as in amble_inxa2_1. The cell is 18 sites wide, its target (22 before the relayout that closed the Activ break).
 
 Figures
 -------

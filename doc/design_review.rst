@@ -51,7 +51,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - A width target of 10 sites can't hold for drive-2 cells.
      - medium
      - Targets per drive, kept as targets and not limits.
-     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 19 sites against its target of 12 and amble_fa_1 is 22 against 18. The kit equivalent's area is not in the datasheet yet.
+     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 15 sites against its target of 12 and amble_fa_1 is 18 against 18 (19 and 22 before the relayout that closed the Activ break). The kit equivalent's area is not in the datasheet yet.
 
 Review of the second plan
 -------------------------
@@ -81,4 +81,4 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - The pin row asked for reach on the stock 0.42 um Metal2 grid only, while the block flow keeps 0.48 um tracks, so a pad could meet the one and miss the other.
      - medium
      - Pin tracks at x = k * 0.48 um, and every pad also meets the stock grid.
-     - ``tests/test_pin_access.py`` counts the placements from the LEF on both grids, in R0 and MY, and holds every drawn pin to the bar. S, CO and Y of both drawn cells miss the stock-grid bar and stand as listed misses, with the row ``release:pins:stock_grid`` on ``signoff/pending``.
+     - ``tests/test_pin_access.py`` counts the placements from the LEF on both grids, in R0 and MY, and holds every drawn pin to the bar. The relaid cells have flat input pads, and output bars that hold a whole Via1 on the 0.48 um track next to the cell's side with room beside them, and every pin of both lands at all seven stock offsets and on the 0.48 um grid in R0 and MY. The stick compiler requires each flat pad to reach 0.48k ± 0.12 um with a Via1 (``tests/test_stick.py``).

@@ -60,17 +60,14 @@ widths only t3 qualifies. The parser does not check this rule, and the kit's
 DRC reports a violation as Cnt.e. We narrow devices where more gate tracks are needed, as
 amble_inxa2_1 does with ``wn 0.64`` and ``wp 1.00`` to open t2 and t4.
 
-Pins are vertical Metal1 on x = k × 0.48 um. Each pin is also drawn on Metal1.pin, and the LEF abstract (``amble_carry/abstract.py``) declares that pad as the signal's PIN and puts the rest of the net's Metal1 in OBS, as the kit's cells do for their inputs. The supplies keep all their metal in the PIN. Every pin must cover at least two
-Metal2 tracks, so that the router can land a Via1 on it. The Metal2 tracks lie
-at multiples of 0.42 um from 0.84 um to 2.94 um, and a pin covers a track when
-it reaches 0.145 um past the track centre on both sides.
+Input pins are flat Metal1 pads, as the kit's are: a pad widens its net's wire to at least 0.21 um where the next track is free, so that a flat Via1 landing (0.29 by 0.21 um) fits its height. The compiler requires that such a landing can be centred anywhere from 0.48k − 0.12 to 0.48k + 0.12 um for some k (``tech.PIN_REACH``, design review R11), which puts the pad on every track of the block's 0.48 um Metal2 grid and on five or more of the seven site offsets of the platform's 0.42 um grid. Metal2 runs vertically on this platform, so a Via1 can sit at any height along a track, and a flat pad needs no rule in y. Output pins are vertical bars over the output's diffusion contacts at the cell's sides, widened where needed so that each holds a whole Via1 landing on the 0.48 um track next to the side, with free Metal1 room beside them so that a landing reaches them at every stock offset. A narrow vertical pin (``pin NET X Y0 Y1``) is still allowed; it must stand on x = k × 0.48 um and cover two of the heights 0.84 to 2.94 um in steps of 0.42 um. Each pin is also drawn on Metal1.pin, and the LEF abstract (``amble_carry/abstract.py``) declares that pad as the signal's PIN and puts the rest of the net's Metal1 in OBS, as the kit's cells do for their inputs. The supplies keep all their metal in the PIN.
 
 Pin access
 ----------
 
-``python -m amble_carry.pin_access LEF...`` counts, from the LEF, the placements at which each signal pin takes a Via1 on a Metal2 track: on the 0.48 um grid of our block flow and on the platform's stock grid of 0.42 um, whose tracks meet a cell at one of seven site offsets, in R0 and MY. A Via1 counts when its Metal1 landing (the via with 0.01 um of enclosure, and 0.05 um at two opposite ends, upright or flat) overlaps the pad within the pad's height, and keeps 0.18 um from every other Metal1 rectangle of the LEF that does not touch the pad. That is stricter than the rule where a far piece of the pin's own net is near, and it leaves notches out. Every pin must land on the 0.48 um grid, outputs at all seven stock offsets and inputs at five or more, in both orientations.
+``python -m amble_carry.pin_access LEF...`` counts, from the LEF, the placements at which each signal pin takes a Via1 on a Metal2 track: on the 0.48 um grid of our block flow and on the platform's stock grid of 0.42 um, whose tracks meet a cell at one of seven site offsets, in R0 and MY. A Via1 counts when its Metal1 landing (the via with 0.01 um of enclosure, and 0.05 um at two opposite ends, upright or flat) overlaps the pad within the pad's height, stays within the cell's sides, beyond which the neighbour's metal lies unseen, and keeps 0.18 um from every other Metal1 rectangle of the LEF that does not touch the pad. That is stricter than the rule where a far piece of the pin's own net is near, and it leaves notches out. Every pin must land on the 0.48 um grid, outputs at all seven stock offsets and inputs at five or more, in both orientations.
 
-On the kit's LEF the count gives all seven offsets for every pin of sg13g2_xor2_1, and 3, 6 and 6 for the inputs A1, A2 and B1 of sg13g2_a21oi_1. On today's LEF of amble_inxa2_1 and amble_fa_1, X and CI land everywhere, S and CO at 5 of 7 stock offsets and Y at 3 of 7. Those misses are listed in ``tests/test_pin_access.py`` and on ``signoff/pending``.
+On the kit's LEF the count gives all seven offsets for every pin of sg13g2_xor2_1, and 3, 6 and 6 for the inputs A1, A2 and B1 of sg13g2_a21oi_1. On the LEF of amble_inxa2_1 and amble_fa_1 built from the stick files of this tree, every pin lands at all seven stock offsets and on the 0.48 um grid, in R0 and MY (``python -m amble_carry.pin_access build/lef/*.lef``). The earlier layouts, with vertical input pins, landed S and CO at 5 of 7 stock offsets and Y at 3 of 7.
 
 Statements
 ----------
@@ -98,6 +95,10 @@ One statement is written per line, and ``#`` starts a comment.
        is ``align d0 k1``.
    * - ``space gK D``
      - Centre distance from gate K to gate K+1, in um.
+   * - ``end gK D``
+     - Activ from the island's edge to the near edge of gate K, the first or
+       last gate of an island, in um. It can only lengthen the 0.34 um that an
+       end contact needs.
    * - ``gate K TRACK [+|-|±D] [narrow] [n|p]``
      - Contact of gate K on a gate track. ``+`` and ``-`` shift the contact by
        0.085 um so that its 0.30 um poly pad is flush with one side of the
@@ -106,13 +107,23 @@ One statement is written per line, and ``#`` starts a comment.
        0.16 um wide and 0.26 um high instead of 0.26 um wide and 0.16 um high.
        ``n`` or ``p`` contacts only that half of a split gate.
    * - ``bridge gA gB TRACK``
-     - Horizontal GatPoly, 0.13 um high, from gate A to gate B.
+     - Horizontal GatPoly, 0.13 um high, from gate A to gate B. Both gates must
+       carry one net in both rows. A gate bridged to a contacted gate needs no
+       contact of its own.
    * - ``wire NET h TRACK X0 X1 [wide]``
      - Horizontal Metal1, 0.16 um wide (0.26 um with ``wide``).
    * - ``wire NET v X Y0 Y1 [wide]``
      - Vertical Metal1, 0.16 um wide (0.26 um with ``wide``).
-   * - ``pin NET X Y0 Y1 [wide]``
-     - Vertical Metal1 pin with its label, 0.21 um wide (0.26 um with ``wide``).
+   * - ``pin NET X Y0 Y1 [wide|W]``
+     - Vertical Metal1 pin with its label, 0.21 um wide (0.26 um with ``wide``,
+       W um with a number of at least 0.26). A narrow pin must stand on
+       x = k × 0.48 um; a wide output bar is judged by the landing count
+       instead. Two pins of one net may overlap, as the CO bars of both cells
+       do where they widen.
+   * - ``pin NET h Y0 Y1 X0 X1``
+     - Flat Metal1 pin from Y0 to Y1 and from X0 to X1, with its label. A track
+       as Y0 or Y1 stands for its wire's lower or upper edge. It must be at least
+       0.21 um high and reach 0.48k ± 0.12 um with a flat Via1 landing.
 
 The words of a row are these:
 
@@ -134,7 +145,7 @@ The words of a row are these:
 Every island starts and ends on a node. A gate with the same net in both rows
 is one poly column. A gate with different nets is split, and it then needs one
 ``gate`` statement with ``n`` and one with ``p``. Every gate needs at least one
-contact. Supply nodes with contacts get a 0.26 um Metal1 strip to their rail.
+contact, or a bridge to a gate that has one. Supply nodes with contacts get a 0.26 um Metal1 strip to their rail.
 
 Places on x are ``gK`` (gate centre), ``dK`` (node centre) or ``kK`` (K × 0.48
 um), each with an optional offset (``g0+0.135``, ``d6-0.39``), or a number in
@@ -149,7 +160,7 @@ Each island is placed from its left Activ edge:
 
 * The first gate centre sits 0.34 um plus half a gate past the edge when a
   node at that end has a contact in either row (Cnt.c, Cnt.a and Cnt.f), and
-  0.23 um (Act.c) when it has none. The same holds at the right end.
+  0.23 um (Act.c) when it has none. The same holds at the right end. ``end`` can lengthen either.
 * The next gate follows at the contacted pitch of 0.51 um (Gat.a, Cnt.a and
   twice Cnt.f) when either row contacts the node between them, and at the
   uncontacted pitch of 0.31 um (Gat.a and Gat.b) otherwise. ``space`` can only
@@ -160,8 +171,10 @@ Each island is placed from its left Activ edge:
 * The next island starts GAP after the right edge of this one.
 
 The whole row is then shifted by ``align``. The cell width is the right Activ
-edge plus 0.105 um (half of Act.b, so that two cells abut), rounded up to whole
-sites. The first Activ must also start at least 0.105 um from the left side.
+edge plus 0.11 um, rounded up to whole sites. 0.11 um is the larger of half of
+Act.b, so that two cells abut, and the 0.18 um of pSD.c less the row pSD's
+0.07 um overhang; the kit keeps the same 0.11 um. The first Activ must also
+start at least 0.11 um from the left side.
 Offsets and numbers are used as written, so they must be multiples of 5 nm.
 
 Example
@@ -226,10 +239,12 @@ that pin errors also give the line.
        different numbers of islands or of gates per island in the two rows, a
        place that cannot be read.
    * - Placing
-     - A ``space`` under the pitch, a first Activ closer than 0.105 um to the
-       left side, devices wider than ``sites``, a ``gK`` or ``dK`` that does
-       not exist.
+     - A ``space`` or ``end`` under the least, an ``end`` on an inner gate, a
+       first Activ closer than 0.11 um to the left side, devices wider than
+       ``sites``, a ``gK`` or ``dK`` that does not exist.
    * - Drawing
-     - A gate without contact, a split gate without separate ``n`` and ``p``
-       contacts, a pin off the 0.48 um grid, a pin over fewer than two Metal2
-       tracks, a diffusion contact outside its Activ (with island and row).
+     - A gate without contact or bridge, a bridge between two nets, a split
+       gate without separate ``n`` and ``p`` contacts, a narrow pin off the
+       0.48 um grid, a vertical pin over fewer than two of the 0.42 um heights,
+       a flat pin under 0.21 um high or short of 0.48k ± 0.12 um, a diffusion
+       contact outside its Activ (with island and row).

@@ -167,6 +167,7 @@ def test_drawn_cell_pins_are_their_pads():
         shapes += ports
         if pin.use == "SIGNAL":
             assert (ports ^ (pads & ports)).is_empty() and not ports.is_empty(), pin.name
-            assert len(pin.ports["Metal1"]) == 1, pin.name          # one pad, no inner wire
+            assert ports.merged().count() == 1, pin.name             # one pad, no inner wire
+            assert (ports.merged() ^ pads.interacting(ports)).is_empty(), pin.name  # the whole pad
     shapes += db.Region(found.obstructions["Metal1"])
     assert (metal ^ shapes.merged()).is_empty()

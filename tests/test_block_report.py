@@ -63,17 +63,23 @@ def test_missing_report_fails(tmp_path):
 
 # VIA1 ON OUR PADS
 def routed(tmp_path, cell_name="amble_case"):
-    """Two instances of a cell with an upright pad and a flat rail, and cuts on both pads and the rail."""
+    """Two instances of a cell with an upright pad, a flat pad and two rails, and cuts on pads and rails."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(cell_name)
     cell.shapes(layout.layer(8, 2)).insert(db.Box(0, 500, 210, 1200))       # upright signal pad
-    cell.shapes(layout.layer(8, 2)).insert(db.Box(0, -220, 960, 220))       # flat rail
+    cell.shapes(layout.layer(8, 2)).insert(db.Box(0, -220, 960, 220))       # VSS rail
+    cell.shapes(layout.layer(8, 2)).insert(db.Box(0, 3560, 960, 4000))      # VDD rail
+    cell.shapes(layout.layer(8, 2)).insert(db.Polygon([db.Point(300, 1500), db.Point(300, 1710),
+                                                         db.Point(900, 1710), db.Point(900, 1400),
+                                                         db.Point(700, 1400), db.Point(700, 1500)]))  # flat L pad
     top = layout.create_cell("top")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(400, 0))))
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(1300, 0))))
-    for x in (480, 1400, 960):                                              # on grid, off grid, rail
-        y = 0 if x == 960 else 800
+    cuts = [(480, 800), (1400, 800),         # upright pads, on and off the grid
+            (960, 1600), (1700, 1600),      # flat pads, on and off the grid
+            (960, 0), (1440, 3780)]         # rails
+    for x, y in cuts:
         top.shapes(layout.layer(19, 0)).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
     path = tmp_path / "routed.gds"
     layout.write(str(path))
@@ -81,7 +87,7 @@ def routed(tmp_path, cell_name="amble_case"):
 
 
 def test_cuts_on_pads_on_and_off_the_tracks(tmp_path):
-    assert block_report.pad_access(routed(tmp_path)) == (2, 1)
+    assert block_report.pad_access(routed(tmp_path)) == (4, 2)
 
 
 def test_block_without_our_cells_fails(tmp_path):

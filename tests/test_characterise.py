@@ -335,7 +335,8 @@ def test_one_energy_entry_against_a_hand_calculation():
     tables = verilog.groups(block.group(0), "amble_fa_1 X to S power")
     rise = verilog.table_value(tables, "rise_power", (0, 0), "amble_fa_1")
     fall = verilog.table_value(tables, "fall_power", (0, 0), "amble_fa_1")
-    assert energy < 0                   # the input's coupling charges part of the 1 fF load
+    # The entry depends on the layout: -1.06 fJ with the 22-site layout, where X's wiring coupled to S
+    # and charged part of the 1 fF load, and +0.10 fJ with the 18-site layout.
     assert rise == pytest.approx(energy * 1e12, rel=1e-4)
     # a swapped edge would be caught: the other edge's entry is far from this one
     assert abs(fall - energy * 1e12) > 0.5 * abs(energy * 1e12)

@@ -8,16 +8,10 @@ from amble_carry.tech import kit_path
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DRAWN = ("amble_inxa2_1", "amble_fa_1")
 
-# Listed misses: pins of the drawn cells that do not yet reach their bar on the stock grid
-# (signoff/pending, release:pins:stock_grid). Each runs as a strict xfail, so a fix shows up.
-MISSES = {
-    ("amble_inxa2_1", "Y"): "3 of 7 offsets on the stock grid, 5 needed",
-    ("amble_inxa2_1", "S"): "5 of 7 offsets on the stock grid, 7 needed",
-    ("amble_inxa2_1", "CO"): "5 of 7 offsets on the stock grid, 7 needed",
-    ("amble_fa_1", "Y"): "3 of 7 offsets on the stock grid, 5 needed",
-    ("amble_fa_1", "S"): "5 of 7 offsets on the stock grid, 7 needed",
-    ("amble_fa_1", "CO"): "5 of 7 offsets on the stock grid, 7 needed",
-}
+# Listed misses: pins of the drawn cells that do not yet reach their bar. Each runs as a strict
+# xfail, so a fix shows up. None is open since both cells were relaid with flat input pads and
+# room beside the output bars.
+MISSES = {}
 
 CASE = """MACRO case
   SIZE 4.8 BY 3.78 ;
@@ -46,6 +40,13 @@ def test_landing_that_keeps_the_space_counts():
 def test_landing_short_of_the_space_by_5_nm_does_not_count():
     macro = pin_access.read_lef(CASE.format(edge="1.16"))["case"]
     assert pin_access.placements(macro, "A", 480, False) == ([], 1)
+
+
+@pytest.mark.parametrize("track, counts", [(105, True), (100, False)])
+def test_landing_stays_within_the_cell(track, counts):
+    # the upright landing is 210 nm wide: centred 105 nm from the side it just fits, 5 nm less leaves the cell
+    assert pin_access.lands((0, 1000, 210, 2000), [], track, (0, 4800)) is counts
+    assert pin_access.lands((4590, 1000, 4800, 2000), [], 4800 - track, (0, 4800)) is counts
 
 
 def test_mirror_is_seen():

@@ -98,11 +98,40 @@ def test_inxa2_width_is_whole_sites():
     assert plan.width >= plan.right + tech.EDGE_MARGIN
 
 
-def test_width_on_a_site_boundary():
-    text = (CELLS / "amble_inxa2_1.stick").read_text().replace("|1.975", "|1.72")
+@pytest.mark.parametrize("gap, sites", [("0.36", 15), ("0.365", 16)])
+def test_width_on_a_site_boundary(gap, sites):
+    # a break of 0.36 um puts the last Activ EDGE_MARGIN from the 15th site's edge, 5 nm more takes a 16th
+    text = (CELLS / "amble_inxa2_1.stick").read_text().replace("a | c", f"a |{gap} c")
     plan = stick.Plan(stick.parse(text))
-    assert plan.right + tech.EDGE_MARGIN == pytest.approx(18 * tech.SITE_WIDTH)
-    assert plan.width == pytest.approx(18 * tech.SITE_WIDTH)
+    assert plan.width == pytest.approx(sites * tech.SITE_WIDTH)
+    if sites == 15:
+        assert plan.right + tech.EDGE_MARGIN == pytest.approx(15 * tech.SITE_WIDTH)
+
+
+def test_edge_margin_keeps_psd_enclosure():
+    # the row's pSD overhangs the side by 0.07 um and must enclose P+ Activ by 0.18 um
+    assert tech.EDGE_MARGIN == pytest.approx(0.11)
+    with pytest.raises(StickError, match="under 0.11 um from the cell's side"):
+        stick.Plan(stick.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.255")))
+    stick.Plan(stick.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.26")))
+
+
+# ACTIV ENDS
+def test_end_moves_the_first_gate():
+    plain = stick.Plan(stick.load(str(EXAMPLE)))
+    longer = stick.Plan(stick.parse(variant("gate 0 t3", "end g0 0.54\ngate 0 t3")))
+    assert longer.gate_x[0] - longer.node_x[0] == pytest.approx(plain.gate_x[0] - plain.node_x[0] + 0.2)
+
+
+def test_end_under_the_contacts_fails():
+    with pytest.raises(StickError, match="end of g0 of 0.335 um is under the 0.34 um"):
+        stick.Plan(stick.parse(variant("gate 0 t3", "end g0 0.335\ngate 0 t3")))
+
+
+def test_end_of_an_inner_gate_fails():
+    text = (CELLS / "amble_inxa2_1.stick").read_text().replace("end g0 0.54", "end g1 0.54")
+    with pytest.raises(StickError, match="g1 is not the first or last gate of an island"):
+        stick.Plan(stick.parse(text))
 
 
 # DRAWING
@@ -135,6 +164,82 @@ def test_pin_needs_two_tracks(start, end, passes):
     else:
         with pytest.raises(StickError, match="covers 1 Metal2 tracks"):
             draw(text)
+
+
+def test_wide_output_bar_may_leave_the_grid():
+    # an output bar over its contacts is judged by its landing count (pin_access), an input pad is not
+    draw(variant("pin Y k2 t1 t7", "pin Y k2+0.05 t1 t7 wide"))
+    with pytest.raises(StickError, match="off the 0.48 um grid"):
+        draw(variant("pin Y k2 t1 t7", "pin Y k2+0.05 t1 t7"))
+
+
+def draws_or_fails(text, message):
+    if message is None:
+        return draw(text)
+    with pytest.raises(StickError, match=message):
+        draw(text)
+
+
+def pin_boxes(text):
+    """Bounding boxes of the Metal1.pin pieces of a drawn variant, in nm."""
+    diagram = stick.parse(text)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(diagram.name)
+    stick.draw(diagram, cell)
+    return [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal1.pin"]))).each()]
+
+
+@pytest.mark.parametrize("width, message", [("0.455", None), ("0.26", None), ("0.255", "narrower than a 0.26 um bar"),
+                                            ("wid", "unknown pin option")])
+def test_output_bar_width(width, message):
+    draws_or_fails(variant("pin Y k2 t1 t7", f"pin Y k2 t1 t7 {width}"), message)
+
+
+def test_output_bar_is_drawn_at_its_width():
+    assert db.Box(830, 970, 1285, 3170) in pin_boxes(variant("pin Y k2 t1 t7", "pin Y k2+0.0975 t1 t7 0.455"))
+
+
+# FLAT PINS (a window of 0.48 +- 0.12 um needs the pad from 0.215 to 0.745 um)
+@pytest.mark.parametrize("line, message", [
+    ("pin B h 1.62 1.83 0.215 0.745", None),
+    ("pin B h 1.62 1.83 0.22 0.745", "reaches no k"),
+    ("pin B h 1.62 1.83 0.215 0.74", "reaches no k"),
+    ("pin B h 1.62 1.825 0.215 0.745", "0.205 um high"),
+    ("pin B h t3 1.83 0.215 0.745", "0.180 um high"),
+])
+def test_flat_pin_reach_and_height(line, message):
+    draws_or_fails(variant("pin B k1 1.535 2.245", line), message)
+
+
+def test_flat_pin_is_drawn_on_metal1_pin():
+    assert db.Box(215, 1620, 745, 1830) in pin_boxes(variant("pin B k1 1.535 2.245", "pin B h 1.62 1.83 0.215 0.745"))
+
+
+def test_flat_pin_garbled_place_fails():
+    with pytest.raises(StickError, match="is not a place across"):
+        stick.parse(variant("pin B k1 1.535 2.245", "pin B h 1.62 1.83 0.215 t3"))
+
+
+def test_stick_flat_reach():
+    assert stick.flat_reach(0.215, 0.745) == [0.48]
+    assert stick.flat_reach(0.215, 1.225) == [0.48, 0.96]
+    assert stick.flat_reach(0.216, 0.745) == []
+
+
+# BRIDGES
+def test_bridged_gate_needs_no_contact():
+    text = (CELLS / "amble_inxa2_1.stick").read_text()
+    assert "bridge g5 g6 t3" in text
+    draw(text)
+    with pytest.raises(StickError, match="gate 6 .* has no contact"):
+        draw(text.replace("bridge g5 g6 t3", ""))
+
+
+def test_bridge_of_two_nets_fails():
+    text = (CELLS / "amble_inxa2_1.stick").read_text().replace("bridge g5 g6 t3", "bridge g4 g5 t3")
+    with pytest.raises(StickError, match="bridge joins gates 4 and 5"):
+        draw(text)
 
 
 def test_gate_without_contact_fails():
