@@ -42,6 +42,9 @@ Functions
    * - amble_inxa2_1
      - (X ^ Y) | CI
      - MAJ(X, Y, CI)
+   * - amble_inxa3_1
+     - !MAJ(X, Y, CI)
+     - MAJ(X, Y, CI)
    * - amble_fa_1
      - X ^ Y ^ CI
      - MAJ(X, Y, CI)
@@ -54,6 +57,13 @@ amble_inxa2_1
 The carry is a mirror stage (cob = !MAJ) with five NMOS and five PMOS. The sum uses the identity that S = CI | (X ^ Y) equals CI | ((X | Y) & cob), because cob equals !(X & Y) whenever CI is low. Its stage sb = !(CI | (X | Y) & cob) has four NMOS and four PMOS. Two inv_1 stages drive S and CO. The 22 devices compare with 8 in the paper, whose circuit figure is not in our copy. Inputs on gates only and two restored outputs cost the difference.
 
 The inner NMOS are 0.64 um and the inner PMOS 1.00 um wide, so that gate contacts fit on tracks t2 and t4 (Cnt.e). The cell is 15 sites wide against a target of 12 (19 before the relayout that closed the Activ break). The carry stage and the sum stage each leave two nodes of odd degree besides the outputs (a and c in the NMOS row, d and f in the PMOS row), so no single Activ strip holds either row, and the two stages sit on two strips 0.21 um apart (Act.b). The last Y gate of the carry stage and the first of the sum stage face each other across that space and are joined in GatPoly. X, Y, CI and cob cross the cell on tracks t4, t3, t2 and t5. cob joins its NMOS and PMOS drains through a loop over t1 and t6 around the CO inverter's gate, and sb does the same around the S inverter's gate, so that no vertical Metal1 cuts the four tracks between the stages. Each input pin is a flat pad that widens its wire where the next track is free: Y over t2 beside the carry stage's first gates, X over t3 where Y has ended, CI over t3 near its last gate. The output bars stand at the cell's sides, each widened to hold a whole Via1 on the 0.48 um track next to the side; CO widens over 0.9 um of its height only, so that it keeps M1.e's 0.22 um beside the cob column.
+
+amble_inxa3_1
+-------------
+
+The carry stage is the mirror stage of amble_inxa2_1 (cob = !MAJ, five NMOS and five PMOS), and CO = !cob comes from an inv_1 stage. S is the inverse of CO, but no output pin may drive a gate in the cell, so S does not come from CO: an inner inverter makes m = !cob and an inv_1 stage drives S = !m. The inner inverter has the inner NMOS width (0.64 um) and a 0.67 um PMOS, so that its gate contact sits on track t5, where cob arrives. The cell has 16 devices.
+
+The cell is 12 sites wide, its target. Its carry stage and the pins of Y, X and CI lie as in amble_inxa2_1: Y over t2 beside the first gates, X over t3 and CI over t3 where Y has ended, here over the 0.21 um Activ space between the carry stage and the two inverters. m joins its NMOS and PMOS drains through a loop over t1 and t6 around the S inverter's gate, as sb does in amble_inxa2_1.
 
 amble_fa_1
 ----------

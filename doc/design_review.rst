@@ -82,3 +82,8 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - medium
      - Pin tracks at x = k * 0.48 um, and every pad also meets the stock grid.
      - ``tests/test_pin_access.py`` counts the placements from the LEF on both grids, in R0 and MY, and holds every drawn pin to the bar. The relaid cells have flat input pads, and output bars that hold a whole Via1 on the 0.48 um track next to the cell's side with room beside them, and every pin of both lands at all seven stock offsets and on the 0.48 um grid in R0 and MY. The stick compiler requires each flat pad to reach 0.48k ± 0.12 um with a Via1 (``tests/test_stick.py``).
+   * - R12
+     - The rule that no output pin drives a gate inside the cell still allowed a net feeding CO through a transmission gate to drive the S stage too. With inv_1 stages, X to S rose in 116 ps at 1 fF on CO and 376 ps at 300 fF, so STA would be out by up to 3.2 times.
+     - medium
+     - A net that reaches an output through a transmission gate drives nothing else in the cell.
+     - Not built yet. No drawn cell has an output through a transmission gate, so this rule and its planted patch come with the first pass-transistor cell (row ``release:rule:pass_output_net`` on ``signoff/pending``). Until then the schematic check refuses every output that is not an inverter of at least inv_1's widths, which a transmission-gate output also fails, and the rule that no output pin drives a gate inside the cell holds with its planted patch ``tests/faults/output_drives_a_gate.patch`` (``tests/test_schematics.py``).

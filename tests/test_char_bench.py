@@ -83,7 +83,7 @@ def test_small_load_keeps_the_short_step_and_window():
     step, settle = spice.plan([0.0648], "ss")[0.0648]
     assert step == pytest.approx(14.72e-12)
     step, settle = spice.plan([0.3], "ss")[0.3]
-    assert step == pytest.approx(20e-12)
+    assert step == pytest.approx(15e-12)
     assert settle == pytest.approx(7.4e-9)
 
 

@@ -2,11 +2,11 @@ import os
 
 import pytest
 
-from amble_carry import pin_access
+from amble_carry import layout, pin_access
 from amble_carry.tech import kit_path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DRAWN = ("amble_inxa2_1", "amble_fa_1")
+DRAWN = layout.drawn_cells()
 
 # Listed misses: pins of the drawn cells that do not yet reach their bar. Each runs as a strict
 # xfail, so a fix shows up. None is open since both cells were relaid with flat input pads and

@@ -18,9 +18,69 @@ def netlist(name, folder):
 
 
 @pytest.mark.parametrize("name", DRAWN)
-def test_inputs_reach_gates_only(name, tmp_path):
+def test_pin_rules_hold(name, tmp_path):
+    # inputs reach gates only, outputs come from inv_1-size stages and drive no gate in the cell
     path = netlist(name, tmp_path)
-    assert check.check_file(path, catalogue.cell(name).inputs) == []
+    cell = catalogue.cell(name)
+    assert check.check_file(path, cell.inputs, cell.outputs) == []
+
+
+# OUTPUT RULES (tests/cases/schematic_output_stages.spice: A -> m -> Y, and Z from zgate)
+def output_case(tmp_path, wn="740n", wp="1120n", zgate="m"):
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read()
+    path = tmp_path / "case.spice"
+    path.write_text(text.format(wn=wn, wp=wp, zgate=zgate))
+    return check.check_file(str(path), ("A",), ("Y", "Z"))
+
+
+@pytest.mark.parametrize("wn, wp, passes", [
+    ("740n", "1120n", True),
+    ("0.735u", "1120n", False),     # 5 nm under inv_1's NMOS
+    ("740n", "1.115u", False),      # 5 nm under inv_1's PMOS
+    ("1.48u", "2.24u", True),
+])
+def test_output_stage_of_inv1_size(tmp_path, wn, wp, passes):
+    faults = output_case(tmp_path, wn, wp)
+    if passes:
+        assert faults == []
+    else:
+        assert faults == [f"case: output Y does not come from a static stage of inv_1 size: its stage is "
+                          f"{0.735 if wn != '740n' else 0.74:.3f} um NMOS and {1.115 if wp != '1120n' else 1.12:.3f} um "
+                          f"PMOS, under inv_1's 0.74 and 1.12 um"]
+
+
+def test_output_that_drives_a_gate_is_caught(tmp_path):
+    faults = output_case(tmp_path, zgate="Y")
+    assert faults == ["case: output Y drives the gate of xmn4", "case: output Y drives the gate of xmp5"]
+
+
+def test_output_through_a_pass_device_is_caught(tmp_path):
+    # Z's NMOS passes m instead of pulling to VSS: a transmission-gate output is not allowed yet
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="A")
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace("+ Z A VSS VSS", "+ Z A m VSS"))
+    faults = check.check_file(str(path), ("A",), ("Y", "Z"))
+    assert faults == ["case: output Z does not come from a static stage of inv_1 size: xmn4 join it to a net other "
+                      "than a supply"]
+
+
+def test_garbled_width_fails(tmp_path):
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="7x0n", wp="1120n", zgate="m")
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    with pytest.raises(check.NetlistError, match="cannot read the width"):
+        check.check_file(str(path), ("A",), ("Y", "Z"))
+
+
+def test_command_holds_the_output_rules(tmp_path, capsys):
+    # amble_inxa3_1 with S taken from CO instead of from m
+    path = netlist("amble_inxa3_1", tmp_path)
+    text = open(path).read()
+    assert text.count("+ S m V") == 2
+    open(path, "w").write(text.replace("+ S m V", "+ S CO V"))
+    assert check.main([path]) == 1
+    err = capsys.readouterr().err
+    assert "amble_inxa3_1: output CO drives the gate of" in err
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -38,7 +98,7 @@ def test_sizes_carry_a_prefix(tmp_path):
     assert "w='0.74'" not in text
 
 
-@pytest.mark.parametrize("name, count", [("amble_inxa2_1", 22), ("amble_fa_1", 28)])
+@pytest.mark.parametrize("name, count", [("amble_inxa2_1", 22), ("amble_inxa3_1", 16), ("amble_fa_1", 28)])
 def test_device_count(name, count, tmp_path):
     with open(netlist(name, tmp_path)) as handle:
         _, _, devices = check.read_subckt(handle.read())

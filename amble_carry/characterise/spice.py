@@ -23,10 +23,11 @@ SETTLE_BASE = 0.8e-9
 # The output of the smallest load switches in about 25 ps even behind the slowest input ramp, so the
 # first method holds the step at 5 ps in every run. A step tied to the input ramp gave output slews up
 # to twice too long. The second method gives each load its own limit, which grows with the load's
-# slower output edge up to 20 ps.
+# slower output edge up to 15 ps. At 20 ps the relaid amble_inxa2_1 (15 sites) was 0.10 fJ off in its
+# X to S rise energy at the large loads against the first method (make char-bench).
 STEP_BASE = 5e-12
 STEP_PER_PF = 150e-12
-STEP_MAX = 20e-12
+STEP_MAX = 15e-12
 
 # Inner nodes still switch in tens of ps when the load is large. The kit's PSP transistors add nothing
 # to the truncation error, and the extracted wiring capacitors hold far less than the default charge

@@ -70,3 +70,19 @@ def inxa2(name):
     cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
     cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
     return cell.module
+
+
+def inxa3(name):
+    """Mirror carry, CO = !cob and S = !m with m = !cob: S is the inverse of CO."""
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+    mirror_carry(cell)
+
+    # m drives only the S stage, so that neither output drives a gate in the cell
+    cell.inverter("m", "cob", NMOS_INNER, PMOS_GATE_T5)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "m", NMOS_OUT, PMOS_OUT)
+    return cell.module

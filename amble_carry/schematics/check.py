@@ -15,6 +15,24 @@ def read_subckt(text, path="<netlist>"):
 
     Returns (name, ports, devices) with devices as (instance, model, drain, gate, source, bulk).
     """
+    name, ports, devices, _ = read_cell(text, path)
+    return name, ports, devices
+
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def width(word, where):
+    """A device width in metres from w=0.74u, w='740n' or w=7.4e-07."""
+    value = word.split("=", 1)[1].strip("'\"")
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([munp]?)", value.lower())
+    if not match:
+        raise NetlistError(f"{where}: cannot read the width {word!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def read_cell(text, path="<netlist>"):
+    """read_subckt, with the width of each device in metres as a fourth item."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -27,7 +45,7 @@ def read_subckt(text, path="<netlist>"):
         else:
             lines.append((number, line))
 
-    name, ports, devices, ended = None, None, [], False
+    name, ports, devices, ended, widths = None, None, [], False, {}
     for number, line in lines:
         words = line.split()
         keyword = words[0].lower()
@@ -46,6 +64,10 @@ def read_subckt(text, path="<netlist>"):
             if len(nodes) != 5 or nodes[4] not in MOS_MODELS:
                 raise NetlistError(f"{path}:{number}: cannot read {words[0]} as an sg13_lv MOS device")
             devices.append((words[0], nodes[4], *nodes[:4]))
+            sizes = [word for word in words[1:] if word.lower().startswith("w=")]
+            if len(sizes) != 1:
+                raise NetlistError(f"{path}:{number}: {words[0]} has no single width")
+            widths[words[0]] = width(sizes[0], f"{path}:{number}")
         elif keyword.startswith("."):
             continue
         else:
@@ -56,7 +78,7 @@ def read_subckt(text, path="<netlist>"):
         raise NetlistError(f"{path}: .SUBCKT {name} has no .ENDS")
     if not devices:
         raise NetlistError(f"{path}: .SUBCKT {name} holds no MOS device")
-    return name, ports, devices
+    return name, ports, devices, widths
 
 
 def inputs_on_diffusion(devices, inputs):
@@ -69,21 +91,68 @@ def inputs_on_diffusion(devices, inputs):
     return faults
 
 
-def check_file(path, inputs):
+# inv_1 of the kit: the least output stage (m)
+INV1_NMOS = 0.74e-6
+INV1_PMOS = 1.12e-6
+TOLERANCE = 1e-12
+
+
+def outputs_on_gates(devices, outputs):
+    """Every (output, instance) where an output pin drives a gate inside the cell."""
+    return [(gate, instance) for instance, _model, _drain, gate, _source, _bulk in devices if gate in outputs]
+
+
+def output_stages(devices, widths, outputs):
+    """Every (output, reason) whose output does not come from a static stage of inv_1 size.
+
+    Such a stage is an inverter: NMOS from the output to VSS and PMOS from the output to VDD, all
+    on one gate, with at least the widths of the kit's inv_1 in each row. Nothing else touches the
+    output's diffusion.
+    """
+    faults = []
+    for output in outputs:
+        touching = [device for device in devices if output in (device[2], device[4])]
+        if not touching:
+            faults.append((output, "no device drives it"))
+            continue
+        gates = {device[3] for device in touching}
+        rows = {"sg13_lv_nmos": ("VSS", 0.0), "sg13_lv_pmos": ("VDD", 0.0)}
+        strays = []
+        for instance, model, drain, gate, source, _bulk in touching:
+            supply = rows[model][0]
+            if {drain, source} != {output, supply}:
+                strays.append(instance)
+            else:
+                rows[model] = (supply, rows[model][1] + widths[instance])
+        if strays:
+            faults.append((output, f"{', '.join(strays)} join it to a net other than a supply"))
+        elif len(gates) != 1:
+            faults.append((output, f"its devices take {len(gates)} gate nets, not one"))
+        elif rows["sg13_lv_nmos"][1] < INV1_NMOS - TOLERANCE or rows["sg13_lv_pmos"][1] < INV1_PMOS - TOLERANCE:
+            faults.append((output, f"its stage is {rows['sg13_lv_nmos'][1] * 1e6:.3f} um NMOS and "
+                                   f"{rows['sg13_lv_pmos'][1] * 1e6:.3f} um PMOS, under inv_1's 0.74 and 1.12 um"))
+    return faults
+
+
+def check_file(path, inputs, outputs=()):
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror}") from None
-    name, ports, devices = read_subckt(text, path)
-    missing = [pin for pin in inputs if pin not in ports]
+    name, ports, devices, widths = read_cell(text, path)
+    missing = [pin for pin in tuple(inputs) + tuple(outputs) if pin not in ports]
     if missing:
         raise NetlistError(f"{path}: {name} has no port {', '.join(missing)}")
     unused = [pin for pin in inputs if not any(pin == device[3] for device in devices)]
     if unused:
         raise NetlistError(f"{path}: input {', '.join(unused)} of {name} reaches no gate")
-    return [f"{name}: input {pin} reaches the {terminal} of {instance}"
-            for pin, instance, terminal in inputs_on_diffusion(devices, inputs)]
+    faults = [f"{name}: input {pin} reaches the {terminal} of {instance}"
+              for pin, instance, terminal in inputs_on_diffusion(devices, inputs)]
+    faults += [f"{name}: output {pin} drives the gate of {instance}" for pin, instance in outputs_on_gates(devices, outputs)]
+    faults += [f"{name}: output {pin} does not come from a static stage of inv_1 size: {reason}"
+               for pin, reason in output_stages(devices, widths, outputs)]
+    return faults
 
 
 def main(argv=None):
@@ -95,7 +164,7 @@ def main(argv=None):
     for path in args.netlists:
         cell = re.sub(r"\.(spice|cdl|sp)$", "", path.rsplit("/", 1)[-1])
         try:
-            faults = check_file(path, catalogue.cell(cell).inputs)
+            faults = check_file(path, catalogue.cell(cell).inputs, catalogue.cell(cell).outputs)
         except (NetlistError, KeyError) as error:
             print(error, file=sys.stderr)
             failed = True
