@@ -49,6 +49,24 @@ def test_output_stage_of_inv1_size(tmp_path, wn, wp, passes):
                           f"PMOS, under inv_1's 0.74 and 1.12 um"]
 
 
+@pytest.mark.parametrize("count, passes", [("2", True), ("1", False)])
+def test_multiplier_counts_in_the_stage_width(tmp_path, count, passes):
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="370n", wp="560n", zgate="m")
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace("w='370n' l='130n' ng='1' m='1'", f"w='370n' l='130n' ng='1' m='{count}'")
+                    .replace("w='560n' l='130n' ng='1' m='1'", f"w='560n' l='130n' ng='1' m='{count}'"))
+    faults = check.check_file(str(path), ("A",), ("Y", "Z"))
+    assert (faults == []) is passes
+
+
+def test_garbled_multiplier_fails(tmp_path):
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="m")
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace("w='740n' l='130n' ng='1' m='1'", "w='740n' l='130n' ng='1' m='1.5'", 1))
+    with pytest.raises(check.NetlistError, match="cannot read the multiplier"):
+        check.check_file(str(path), ("A",), ("Y", "Z"))
+
+
 def test_output_that_drives_a_gate_is_caught(tmp_path):
     faults = output_case(tmp_path, zgate="Y")
     assert faults == ["case: output Y drives the gate of xmn4", "case: output Y drives the gate of xmp5"]

@@ -31,6 +31,13 @@ def width(word, where):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def multiplier(word, where):
+    value = word.split("=", 1)[1].strip("'\"")
+    if not re.fullmatch(r"[1-9]\d*", value):
+        raise NetlistError(f"{where}: cannot read the multiplier {word!r}")
+    return int(value)
+
+
 def read_cell(text, path="<netlist>"):
     """read_subckt, with the width of each device in metres as a fourth item."""
     lines = []
@@ -67,7 +74,12 @@ def read_cell(text, path="<netlist>"):
             sizes = [word for word in words[1:] if word.lower().startswith("w=")]
             if len(sizes) != 1:
                 raise NetlistError(f"{path}:{number}: {words[0]} has no single width")
-            widths[words[0]] = width(sizes[0], f"{path}:{number}")
+            counts = [word for word in words[1:] if word.lower().startswith("m=")]
+            if len(counts) > 1:
+                raise NetlistError(f"{path}:{number}: {words[0]} has more than one m")
+            # m places that many devices in parallel; the width of all fingers is w
+            widths[words[0]] = width(sizes[0], f"{path}:{number}") * (multiplier(counts[0], f"{path}:{number}")
+                                                                       if counts else 1)
         elif keyword.startswith("."):
             continue
         else:
