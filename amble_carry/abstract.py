@@ -221,8 +221,12 @@ def extract(path, signals=SIGNALS):
         for island in owned:
             for index in groups[island]:
                 piece = pieces[index]
-                if piece.layer != "Metal1" or name in SUPPLIES:
+                if name in SUPPLIES:
                     pin.ports.setdefault(piece.layer, []).extend(piece.boxes)
+                    continue
+                if piece.layer != "Metal1":
+                    # a signal's Metal2 jumper is no place for the router to reach the pin
+                    obstructions.setdefault(piece.layer, []).extend(piece.boxes)
                     continue
                 metal = db.Region(piece.polygon)
                 for polygon in (metal & pads).each():

@@ -72,6 +72,7 @@ class Diagram:
     width: dict = field(default_factory=lambda: {"n": tech.NMOS_WIDTH, "p": tech.PMOS_WIDTH})
     gate_width: dict = field(default_factory=dict)     # (row, gate) -> width
     bridges: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)          # (net, height, x0, x1, line) in Metal2
     islands: list = field(default_factory=list)
     align: tuple = ("d0", "k1")
     spaces: dict = field(default_factory=dict)
@@ -118,6 +119,10 @@ def parse(text, path="<stick>"):
                 if not re.fullmatch(r"g\d+", word):
                     fail(number, f"{word!r} is not a gate")
                 diagram.gate_width[(keyword[1], int(word[1:]))] = width
+        elif keyword == "jumper" and len(words) == 5:
+            if not Y_PLACE.fullmatch(words[2]) or not all(X_PLACE.fullmatch(word) for word in words[3:]):
+                fail(number, f"cannot read the places of {line!r}")
+            diagram.jumpers.append((words[1], words[2], words[3], words[4], number))
         elif keyword == "bridge" and len(words) == 4 and all(re.fullmatch(r"g\d+", w) for w in words[1:3]):
             if not Y_PLACE.fullmatch(words[3]):
                 fail(number, f"cannot read the place {words[3]!r}")
@@ -453,6 +458,18 @@ def draw(diagram, cell):
             y = plan.y(wire.at)
             x0, x1 = sorted((plan.x(wire.start), plan.x(wire.end)))
             primitives.add_box(cell, "Metal1", x0 - half_wire, y - width / 2, x1 + half_wire, y + width / 2)
+
+    # METAL2 JUMPERS (a Via1 with its Metal1 landing at each end, Metal2 between)
+    for net, height, start, end, line in diagram.jumpers:
+        y = plan.y(height)
+        x0, x1 = sorted((plan.x(start), plan.x(end)))
+        if x1 - x0 < tech.V1_A + tech.V1_B - 1e-6:
+            raise StickError(f"{diagram.path}:{line}: jumper {net} from x = {x0} to {x1} um is shorter than "
+                             f"two Via1 {tech.V1_A + tech.V1_B} um apart")
+        for x in (x0, x1):
+            primitives.via_row(cell, x, y, tech.V1_A, vertical=False)
+        reach = tech.V1_A / 2 + tech.M2_C1
+        primitives.add_box(cell, "Metal2", x0 - reach, y - tech.M2_A / 2, x1 + reach, y + tech.M2_A / 2)
 
     # PINS
     # Kit devices bring Metal1.pin and GatPoly.pin shapes of their own. They go before the cell's

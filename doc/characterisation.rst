@@ -120,7 +120,7 @@ It also prints the CPU seconds of its ngspice processes (user and system time of
      - 228 s
      -
 
-At 19.5 core-seconds an arc, the 366 arcs of the first release take 14.9 minutes on 8 cores and 59.6 minutes on 2. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 measured 21.4, 21.8 and 20.8 core-seconds an arc (242 s to 254 s with 8 workers), which project to at most 16.6 minutes on 8 cores and 66.4 on 2. The counts of simulator work, time points and processes were the same in every run. With the 15 ps step limit and three drawn cells (126 arcs, 135 processes), a run in the work tree of this session took 362 s with 8 workers, 22.3 core-seconds an arc and 1.84e6 transistor-iterations an arc, which projects to 17.0 minutes on 8 cores and 68.0 on 2.
+At 19.5 core-seconds an arc, the 366 arcs of the first release take 14.9 minutes on 8 cores and 59.6 minutes on 2. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 measured 21.4, 21.8 and 20.8 core-seconds an arc (242 s to 254 s with 8 workers), which project to at most 16.6 minutes on 8 cores and 66.4 on 2. The counts of simulator work, time points and processes were the same in every run. With the 15 ps step limit and three drawn cells (126 arcs, 135 processes), a run in the work tree of this session took 362 s with 8 workers, 22.3 core-seconds an arc and 1.84e6 transistor-iterations an arc, which projects to 17.0 minutes on 8 cores and 68.0 on 2. With four drawn cells (165 arcs, 177 processes) a later run of the same session took 400 s, 19.1 core-seconds an arc and 1.98e6 transistor-iterations an arc.
 
 Benchmark
 ---------

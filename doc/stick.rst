@@ -65,9 +65,9 @@ Input pins are flat Metal1 pads, as the kit's are: a pad widens its net's wire t
 Pin access
 ----------
 
-``python -m amble_carry.pin_access LEF...`` counts, from the LEF, the placements at which each signal pin takes a Via1 on a Metal2 track: on the 0.48 um grid of our block flow and on the platform's stock grid of 0.42 um, whose tracks meet a cell at one of seven site offsets, in R0 and MY. A Via1 counts when its Metal1 landing (the via with 0.01 um of enclosure, and 0.05 um at two opposite ends, upright or flat) overlaps the pad within the pad's height, stays within the cell's sides, beyond which the neighbour's metal lies unseen, and keeps 0.18 um from every other Metal1 rectangle of the LEF that does not touch the pad. That is stricter than the rule where a far piece of the pin's own net is near, and it leaves notches out. Every pin must land on the 0.48 um grid, outputs at all seven stock offsets and inputs at five or more, in both orientations.
+``python -m amble_carry.pin_access LEF...`` counts, from the LEF, the placements at which each signal pin takes a Via1 on a Metal2 track: on the 0.48 um grid of our block flow and on the platform's stock grid of 0.42 um, whose tracks meet a cell at one of seven site offsets, in R0 and MY. A Via1 counts when its Metal1 landing (the via with 0.01 um of enclosure, and 0.05 um at two opposite ends, upright or flat) overlaps the pad within the pad's height, stays within the cell's sides, beyond which the neighbour's metal lies unseen, and keeps 0.18 um from every other Metal1 rectangle of the LEF that does not touch the pad; the via's Metal2 (0.20 um wide, 0.05 um past the via along the track) keeps 0.21 um from the cell's own Metal2. That is stricter than the rule where a far piece of the pin's own net is near, and it leaves notches out. Every pin must land on the 0.48 um grid, outputs at all seven stock offsets and inputs at five or more, in both orientations.
 
-On the kit's LEF the count gives all seven offsets for every pin of sg13g2_xor2_1, and 3, 6 and 6 for the inputs A1, A2 and B1 of sg13g2_a21oi_1. On the LEF of amble_inxa2_1 and amble_fa_1 built from the stick files of this tree, every pin lands at all seven stock offsets and on the 0.48 um grid, in R0 and MY (``python -m amble_carry.pin_access build/lef/*.lef``). The earlier layouts, with vertical input pins, landed S and CO at 5 of 7 stock offsets and Y at 3 of 7.
+On the kit's LEF the count gives all seven offsets for every pin of sg13g2_xor2_1, and 3, 6 and 6 for the inputs A1, A2 and B1 of sg13g2_a21oi_1. On the LEF of every drawn cell built from the stick files of this tree, every pin lands at all seven stock offsets and on the 0.48 um grid, in R0 and MY (``python -m amble_carry.pin_access build/lef/*.lef``). The earlier layouts, with vertical input pins, landed S and CO at 5 of 7 stock offsets and Y at 3 of 7.
 
 Statements
 ----------
@@ -110,6 +110,12 @@ One statement is written per line, and ``#`` starts a comment.
      - Horizontal GatPoly, 0.13 um high, from gate A to gate B. Both gates must
        carry one net in both rows. A gate bridged to a contacted gate needs no
        contact of its own.
+   * - ``jumper NET Y X0 X1``
+     - A Metal2 crossing at height Y from X0 to X1: a Via1 with its Metal1
+       landing (0.29 by 0.21 um) at each end and 0.20 um of Metal2 between.
+       The two vias must be at least 0.41 um apart. The net's Metal1 must reach
+       both landings. The LEF declares the Metal2 as OBS, and the pin-access
+       count keeps every Via1 on a pin 0.21 um of Metal2 away from it.
    * - ``wire NET h TRACK X0 X1 [wide]``
      - Horizontal Metal1, 0.16 um wide (0.26 um with ``wide``).
    * - ``wire NET v X Y0 Y1 [wide]``

@@ -171,3 +171,15 @@ def test_drawn_cell_pins_are_their_pads():
             assert (ports.merged() ^ pads.interacting(ports)).is_empty(), pin.name  # the whole pad
     shapes += db.Region(found.obstructions["Metal1"])
     assert (metal ^ shapes.merged()).is_empty()
+
+
+def test_signal_jumper_is_an_obstruction():
+    # amble_inxa1_1 takes CI over S in Metal2: the router must not reach CI there
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    gds = os.path.join(root, "build", "gds", "amble_inxa1_1.gds")
+    assert os.path.isfile(gds), "run make layout first"
+    found = abstract.extract(gds)
+    ci = [pin for pin in found.pins if pin.name == "CI"][0]
+    assert set(ci.ports) == {"Metal1"}
+    assert len(found.obstructions["Metal2"]) == 1

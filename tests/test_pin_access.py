@@ -49,6 +49,21 @@ def test_landing_stays_within_the_cell(track, counts):
     assert pin_access.lands((4590, 1000, 4800, 2000), [], 4800 - track, (0, 4800)) is counts
 
 
+@pytest.mark.parametrize("gap, counts", [(210, True), (205, False)])
+def test_via_keeps_metal2_space_to_the_cells_metal2(gap, counts):
+    # the landing on track 105 has Metal2 from x = 5 to 205; a jumper gap nm to its right
+    metal2 = [(205 + gap, 0, 1000, 3000)]
+    assert pin_access.lands((0, 1000, 210, 2000), [], 105, (0, 4800), metal2) is counts
+
+
+def test_lef_metal2_is_read_from_pins_and_obs():
+    text = CASE.format(edge="0.6").replace("      RECT 0.5 0.5 0.6 2.5 ;\n",
+                                           "      RECT 0.5 0.5 0.6 2.5 ;\n    LAYER Metal2 ;\n      RECT 1 1.4 3 1.6 ;\n")
+    macro = pin_access.read_lef(text)["case"]
+    assert macro.metal2 == [(1000, 1400, 3000, 1600)]
+    assert macro.obstructions == [(500, 500, 600, 2500)]
+
+
 def test_mirror_is_seen():
     # 4.865 um wide, the mirrored pad is centred on the track at 3.36 um, so its landing needs no room
     macro = pin_access.read_lef(CASE.format(edge="1.16").replace("SIZE 4.8 BY", "SIZE 4.865 BY"))["case"]

@@ -227,6 +227,36 @@ def test_stick_flat_reach():
     assert stick.flat_reach(0.216, 0.745) == []
 
 
+# METAL2 JUMPERS
+def test_jumper_draws_two_vias_and_metal2():
+    text = example_text() + "jumper B 1.43 0.5 1.0\n"
+    diagram = stick.parse(text)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(diagram.name)
+    stick.draw(diagram, cell)
+    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Via1"]))).each()]
+    metal2 = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal2"]))).each()]
+    assert sorted(vias) == [db.Box(405, 1335, 595, 1525), db.Box(905, 1335, 1095, 1525)]
+    assert metal2 == [db.Box(355, 1330, 1145, 1530)]
+
+
+@pytest.mark.parametrize("end, passes", [("0.91", True), ("0.905", False)])
+def test_jumper_needs_room_for_two_vias(end, passes):
+    # two Via1 need 0.19 + 0.22 = 0.41 um between centres
+    text = example_text() + f"jumper B 1.43 0.5 {end}\n"
+    if passes:
+        draw(text)
+    else:
+        with pytest.raises(StickError, match="shorter than two Via1"):
+            draw(text)
+
+
+def test_jumper_with_a_garbled_place_fails():
+    with pytest.raises(StickError, match="cannot read the places"):
+        stick.parse(example_text() + "jumper B t9 0.5 1.0\n")
+
+
 # BRIDGES
 def test_bridged_gate_needs_no_contact():
     text = (CELLS / "amble_inxa2_1.stick").read_text()

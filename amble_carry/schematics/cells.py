@@ -26,7 +26,16 @@ def fa(name):
         raise KeyError(f"{name}: only drive 1 is drawn")
     mirror_carry(cell)
 
-    # SUM (sb = !((X | Y | CI) & cob | X & Y & CI))
+    mirror_sum(cell)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    return cell.module
+
+
+def mirror_sum(cell):
+    """sb = !((X | Y | CI) & cob | X & Y & CI) with seven NMOS and seven PMOS."""
     cell.nmos("VSS", "Y", "m", NMOS_INNER)
     cell.nmos("m", "X", "VSS", NMOS_INNER)
     cell.nmos("VSS", "CI", "m", NMOS_INNER)
@@ -41,11 +50,6 @@ def fa(name):
     cell.pmos("sb", "Y", "u", PMOS_INNER)
     cell.pmos("u", "X", "v", PMOS_INNER)
     cell.pmos("v", "CI", "VDD", PMOS_INNER)
-
-    # OUTPUT STAGES
-    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
-    return cell.module
 
 
 def inxa2(name):
@@ -85,4 +89,24 @@ def inxa3(name):
     # OUTPUT STAGES
     cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
     cell.inverter("S", "m", NMOS_OUT, PMOS_OUT)
+    return cell.module
+
+
+def inxa1(name):
+    """S = X ^ Y ^ CI from the mirror adder's carry and sum stages, and CO = CI through two inverters.
+
+    The carry stage only feeds the sum stage: cob drives no output. CO is a restored copy of CI.
+    """
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+    mirror_carry(cell)
+    mirror_sum(cell)
+
+    # CI BUFFER (CIb drives only the CO stage)
+    cell.inverter("CIb", "CI", NMOS_INNER, PMOS_INNER)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "CIb", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
     return cell.module

@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 
 | cell | state |
 |---|---|
-| amble_inxa2_1, amble_inxa3_1, amble_fa_1 | drawn and characterised at the three locked corners, pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| the other seven cells | not drawn yet (see `signoff/pending`) |
+| amble_inxa1_1, amble_inxa2_1, amble_inxa3_1, amble_fa_1 | drawn and characterised at the three locked corners, pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| the other six cells | not drawn yet (see `signoff/pending`) |
 
 The block is described in `doc/block.rst` and the error figures of the approximate adders in `doc/errors.rst` (`python -m amble_carry.errors --bits 8 --cell inxa2` prints them for every NAB). The datasheet is in `doc/datasheet.rst`, the stick format in `doc/stick.rst`, the characterisation method and its cost in `doc/characterisation.rst` (`make char-bench` runs the benchmark of both methods) and the review of the plan in `doc/design_review.rst`. `make views` copies the rebuilt LEF, Liberty and Verilog into `views/`, which sign-off holds equal to the rebuilt ones.
