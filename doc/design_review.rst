@@ -86,4 +86,4 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - The rule that no output pin drives a gate inside the cell still allowed a net feeding CO through a transmission gate to drive the S stage too. With inv_1 stages, X to S rose in 116 ps at 1 fF on CO and 376 ps at 300 fF, so STA would be out by up to 3.2 times.
      - medium
      - A net that reaches an output through a transmission gate drives nothing else in the cell.
-     - Not built yet. No drawn cell has an output through a transmission gate, so this rule and its planted patch come with the first pass-transistor cell (row ``release:rule:pass_output_net`` on ``signoff/pending``). Until then the schematic check refuses every output that is not an inverter of at least inv_1's widths, which a transmission-gate output also fails, and the rule that no output pin drives a gate inside the cell holds with its planted patch ``tests/faults/output_drives_a_gate.patch`` (``tests/test_schematics.py``).
+     - The schematic check refuses every output that is not an inverter of at least inv_1's widths (``tests/test_schematics.py``), so R12's failing case is refused today, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The form of the rule that admits a transmission-gate output at drive 1 when its source net drives nothing else is not built, because no drawn cell has such an output (row ``release:rule:pass_output_net`` on ``signoff/pending``). The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
