@@ -59,7 +59,7 @@ amble_inxa1_1
 
 S is the exact sum and CO a restored copy of CI: CIb = !CI on inner-sized devices, then CO = !CIb from an inv_1 stage, so CO is never a wire between two pins. The sum comes from the carry and sum stages of amble_fa_1 (cob = !MAJ feeds the sum stage only) and an inv_1 stage. The cell has 30 devices, two more than amble_fa_1, and is 22 sites wide against a target of 12.
 
-Why so large: with inputs on gates only and both outputs from inv_1 stages, the smallest exact S = X ^ Y ^ CI that we worked out takes 26 devices (an XOR of X and Y, its inverse, a four-branch stage that selects by CI, and the output stage), and no arrangement of it that we tried fits one Metal1 layer in our stick format, where every gate column holds an NMOS and a PMOS and the NMOS and PMOS halves of a net meet either at a straight Metal1 column or through a loop at one of the two cell ends: CI, CIb or the XOR's outputs always had to cross a column of another net. The mirror adder's stages do fit, with one crossing. CI reaches both the sum stage and the CI buffer at the other side of S, so it crosses the sb column and S in Metal2: a jumper with a Via1 at each end, 2.5 um long at y = 1.43 um, which the LEF declares as OBS on Metal2. The kit's own cells keep to Metal1 except sg13g2_sdfbbp_1. What InXA1 keeps of the paper's intent is a short carry path: CI to CO is two inverters.
+Why so large: with inputs on gates only and both outputs from inv_1 stages, the smallest exact S = X ^ Y ^ CI that we worked out takes 26 devices (an XOR of X and Y, its inverse, a four-branch stage that selects by CI, and the output stage), and no arrangement of it that we tried fits one Metal1 layer in our stick format, where every gate column holds an NMOS and a PMOS and the NMOS and PMOS halves of a net meet either at a straight Metal1 column or through a loop at one of the two cell ends: CI, CIb or the XOR's outputs always had to cross a column of another net. The mirror adder's stages do fit, with one crossing. CI reaches both the sum stage and the CI buffer at the other side of S, so it crosses the sb column and S in Metal2: a jumper with a Via1 at each end, 2.5 um long at y = 1.43 um, which the LEF declares as OBS on Metal2. The kit's own cells keep to Metal1 except sg13g2_sdfbbp_1. What InXA1 keeps of the paper's intent is a short carry path: CI to CO is two inverters. In the typical Liberty of this tree, CI to CO takes 47 ps rising and 51 ps falling at 18.6 ps and 1 fF, against 94 to 117 ps for amble_fa_1, and 316 and 283 ps at 0.33 ns and 64.8 fF, against 397 to 403 ps.
 
 
 The carry is a mirror stage (cob = !MAJ) with five NMOS and five PMOS. The sum uses the identity that S = CI | (X ^ Y) equals CI | ((X | Y) & cob), because cob equals !(X & Y) whenever CI is low. Its stage sb = !(CI | (X | Y) & cob) has four NMOS and four PMOS. Two inv_1 stages drive S and CO. The 22 devices compare with 8 in the paper, whose circuit figure is not in our copy. Inputs on gates only and two restored outputs cost the difference.
