@@ -244,12 +244,7 @@ def test_jumper_draws_two_vias_and_metal2():
 @pytest.mark.parametrize("end, passes", [("0.91", True), ("0.905", False)])
 def test_jumper_needs_room_for_two_vias(end, passes):
     # two Via1 need 0.19 + 0.22 = 0.41 um between centres
-    text = example_text() + f"jumper B 1.43 0.5 {end}\n"
-    if passes:
-        draw(text)
-    else:
-        with pytest.raises(StickError, match="shorter than two Via1"):
-            draw(text)
+    draws_or_fails(example_text() + f"jumper B 1.43 0.5 {end}\n", None if passes else "shorter than two Via1")
 
 
 def test_jumper_with_a_garbled_place_fails():

@@ -25,7 +25,6 @@ def fa(name):
     if cell.cell.drive != 1:
         raise KeyError(f"{name}: only drive 1 is drawn")
     mirror_carry(cell)
-
     mirror_sum(cell)
 
     # OUTPUT STAGES
