@@ -1,0 +1,199 @@
+import itertools
+import os
+import subprocess
+
+import pytest
+
+from amble_carry import catalogue, layout, swing
+from amble_carry.characterise import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# THE SEQUENCE
+@pytest.mark.parametrize("count", [1, 2, 4, 8])
+def test_sequence_holds_every_ordered_pair_once(count):
+    order = swing.pairs_sequence(count)
+    steps = list(zip(order, order[1:]))
+    assert len(order) == count * count + 1 and order[0] == 0
+    assert sorted(steps) == sorted(itertools.product(range(count), repeat=2))
+
+
+def test_sequence_of_no_state_fails():
+    with pytest.raises(swing.SwingError, match="at least one state"):
+        swing.pairs_sequence(0)
+
+
+def test_deck_is_the_generated_one():
+    with open(os.path.join(ROOT, swing.DECK)) as handle:
+        assert handle.read() == swing.deck(layout.drawn_cells())
+
+
+# PICKING THE LEVELS
+@pytest.mark.parametrize("first, second", [(1.14, 1.164), (1.164, 1.14)])
+def test_lowest_one_whatever_the_order(first, second):
+    readings = [(1, first), (0, 0.0), (1, second), (0, 0.012)]
+    one, zero = swing.levels(readings, 1.2)
+    assert one == pytest.approx(95.0) and zero == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.012), (0.012, 0.06)])
+def test_highest_zero_whatever_the_order(first, second):
+    one, zero = swing.levels([(0, first), (1, 1.2), (0, second)], 1.2)
+    assert zero == pytest.approx(5.0) and one == pytest.approx(100.0)
+
+
+def test_levels_need_a_one_and_a_zero():
+    with pytest.raises(swing.SwingError, match="0 readings of a 1"):
+        swing.levels([(0, 0.0)], 1.2)
+
+
+# MISSES (the specification's rows: a 1 from 90 to 105%, a 0 from -5 to 10%)
+@pytest.mark.parametrize("level, value, missed", [
+    ("one", 89.9, True), ("one", 90.0, False), ("one", 105.1, True), ("one", 105.0, False),
+    ("zero", 10.1, True), ("zero", 10.0, False), ("zero", -5.1, True), ("zero", -5.0, False),
+])
+def test_a_level_just_past_a_limit_is_a_miss(level, value, missed):
+    bounds = swing.limits(os.path.join(ROOT, swing.LIMITS))
+    found = swing.misses([("amble_fa_1", level, "typ_1p20V_27C temp=27", value)], bounds)
+    assert bool(found) is missed
+
+
+def test_limits_without_swing_rows_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "x"\nfigure = "compare.x"\nmax = 1\n')
+    with pytest.raises(swing.SwingError, match="no swing rows"):
+        swing.limits(str(path))
+
+
+# READING THE SAMPLES
+def write_samples(path, columns):
+    lines = []
+    for index in range(len(columns[0])):
+        lines.append(" ".join(f"{time:.6e} {value:.6e}" for time, value in (column[index] for column in columns)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_missing_samples_fail(tmp_path):
+    with pytest.raises(swing.SwingError, match="no samples"):
+        swing.read_samples(str(tmp_path / swing.SAMPLES), 1)
+
+
+@pytest.mark.parametrize("text, message", [("0 0 1e-9\n", "3 numbers, not 2"), ("0 0\n1e-9 x\n", "cannot read"),
+                                           ("0 0\n", "1 time points"), ("1e-9 0\n0 0\n", "go back")])
+def test_garbled_samples_fail(tmp_path, text, message):
+    path = tmp_path / swing.SAMPLES
+    path.write_text(text)
+    with pytest.raises(swing.SwingError, match=message):
+        swing.read_samples(str(path), 1)
+
+
+def test_value_between_points_and_outside():
+    assert swing.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 0.5], 1.5) == pytest.approx(0.75)
+    with pytest.raises(swing.SwingError, match="outside the waveform"):
+        swing.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def ideal_waves(cell, vdd, degrade=None):
+    """Ideal output waveforms of a cell over the bench's sequence; degrade = (pin, state index, volts)."""
+    states = swing.input_states(cell)
+    order = swing.pairs_sequence(len(states))
+    columns = []
+    for pin in cell.outputs:
+        column = []
+        for index, state in enumerate(order):
+            volts = vdd * catalogue.evaluate(cell, states[state])[pin]
+            if degrade and degrade[0] == pin and degrade[1] == index:
+                volts = degrade[2]
+            column += [(index * swing.STEP + 1e-10, volts), ((index + 1) * swing.STEP, volts)]
+        columns.append(column)
+    return columns
+
+
+def test_post_reads_the_levels_of_each_cell(tmp_path):
+    cell = catalogue.cell("amble_inxa3_1")
+    write_samples(tmp_path / swing.SAMPLES, ideal_waves(cell, 1.2, ("S", 5, 1.08)))
+    lines = swing.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+    # state 5 of the sequence is 000 -> S = 1, read at 1.08 V: 90% of VDD
+    assert swing.pairs_sequence(8)[5] == 0
+    assert lines == ["amble_inxa3_1_one_pct = 90.0000", "amble_inxa3_1_zero_pct = 0.0000"]
+
+
+def test_post_with_too_few_columns_fails(tmp_path):
+    cell = catalogue.cell("amble_inxa3_1")
+    write_samples(tmp_path / swing.SAMPLES, ideal_waves(cell, 1.2)[:1])
+    with pytest.raises(swing.SwingError, match="2 numbers, not 4"):
+        swing.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+
+
+# THE PLANTED CASE: a single NMOS pass device at the output, slow corner
+def test_planted_pass_device_is_a_miss(tmp_path):
+    deck = open(os.path.join(CASES, "swing_nmos_pass.sp")).read()
+    (tmp_path / "case.sp").write_text(deck)
+    spice.spiceinit(str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = spice.measures(result.stdout, ["out_one", "out_zero"], "case.sp")
+    (times, values), = swing.read_samples(str(tmp_path / swing.SAMPLES), 1)
+    # the bench's reading against ngspice's own measure at the same moments (a second method)
+    assert swing.value_at(times, values, 5.999e-9) == pytest.approx(measured["out_one"], abs=5e-4)
+    assert swing.value_at(times, values, 3.999e-9) == pytest.approx(measured["out_zero"], abs=5e-4)
+    # input 0 1 0 1 0, output its inverse; the first state settles from the operating point
+    readings = [(1 - bit, swing.value_at(times, values, (index + 1) * swing.STEP - swing.SETTLED))
+                for index, bit in enumerate((0, 1, 0, 1, 0))]
+    one, zero = swing.levels(readings, 1.08)
+    # a 1 passed by the NMOS stops a threshold voltage under VDD: 0.66 V of 1.08 V here
+    assert 50 < one < 70
+    assert zero < 1
+    bounds = swing.limits(os.path.join(ROOT, swing.LIMITS))
+    assert swing.misses([("amble_fa_1", "one", "slow_1p08V_125C temp=125", one)], bounds)
+
+
+# THE DATASHEET PAGE
+def write_run(folder, values, rows=("amble_fa_1_one", "amble_fa_1_zero")):
+    import json
+    spec = {"items": [{"name": row, "status": "pass", "text": "met"} for row in rows]}
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": spec}}))
+    (folder / "spec").mkdir()
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},% of VDD,layout" for row, where, value in values]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return str(folder / "report.json")
+
+
+def test_page_lists_levels_and_no_miss(tmp_path):
+    path = write_run(tmp_path, [("amble_fa_1_one", "typ_1p20V_27C temp=125", 99.9998),
+                                ("amble_fa_1_one", "typ_1p20V_27C temp=-40", 99.9999),
+                                ("amble_fa_1_zero", "typ_1p20V_27C temp=-40", 0.0001),
+                                ("amble_fa_1_zero", "typ_1p20V_27C temp=125", 0.0014)])
+    text = swing.page(swing.report_levels(path), swing.limits(os.path.join(ROOT, swing.LIMITS)), path, "run")
+    assert text.startswith(".. Generated by amble_carry.swing")
+    # temperatures in numeric order
+    assert text.index("temp=-40") < text.index("temp=125")
+    assert "None." in text
+
+
+def test_page_names_a_miss(tmp_path):
+    path = write_run(tmp_path, [("amble_fa_1_one", "slow_1p08V_125C temp=125", 89.9),
+                                ("amble_fa_1_zero", "slow_1p08V_125C temp=125", 0.0)])
+    text = swing.page(swing.report_levels(path), swing.limits(os.path.join(ROOT, swing.LIMITS)), path, "run")
+    assert "* amble_fa_1: lowest 1 of 89.9000% at slow_1p08V_125C temp=125, outside 90 to 105" in text
+
+
+def test_run_without_values_fails(tmp_path):
+    path = write_run(tmp_path, [("amble_fa_1_one", "typ_1p20V_27C temp=27", 100.0)])
+    with pytest.raises(swing.SwingError, match="no values of amble_fa_1_zero"):
+        swing.report_levels(path)
+
+
+def test_garbled_values_fail(tmp_path):
+    path = write_run(tmp_path, [("amble_fa_1_one", "typ_1p20V_27C temp=27", "x"),
+                                ("amble_fa_1_zero", "typ_1p20V_27C temp=27", 0.0)])
+    with pytest.raises(swing.SwingError, match="cannot read 'x'"):
+        swing.report_levels(path)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(swing.SwingError, match="report.json"):
+        swing.report_levels(str(tmp_path / "report.json"))
