@@ -92,6 +92,7 @@ pytest: extract lib verilog block
 
 signoff: extract lib verilog block
 	signoff run $(SIGNOFF)
+	$(PYTHON) -m amble_carry.compare check
 
 clean:
 	rm -rf $(BUILD)

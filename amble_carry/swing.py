@@ -59,6 +59,32 @@ def node(cell, pin):
     return f"{cell.name}_{pin}".lower()
 
 
+def pwl_source(source, states, order, pin):
+    """A PWL source that walks the states of order on one input, 2 ns a state, 20 ps an edge."""
+    points = []
+    for index, state in enumerate(order):
+        level = "{vdd}" if states[state][pin] else "0"
+        points.append(f"{index * STEP + EDGE if index else 0:.6g} {level}")
+        if index + 1 < len(order):
+            points.append(f"{(index + 1) * STEP:.6g} {level}")
+    return f"v{source} {source} 0 pwl(" + " ".join(points) + ")"
+
+
+def spec_check(path, error=None):
+    """The spec check of a signoff report.json."""
+    import json
+    error = error or SwingError
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (OSError, json.JSONDecodeError) as problem:
+        raise error(f"{path}: {problem}") from None
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise error(f"{path}: no spec check")
+    return spec
+
+
 # THE DECK
 def deck(names):
     """The bench's deck for the cells named, in that order."""
@@ -77,15 +103,8 @@ def deck(names):
         stop = max(stop, len(order) * STEP)
         lines.append(f"* {name}: {len(order)} states")
         for pin in cell.inputs:
-            points = []
-            for index, state in enumerate(order):
-                level = "{vdd}" if states[state][pin] else "0"
-                start = index * STEP
-                points.append(f"{start + EDGE if index else 0:.6g} {level}")
-                if index + 1 < len(order):
-                    points.append(f"{(index + 1) * STEP:.6g} {level}")
             source = node(cell, pin) + "_src"
-            lines.append(f"v{source} {source} 0 pwl(" + " ".join(points) + ")")
+            lines.append(pwl_source(source, states, order, pin))
             lines.append(f"xbuf_{node(cell, pin)} {node(cell, pin)} {source} vdd vss sg13g2_buf_1")
         ports = [node(cell, pin) for pin in cell.inputs + cell.outputs] + ["vdd", "vss"]
         lines.append(f"xdut_{name} " + " ".join(ports) + f" {name}")
@@ -242,15 +261,7 @@ def report_levels(path):
     come from spec/values.csv, which the same run writes beside it.
     """
     import csv
-    import json
-    try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise SwingError(f"{path}: {error}") from None
-    spec = report.get("checks", {}).get("spec")
-    if spec is None:
-        raise SwingError(f"{path}: no spec check")
+    spec = spec_check(path)
     measured_rows = {item["name"] for item in spec.get("items", [])
                      if item.get("name", "").endswith(("_one", "_zero")) and "gave no value" not in item.get("text", "")}
     table = os.path.join(os.path.dirname(path), "spec", "values.csv")

@@ -36,12 +36,12 @@ The plan of the first release was read by three reviewers before any cell was dr
      - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
      - medium
      - ``insbuf`` with sg13g2_buf_1 on wire outputs, kit cells at _2 for our drive-2 cells, energy from the cells under test only.
-     - The compare bench and its kit-equivalent netlists are not built yet.
+     - ``python -m amble_carry.compare map`` maps each drawn cell's function with Yosys and ABC against the kit's typical Liberty and puts sg13g2_buf_1 on an output that maps to a wire (``tests/test_compare.py`` holds amble_inxa1_1's CO to one). Energy comes from the supply of the cell under test only, the drivers and the held leakage copies have supplies of their own. The _2 mapping for drive-2 cells is not built, because no drive-2 cell is drawn; their compare rows stand on ``signoff/pending`` with the cells.
    * - R6
      - The compare bench measures delay on transitions that move no output, and the half adder has 12 transitions, so measures fail while the stretch rows stay green.
      - medium
      - Vector lists per cell, delay averaged where an output moves with the count printed, energy over all transitions.
-     - The compare bench and the test that every compare figure is in report.json are not built yet.
+     - The compare bench walks every ordered pair of each cell's own input states, averages delay only where an output moves and prints the count; ``tests/test_compare.py`` holds a transition that moves no output out of the delay and in the energy. ``python -m amble_carry.compare check``, which ``make test`` runs after ``signoff run``, fails when a compare figure of a drawn cell is missing from the run's report.json or from the post logs beside it.
    * - R7
      - InXA3 returns 2^NAB - 1 at A = B = 0, not 1, and InXA2 with CI low is an exact half adder (ER = 0 at NAB 1).
      - medium

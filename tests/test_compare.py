@@ -1,0 +1,239 @@
+import json
+import os
+
+import pytest
+
+from amble_carry import catalogue, compare, layout, swing
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# KIT EQUIVALENTS
+def test_functions_become_verilog():
+    assert compare.verilog_expression("!((X&Y) | (X&CI))") == "~((X&Y) | (X&CI))"
+    text = compare.module_text(catalogue.cell("amble_inxa1_1"))
+    assert "assign CO = CI;" in text and "module kit_amble_inxa1_1 (input X, input Y, input CI, output S, output CO);" in text
+
+
+def test_an_output_on_a_wire_gets_a_buffer(tmp_path):
+    instances = compare.map_cell("amble_inxa1_1", str(tmp_path))
+    assert ("sg13g2_buf_1", {"A": "CI", "X": "CO"}) in instances
+
+
+def test_missing_mapping_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no mapped module kit_amble_fa_1"):
+        compare.read_mapping(str(tmp_path / "kit_amble_fa_1.json"), "amble_fa_1")
+
+
+def test_deck_is_the_generated_one(tmp_path):
+    mappings = {name: compare.map_cell(name, str(tmp_path)) for name in layout.drawn_cells()}
+    with open(os.path.join(ROOT, compare.DECK)) as handle:
+        assert handle.read() == compare.deck(mappings, compare.kit_ports())
+
+
+def test_kit_cell_without_ports_fails():
+    with pytest.raises(compare.CompareError, match="no netlist ports for sg13g2_made_up"):
+        compare.deck({"amble_inxa3_1": [("sg13g2_made_up", {"A": "X", "Y": "S"})]}, {"sg13g2_inv_1": ["Y", "A"]})
+
+
+# DELAYS
+def ramp(edges, stop, vdd=1.2, rise=20e-12):
+    """A waveform from (moment, level) edges, each a straight ramp of rise seconds."""
+    times, values, level = [0.0], [0.0], 0.0
+    for moment, new in edges:
+        times += [moment, moment + rise]
+        values += [level, new * vdd]
+        level = new * vdd
+    times.append(stop)
+    values.append(level)
+    return times, values
+
+
+def test_crossings_of_a_ramp():
+    times, values = ramp([(1e-9, 1)], 3e-9)
+    assert compare.crossings(times, values, 0.6, 0, 3e-9) == pytest.approx([1.01e-9])
+    assert compare.crossings(times, values, 0.6, 1.5e-9, 3e-9) == []
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 50e-12), (50e-12, 30e-12)])
+def test_worst_delay_whatever_the_order(first, second):
+    picked = compare.worst([(3, "S", first), (4, "S", second)])
+    assert picked[2] == pytest.approx(50e-12) and picked[0] == (3 if first > second else 4)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(compare.CompareError, match="no output moved"):
+        compare.worst([])
+
+
+def ideal_side(cell, vdd, delay, stuck=None):
+    """Inputs ramping at each state change and outputs following after delay; stuck names an output
+    that never moves."""
+    states = swing.input_states(cell)
+    order = swing.pairs_sequence(len(states))
+    stop = len(order) * swing.STEP
+    waves = []
+    for pin in cell.inputs:
+        edges = [(index * swing.STEP, states[state][pin]) for index, state in enumerate(order) if index]
+        waves.append(ramp(edges, stop, vdd))
+    for pin in cell.outputs:
+        values = [catalogue.evaluate(cell, states[state])[pin] for state in order]
+        edges = [(index * swing.STEP + delay, value) for index, value in enumerate(values) if index and pin != stuck]
+        start = ramp([], stop, vdd) if values[0] == 0 else ramp([(0.0, 1)], stop, vdd, 1e-15)
+        waves.append(ramp(edges, stop, vdd) if values[0] == 0 else
+                     (start[0][:1] + ramp(edges, stop, vdd)[0][1:], [vdd] + ramp(edges, stop, vdd)[1][1:]))
+    return waves
+
+
+def test_delay_from_the_last_input_that_moved():
+    cell = catalogue.cell("amble_inxa3_1")
+    waves = ideal_side(cell, 1.2, 100e-12)
+    found = compare.delays(cell, waves[:3], waves[3:], 1.2)
+    # each output edge is 100 ps after the inputs' edge; both cross half way 10 ps into their ramps
+    assert all(delay == pytest.approx(100e-12) for _, _, delay in found)
+    # S and CO of inxa3 are inverses: both move whenever MAJ moves
+    moves = sum(1 for index in range(1, 65) if catalogue.evaluate(cell, swing.input_states(cell)[swing.pairs_sequence(8)[index]])["CO"]
+                != catalogue.evaluate(cell, swing.input_states(cell)[swing.pairs_sequence(8)[index - 1]])["CO"])
+    assert len(found) == 2 * moves
+
+
+def test_transition_with_no_output_move_adds_no_delay_but_counts_in_energy():
+    cell = catalogue.cell("amble_inxa3_1")
+    waves = ideal_side(cell, 1.2, 100e-12)
+    order = swing.pairs_sequence(8)
+    # 000 to 001 leaves MAJ at 0, so no output of inxa3 moves
+    quiet = [index for index in range(1, 65) if (order[index - 1], order[index]) == (0, 1)][0]
+    found = compare.delays(cell, waves[:3], waves[3:], 1.2)
+    assert quiet not in {index for index, _, _ in found}
+    # a steady 1 uA from the cell's supply over the 130 ns is shared by all 64 transitions
+    stop = 65 * swing.STEP
+    steady = ([0.0, stop], [-1e-6, -1e-6])
+    held = ([0.0, stop], [-1e-10, -2e-10])
+    figures = compare.side_figures(cell, waves + [steady, steady, held, held], 1.2)
+    assert figures["energy"] == pytest.approx(1e-6 * stop * 1.2 / 64)
+    assert figures["count"] == len(found)
+    assert figures["leak_low"] == pytest.approx(2.4e-10) and figures["leak_high"] == pytest.approx(2.4e-10)
+
+
+def test_output_that_does_not_move_fails():
+    cell = catalogue.cell("amble_inxa3_1")
+    waves = ideal_side(cell, 1.2, 100e-12, stuck="S")
+    with pytest.raises(compare.CompareError, match="output S does not cross VDD/2"):
+        compare.delays(cell, waves[:3], waves[3:], 1.2)
+
+
+def test_missing_samples_fail(tmp_path):
+    with pytest.raises(compare.CompareError, match="no samples"):
+        compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+
+
+def test_kit_figures_that_are_not_positive_fail():
+    figures = {"delay": 1e-10, "count": 1, "worst": (1, "S", 1e-10), "energy": 1e-15, "input_energy": 0.0,
+               "leak_low": 0.0, "leak_high": 0.0}
+    with pytest.raises(compare.CompareError, match="not positive"):
+        compare.cell_lines("amble_fa_1", figures, dict(figures, energy=0.0))
+
+
+# THE RUN'S FIGURES (review finding R6: every compare figure of every drawn cell is in the run)
+def write_run(folder, names, drop=None, unmeasured=None):
+    items = []
+    for name in names:
+        for ratio in ("delay_ratio", "energy_ratio"):
+            text = "not measured" if f"{name}_{ratio}" == unmeasured else "0.9 (at most 1)"
+            items.append({"name": f"{name}_{ratio}", "status": "pass", "text": text})
+    report = {"checks": {"spec": {"items": items, "notes": []}}, "figures": {f"{n}.area_um2": 20.0 for n in names}}
+    (folder / "report.json").write_text(json.dumps(report))
+    for temp in ("-40", "27", "125"):
+        run = folder / "spec" / "compare" / f"typ_1p20V_27C_temp_{temp}"
+        run.mkdir(parents=True)
+        lines = [f"{name}_{figure} = 1.5" for name in names for figure in compare.FIGURES
+                 if (temp, f"{name}_{figure}") != drop]
+        (run / "post.log").write_text("\n".join(lines) + "\n")
+    return str(folder / "report.json")
+
+
+def test_every_figure_there_passes(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1"])
+    found, rows = compare.run_figures(path)
+    assert compare.missing_figures(found, rows, ["amble_fa_1"]) == []
+
+
+def test_a_missing_figure_is_named(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1"], drop=("125", "amble_fa_1_kit_input_energy_fj"))
+    found, rows = compare.run_figures(path)
+    assert compare.missing_figures(found, rows, ["amble_fa_1"]) == [
+        "typ_1p20V_27C temp=125: amble_fa_1_kit_input_energy_fj"]
+
+
+def test_an_unmeasured_row_is_named(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1"], unmeasured="amble_fa_1_energy_ratio")
+    found, rows = compare.run_figures(path)
+    assert compare.missing_figures(found, rows, ["amble_fa_1"]) == ["report: row amble_fa_1_energy_ratio is not measured"]
+
+
+def test_a_missing_temperature_is_named(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1"])
+    import shutil
+    shutil.rmtree(tmp_path / "spec" / "compare" / "typ_1p20V_27C_temp_27")
+    found, rows = compare.run_figures(path)
+    assert "no compare run at 27 C" in compare.missing_figures(found, rows, ["amble_fa_1"])
+
+
+def test_garbled_post_log_fails(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1"])
+    (tmp_path / "spec" / "compare" / "typ_1p20V_27C_temp_27" / "post.log").write_text("amble_fa_1_delay_ps = x\n")
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.run_figures(path)
+
+
+def test_run_without_compare_runs_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+    with pytest.raises(compare.CompareError, match="no compare runs"):
+        compare.run_figures(str(tmp_path / "report.json"))
+
+
+def test_page_has_a_table_per_temperature(tmp_path):
+    path = write_run(tmp_path, ["amble_inxa1_1"])
+    found, rows = compare.run_figures(path)
+    mappings = {"amble_inxa1_1": [("sg13g2_xnor2_1", {}), ("sg13g2_xnor2_1", {}), ("sg13g2_buf_1", {})]}
+    text = compare.page(found, rows, ["amble_inxa1_1"], mappings, {"amble_inxa1_1": 39.917}, "run", path)
+    assert text.startswith(".. Generated by amble_carry.compare")
+    assert text.index("\n-40 C\n") < text.index("\n27 C\n") < text.index("\n125 C\n")
+    assert "sg13g2_xnor2_1, sg13g2_xnor2_1, sg13g2_buf_1" in text
+
+
+# CROSS-CHECK: one transition of amble_fa_1 at 27 C, the bench's step against a finer one
+def one_transition(tmp_path, step):
+    from amble_carry.characterise import spice
+    from amble_carry.tech import kit_path
+    import subprocess
+    folder = tmp_path / step
+    folder.mkdir()
+    deck = open(os.path.join(ROOT, "tests", "cases", "compare_fa_one_transition.sp")).read()
+    deck = deck.replace("EXTRACTED", os.path.join(ROOT, "build", "extracted", "amble_fa_1.spice"))
+    deck = deck.replace("KITCELLS", kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+    (folder / "case.sp").write_text(deck.replace(".tran STEP", f".tran {step}"))
+    spice.spiceinit(str(folder))
+    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout[-2000:]
+    measured = spice.measures(result.stdout, ["delay", "dutq"], "case.sp")
+    (tx, vx), (ts, vs), (ti, current) = swing.read_samples(str(folder / "compare_case.txt"), 3)
+    ours_delay = compare.crossings(ts, vs, 0.6, 2e-9, 4e-9)[-1] - compare.crossings(tx, vx, 0.6, 2e-9, 4e-9)[0]
+    ours_energy = compare.charge(ti, current, 2e-9, 4e-9) * 1.2
+    return ours_delay, ours_energy, measured["delay"], -measured["dutq"] * 1.2
+
+
+def test_one_transition_against_ngspice_and_a_finer_step(tmp_path):
+    delay, energy, meas_delay, meas_energy = one_transition(tmp_path, "10p")
+    fine_delay, fine_energy, _, _ = one_transition(tmp_path, "1p")
+    # the bench's reading against ngspice's own measures of the same waveform
+    assert delay == pytest.approx(meas_delay, abs=0.5e-12)
+    assert energy == pytest.approx(meas_energy, rel=0.01)
+    # the bench's 10 ps step against a 1 ps one
+    assert delay == pytest.approx(fine_delay, rel=0.02)
+    assert energy == pytest.approx(fine_energy, rel=0.02)
+    # a delay of tens of ps from the input's edge and an energy of some fJ, not a swapped edge
+    assert 20e-12 < delay < 200e-12 and 1e-15 < energy < 50e-15
+    print(f"amble_fa_1 X rising, 27 C: {delay * 1e12:.2f} ps and {energy * 1e15:.3f} fJ at 10 ps; "
+          f"{fine_delay * 1e12:.2f} ps and {fine_energy * 1e15:.3f} fJ at 1 ps")
