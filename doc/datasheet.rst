@@ -51,6 +51,9 @@ Functions
    * - amble_fa_1
      - X ^ Y ^ CI
      - MAJ(X, Y, CI)
+   * - amble_ha_1
+     - X ^ Y
+     - X & Y
 
 The functions are kept once in ``amble_carry/catalogue.py``, and the Verilog views in ``views/verilog`` are generated from it. ``tests/test_truth_table.py`` runs every view in Icarus and holds it to Table 1 of the paper, including the error rows of the inexact cells.
 
@@ -79,6 +82,13 @@ amble_fa_1
 The exact cell is the 28-device mirror adder. Its carry stage is the one of amble_inxa2_1. The sum stage sb = !((X | Y | CI) & cob | X & Y & CI) has seven NMOS and seven PMOS, with the parallel branch (three devices) and the series branch (three devices) on one Activ. Two inv_1 stages drive S and CO.
 
 Inner devices follow amble_inxa2_1 (NMOS 0.64 um, PMOS 1.00 um), except the PMOS gated by cob in the sum stage. It is 0.67 um wide, because its gate contact sits on track t5, the track on which cob arrives while X, Y and CI pass under it. The carry stage is that of amble_inxa2_1, and the sum stage's Activ starts 0.21 um after it, where the two Y gates are joined in GatPoly. The series branch of the sum stage takes Y, X and CI in that order from sb, so that Y leaves t3 first and CI's pad can widen its wire over t3 before the S inverter. X's pad widens its wire over t5 after cob's last gate, and Y's pad lies as in amble_inxa2_1. The cell is 18 sites wide, its target (22 before the relayout that closed the Activ break).
+
+amble_ha_1
+----------
+
+The half adder is a NAND (nd = !(X & Y)) and an OAI stage (xn = !((X | Y) & nd), which is !(X ^ Y)) on inner-sized devices, and two inv_1 stages: CO = !nd and S = !xn. nd drives the OAI stage and the CO stage, so no output pin drives a gate in the cell. The cell has 14 devices and is 13 sites wide against a target of 10.
+
+The NMOS halves of the NAND and the OAI share no node, so the rows break twice: after the NAND, where the two X gates face each other and are joined in GatPoly, and before the S inverter. nd joins its NMOS and PMOS drains through a loop around the CO inverter's gate and reaches the OAI's gate on t5; xn does the same around the S inverter's gate. The input pads widen Y's wire over t3 and X's over t3 too, at different places, in the middle of the cell.
 
 Figures
 -------

@@ -51,7 +51,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - A width target of 10 sites can't hold for drive-2 cells.
      - medium
      - Targets per drive, kept as targets and not limits.
-     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 15 sites against its target of 12 and amble_fa_1 is 18 against 18 (19 and 22 before the relayout that closed the Activ break); amble_inxa3_1 is 12 against 12 and amble_inxa1_1 22 against 12 (the datasheet gives why). The kit equivalent's area is not in the datasheet yet.
+     - The datasheet's width column (``doc/cells.rst``). amble_inxa2_1 is 15 sites against its target of 12 and amble_fa_1 is 18 against 18 (19 and 22 before the relayout that closed the Activ break); amble_inxa3_1 is 12 against 12, amble_inxa1_1 22 against 12 (the datasheet gives why) and amble_ha_1 13 against 10. The kit equivalent's area is not in the datasheet yet.
 
 Review of the second plan
 -------------------------

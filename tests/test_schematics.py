@@ -116,7 +116,7 @@ def test_sizes_carry_a_prefix(tmp_path):
     assert "w='0.74'" not in text
 
 
-@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 16), ("amble_fa_1", 28)])
+@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 16), ("amble_fa_1", 28), ("amble_ha_1", 14)])
 def test_device_count(name, count, tmp_path):
     with open(netlist(name, tmp_path)) as handle:
         _, _, devices = check.read_subckt(handle.read())

@@ -109,3 +109,27 @@ def inxa1(name):
     cell.inverter("CO", "CIb", NMOS_OUT, PMOS_OUT)
     cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
     return cell.module
+
+
+def ha(name):
+    """nd = !(X & Y), CO = !nd; xn = !((X | Y) & nd) = !(X ^ Y), S = !xn."""
+    cell = Schematic(name)
+    if cell.cell.drive != 1:
+        raise KeyError(f"{name}: only drive 1 is drawn")
+
+    # NAND (nd) and OAI (xn = XNOR), on inner-sized devices
+    cell.nmos("nd", "X", "m", NMOS_INNER)
+    cell.nmos("m", "Y", "VSS", NMOS_INNER)
+    cell.pmos("nd", "X", "VDD", PMOS_INNER)
+    cell.pmos("nd", "Y", "VDD", PMOS_INNER)
+    cell.nmos("k", "X", "VSS", NMOS_INNER)
+    cell.nmos("k", "Y", "VSS", NMOS_INNER)
+    cell.nmos("xn", "nd", "k", NMOS_INNER)
+    cell.pmos("j", "X", "VDD", PMOS_INNER)
+    cell.pmos("xn", "Y", "j", PMOS_INNER)
+    cell.pmos("xn", "nd", "VDD", PMOS_INNER)
+
+    # OUTPUT STAGES
+    cell.inverter("CO", "nd", NMOS_OUT, PMOS_OUT)
+    cell.inverter("S", "xn", NMOS_OUT, PMOS_OUT)
+    return cell.module
