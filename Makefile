@@ -10,7 +10,7 @@ TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
 FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-.PHONY: all venv schematics layout lef verilog extract lib char-bench block views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib char-bench block carry-path views test pytest signoff clean
 
 all: extract lib verilog block
 
@@ -73,9 +73,17 @@ $(BUILD)/block/6_final.odb: $(BUILD)/lib/.done $(CELLS:%=$(BUILD)/lef/%.lef) $(C
 	$(MAKE) -C $(BUILD)/block/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		AMBLE_ROOT=$(CURDIR) AMBLE_CELLS="$(CELLS)" WORK_HOME=. NUM_CORES=$$(nproc) > $(BUILD)/block/flow.log 2>&1 \
 		|| { tail -40 $(BUILD)/block/flow.log; exit 1; }
-	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(BUILD)/block/
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.sdc \
+		$(FLOW_RESULTS)/6_final.spef $(BUILD)/block/
 	$(PYTHON) block/render.py $(BUILD)/block/6_final.gds $(BUILD)/block/adder_bank.png \
 		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp
+
+# CARRY PATH (the routed block's carry path after extraction, ngspice against OpenSTA, both corners)
+carry-path: $(BUILD)/carry_path/report.json
+
+$(BUILD)/carry_path/report.json: $(BUILD)/block/6_final.odb $(BUILD)/lib/.done \
+		$(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/carry_path.py
+	$(PYTHON) -m amble_carry.carry_path run
 
 # COMMITTED VIEWS
 views: lef lib verilog
@@ -87,7 +95,7 @@ views: lef lib verilog
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: extract lib verilog block
+pytest: extract lib verilog block carry-path
 	$(PYTHON) -m pytest -q
 
 signoff: extract lib verilog block

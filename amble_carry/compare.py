@@ -2,7 +2,8 @@
 
 `python -m amble_carry.compare map` maps each drawn cell's catalogue function onto sg13g2_stdcell
 with Yosys and ABC against the kit's typical Liberty (an output that maps to a wire gets an
-sg13g2_buf_1), into build/compare/. `python -m amble_carry.compare deck` writes benches/compare.sp:
+sg13g2_buf_1), into build/compare/; for a drive-2 cell the cells that drive its outputs are taken
+at _2, or buffered by sg13g2_buf_2 where the kit has no _2. `python -m amble_carry.compare deck` writes benches/compare.sp:
 our cell and its kit equivalent, each on its own supply, each input driven by sg13g2_buf_1 on a
 supply of its own, each output loaded by one sg13g2_inv_1 and 2 fF, over the swing bench's sequence
 of every ordered pair of input states, 2 ns a state. `python -m amble_carry.compare post` reads the
@@ -49,6 +50,61 @@ def kit_ports(path=None):
     return ports
 
 
+def kit_outputs(path=None):
+    """Output ports of every kit cell, from the *.PININFO lines of the kit's CDL."""
+    path = path or tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+    outputs, cell = {}, None
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                words = line.split()
+                if words[:1] == [".SUBCKT"]:
+                    cell = words[1]
+                elif words[:1] == ["*.PININFO"]:
+                    if cell is None:
+                        raise CompareError(f"{path}:{number}: *.PININFO outside a subcircuit")
+                    pins = [word.rsplit(":", 1) for word in words[1:]]
+                    if any(len(pin) != 2 or pin[1] not in ("I", "O", "B") for pin in pins):
+                        raise CompareError(f"{path}:{number}: cannot read {line.strip()!r}")
+                    outputs[cell] = [name for name, kind in pins if kind == "O"]
+    except OSError as error:
+        raise CompareError(f"{path}: {error.strerror}") from None
+    if not outputs:
+        raise CompareError(f"{path}: no *.PININFO")
+    return outputs
+
+
+def at_drive(instances, cell, outputs):
+    """The kit equivalent at the cell's drive (review finding R5).
+
+    At drive 1 the mapping stands. At drive 2 each instance that drives an output pin becomes its _2
+    variant where the kit has one; where it has none, its output goes through an sg13g2_buf_2.
+    outputs holds the output ports of every kit cell (kit_outputs).
+    """
+    if cell.drive == 1:
+        return list(instances)
+    if cell.drive != 2:
+        raise CompareError(f"{cell.name}: no kit stage for drive {cell.drive}")
+    placed, buffers = [], []
+    for kind, connections in instances:
+        if kind not in outputs:
+            raise CompareError(f"kit_{cell.name}: no output ports for {kind}")
+        driven = [port for port in outputs[kind] if connections.get(port) in cell.outputs]
+        upsized = re.sub(r"_1$", "_2", kind)
+        if not driven:
+            placed.append((kind, connections))
+        elif upsized != kind and upsized in outputs:
+            placed.append((upsized, connections))
+        else:
+            connections = dict(connections)
+            for port in driven:
+                pin = connections[port]
+                connections[port] = f"{pin}_pre"
+                buffers.append(("sg13g2_buf_2", {"A": f"{pin}_pre", "X": pin}))
+            placed.append((kind, connections))
+    return placed + buffers
+
+
 def kit_areas(path=None):
     areas = {}
     text = open(path or kit_liberty()).read()
@@ -84,7 +140,7 @@ def map_cell(name, folder=MAPPED):
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     if run.returncode != 0:
         raise CompareError(f"yosys failed on kit_{name}: {run.stderr.strip()[-400:]}")
-    return read_mapping(result, name)
+    return at_drive(read_mapping(result, name), cell, kit_outputs())
 
 
 def read_mapping(path, name):
@@ -372,8 +428,9 @@ def page(found, rows, names, mappings, our_areas, run, source):
              "is that of the buffers that drive the inputs; leakage is that of held copies in the states of all "
              "inputs low and all high. A ratio is ours over the kit equivalent's; the specification asks at most "
              "1.0 of both, in stretch rows that gate nothing. Our area is the lvs check's cell box, the kit "
-             "equivalent's the sum of its cells' Liberty areas. No drive-2 cell is drawn yet, so no mapping to the "
-             "kit's _2 output stages (review finding R5) is made. ``tests/test_compare.py`` repeats one transition "
+             "equivalent's the sum of its cells' Liberty areas. For a drive-2 cell each kit cell that drives an output "
+             "is taken at _2 where the kit has one, and otherwise drives the output through sg13g2_buf_2 (review "
+             "finding R5). ``tests/test_compare.py`` repeats one transition "
              "of amble_fa_1 at 27 C with a 1 ps step against the bench's 10 ps, and checks the bench's reading "
              "against ngspice's own measures of the same waveform.", "",
              "Kit equivalents", "---------------", "",

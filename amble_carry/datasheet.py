@@ -67,13 +67,14 @@ def rows(cells, report_path, lef_folder, schematic_folder, table_path=TABLE3):
             "transistors": len(devices),
             "paper": paper.get(paper_name, None) if paper_name else None,
             "sites": int(round(width / tech.SITE_WIDTH)),
+            "target": tech.WIDTH_TARGET[(cell.family, cell.drive)],
             "area": figures[key],
         })
     return table, report
 
 
-def run_name(report_path):
-    """The commit and date of the sign-off run that wrote the report."""
+def run_name(report_path, what="signoff run"):
+    """The commit and date of the run (a sign-off run unless named) that wrote the report."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -82,7 +83,7 @@ def run_name(report_path):
     except (OSError, subprocess.CalledProcessError):
         raise DatasheetError("cannot read the commit of the work tree") from None
     day = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(report_path)))
-    return f"signoff run of {day} on commit {commit}{' with local changes' if dirty else ''}"
+    return f"{what} of {day} on commit {commit}{' with local changes' if dirty else ''}"
 
 
 def render(table, report, report_path, run):
@@ -91,13 +92,14 @@ def render(table, report, report_path, run):
         "",
         f"Figures from the {run} (signoff {report.get('version', '?')}, verdict {report.get('verdict', '?')}).",
         f"Transistor counts are the devices of our schematics, next to the count of Table 3 of \"{PAPER}\".",
-        "Area is the cell box that the lvs check reports.",
+        "Area is the cell box that the lvs check reports. The width target of each family and drive is the "
+        "one of review finding R8, a target and not a limit.",
         "",
     ]
-    lines += list_table(("cell", "transistors", "paper (Table 3)", "width (sites)", "area (um2)"),
+    lines += list_table(("cell", "transistors", "paper (Table 3)", "width (sites)", "target (sites)", "area (um2)"),
                         [(row["cell"], row["transistors"],
                           row["paper"] if row["paper"] is not None else "not listed", row["sites"],
-                          f"{row['area']:.3f}") for row in table])
+                          row["target"], f"{row['area']:.3f}") for row in table])
     return "\n".join(lines) + "\n"
 
 

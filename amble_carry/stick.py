@@ -618,12 +618,15 @@ def build(name, out_path=None, library=True):
     if diagram.name != name:
         raise StickError(f"{diagram.path}: names cell {diagram.name}, not {name}")
     if library:
-        from .pcells.library import register
+        from .pcells.library import register, ERRORS
         register()
         family, drive = name[len("amble_"):].rsplit("_", 1)
+        ERRORS.pop(name, None)
         variant = layout.create_cell(family.upper(), "AmbleCarry", {"drive": int(drive)})
         if variant is None:
             raise StickError(f"AmbleCarry has no {family.upper()} PCell")
+        if name in ERRORS:
+            raise ERRORS.pop(name)
         top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
         flatten(top)
     else:

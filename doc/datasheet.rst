@@ -28,7 +28,7 @@ Pins
      - supply
      - Metal1 rails on the row edges
 
-Every input reaches gates only. Every output of the cells drawn so far comes from a static CMOS stage equal to the kit's inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um), so none of them is a pass-transistor cell.
+Every input reaches gates only. Every output comes from a static CMOS stage equal to the kit's inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um) at drive 1, and to the kit's inv_2 (two such fingers, NMOS 1.48 um and PMOS 2.24 um in all) at drive 2, so none of the cells is a pass-transistor cell. The schematic check (``amble_carry/schematics/check.py``) holds each output stage to at least the drive times inv_1's widths.
 
 Functions
 ---------
@@ -89,6 +89,36 @@ amble_ha_1
 The half adder is a NAND (nd = !(X & Y)) and an OAI stage (xn = !((X | Y) & nd), which is !(X ^ Y)) on inner-sized devices, and two inv_1 stages: CO = !nd and S = !xn. nd drives the OAI stage and the CO stage, so no output pin drives a gate in the cell. The cell has 14 devices and is 13 sites wide against a target of 10.
 
 The NMOS halves of the NAND and the OAI share no node, so the rows break twice: after the NAND, where the two X gates face each other and are joined in GatPoly, and before the S inverter. nd joins its NMOS and PMOS drains through a loop around the CO inverter's gate and reaches the OAI's gate on t5; xn does the same around the S inverter's gate. The input pads widen Y's wire over t3 and X's over t3 too, at different places, in the middle of the cell.
+
+Drive 2
+-------
+
+Each drive-2 cell is its drive-1 cell with both output stages as two inv_1 fingers about a shared output node, as sg13g2_inv_2 holds them: supply, gate, output, gate, supply. The inner stages keep their drive-1 sizes and now each drive two output gates. The two gates of a stage are joined in GatPoly on track t3, across the output column, and take their contact on the inner finger, around which the inner node loops between the rows as at drive 1. The output node stands between the fingers, so a supply column, not an output, meets the cell's side. Across a contacted node the gate pitch is at least 0.51 um (``CONTACTED_PITCH`` in ``amble_carry/tech.py``, review finding R1); the fingers of an output stage stand 0.60 to 0.725 um apart, so that the output bar holds a whole Via1 on the 0.48 um track beside its contacts. In the cells whose CO stage is at the left side, the gap after the inner CO finger puts every device from the first X gate on exactly one site right of its place at drive 1, so that the flat input pads keep the pin grid.
+
+amble_inxa1_2
+-------------
+
+34 devices, 24 sites wide against a target of 18 (amble_inxa1_1 is 22). The S stage's fingers stand 0.725 um apart, so that the S bar reaches the Via1 at 7.68 um while it keeps 0.22 um (M1.e) from the sb loop and 0.18 um from the next VSS column. The CI buffer and the CO stage stay on the last Activ, after a 0.31 um break: CIb, CI, VSS, CIb, CO, CIb, VSS. CI still crosses the sb column and S in the Metal2 jumper at y = 1.43 um, and its pad lies between the CI buffer's gate and the inner CO finger. The CO bar reaches right to the VSS column, so that it lands on all seven offsets of the stock Metal2 grid. A version with no break and CIb at the cell's side would be 21 sites by our count of the gate positions (it was not drawn), but it leaves the CI pad no room for a Via1 window between the CO bar and the CIb column.
+
+amble_inxa2_2
+-------------
+
+26 devices, 17 sites wide against a target of 18 (amble_inxa2_1 is 15). The two stages keep their one 0.21 um Activ break; the CO stage opens the first Activ and the S stage closes the second.
+
+amble_inxa3_2
+-------------
+
+20 devices, 14 sites wide against a target of 18 (amble_inxa3_1 is 12). The inner inverter m = !cob now drives the two S fingers.
+
+amble_fa_2
+----------
+
+32 devices, 20 sites wide, its target (amble_fa_1 is 18).
+
+amble_ha_2
+----------
+
+18 devices, 14 sites wide against a target of 12 (amble_ha_1 is 13). The NAND and the OAI keep the layout of amble_ha_1, one site further right.
 
 Figures
 -------

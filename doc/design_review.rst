@@ -26,7 +26,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - A CI pin fed straight through a transmission gate makes the carry delay depend on the upstream driver, which Liberty can't hold (356 ps in ngspice against 96 ps from tables for four stages).
      - high
      - Every input pin reaches gates only, and a transmission gate passes only a net that a static stage of the same cell drives. amble_inxa2_1 has no transmission gate.
-     - ``tests/test_schematics.py`` checks every drawn cell's schematic, and the planted patch ``tests/faults/pin_on_diffusion.patch`` must fail it (the faults check of ``signoff``). The ngspice against OpenSTA comparison of the block's carry path is not built yet.
+     - ``tests/test_schematics.py`` checks every drawn cell's schematic, and the planted patch ``tests/faults/pin_on_diffusion.patch`` must fail it (the faults check of ``signoff``). ``make carry-path`` compares ngspice with OpenSTA on the routed block's carry path of sel 2 after extraction, at the typical and slow corners, and ``tests/test_carry_path.py`` holds the path to 10% and each stage to 15% (figures in ``doc/block.rst``).
    * - R4
      - Characterisation of 366 arcs at about 23 s each, with sign-off and the block, reaches 52 to 60 minutes of CI on 8 cores and far more on 2.
      - high
@@ -36,7 +36,7 @@ The plan of the first release was read by three reviewers before any cell was dr
      - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
      - medium
      - ``insbuf`` with sg13g2_buf_1 on wire outputs, kit cells at _2 for our drive-2 cells, energy from the cells under test only.
-     - ``python -m amble_carry.compare map`` maps each drawn cell's function with Yosys and ABC against the kit's typical Liberty and puts sg13g2_buf_1 on an output that maps to a wire (``tests/test_compare.py`` holds amble_inxa1_1's CO to one). Energy comes from the supply of the cell under test only, the drivers and the held leakage copies have supplies of their own. The _2 mapping for drive-2 cells is not built, because no drive-2 cell is drawn; their compare rows stand on ``signoff/pending`` with the cells.
+     - ``python -m amble_carry.compare map`` maps each drawn cell's function with Yosys and ABC against the kit's typical Liberty and puts sg13g2_buf_1 on an output that maps to a wire (``tests/test_compare.py`` holds amble_inxa1_1's CO to one). Energy comes from the supply of the cell under test only, the drivers and the held leakage copies have supplies of their own. For a drive-2 cell each kit cell that drives an output is taken at _2 where the kit has one, and drives the output through sg13g2_buf_2 where it has none (``tests/test_compare.py`` holds both cases and the unchanged drive-1 mapping).
    * - R6
      - The compare bench measures delay on transitions that move no output, and the half adder has 12 transitions, so measures fail while the stretch rows stay green.
      - medium

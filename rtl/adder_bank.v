@@ -1,8 +1,8 @@
 // Bank of eight-bit adders with registered operands, select and result, for sign-off of the cells.
 module adder_bank #(
     // One bit an adder (index = sel): 0 exact, 1 to 3 KIND 1 to 3 at NAB 4, all at drive 1, then
-    // the same four at drive 2. An adder is in the bank only when its cells are drawn.
-    parameter [7:0] BUILT = 8'b0000_1111
+    // the same four at drive 2. An adder is in the bank only when its cells are drawn; all are.
+    parameter [7:0] BUILT = 8'b1111_1111
 ) (
     input  wire       clk,
     input  wire [7:0] a,

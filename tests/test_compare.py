@@ -20,6 +20,44 @@ def test_an_output_on_a_wire_gets_a_buffer(tmp_path):
     assert ("sg13g2_buf_1", {"A": "CI", "X": "CO"}) in instances
 
 
+# DRIVE 2 (review finding R5): output-driving kit cells at _2, or through sg13g2_buf_2
+OUTPUTS = {"sg13g2_nor2_1": ["Y"], "sg13g2_nor2_2": ["Y"], "sg13g2_xor2_1": ["X"], "sg13g2_inv_1": ["Y"],
+           "sg13g2_buf_1": ["X"], "sg13g2_buf_2": ["X"]}
+
+
+def test_drive_1_mapping_stands():
+    instances = [("sg13g2_xor2_1", {"A": "X", "B": "Y", "X": "S"})]
+    assert compare.at_drive(instances, catalogue.cell("amble_ha_1"), OUTPUTS) == instances
+
+
+def test_drive_2_takes_the_kits_2_or_a_buf_2():
+    instances = [("sg13g2_inv_1", {"A": "CI", "Y": "n7"}),            # inner: stands
+                 ("sg13g2_nor2_1", {"A": "n7", "B": "X", "Y": "CO"}),  # has a _2
+                 ("sg13g2_xor2_1", {"A": "X", "B": "Y", "X": "S"})]    # has none
+    assert compare.at_drive(instances, catalogue.cell("amble_fa_2"), OUTPUTS) == [
+        ("sg13g2_inv_1", {"A": "CI", "Y": "n7"}),
+        ("sg13g2_nor2_2", {"A": "n7", "B": "X", "Y": "CO"}),
+        ("sg13g2_xor2_1", {"A": "X", "B": "Y", "X": "S_pre"}),
+        ("sg13g2_buf_2", {"A": "S_pre", "X": "S"})]
+
+
+def test_drive_2_of_a_cell_without_output_ports_fails():
+    with pytest.raises(compare.CompareError, match="no output ports for sg13g2_made_up"):
+        compare.at_drive([("sg13g2_made_up", {"A": "X", "Y": "S"})], catalogue.cell("amble_ha_2"), OUTPUTS)
+
+
+def test_kit_outputs_from_the_cdl(tmp_path):
+    assert compare.kit_outputs()["sg13g2_a22oi_1"] == ["Y"]
+    garbled = tmp_path / "kit.cdl"
+    garbled.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n*.PININFO A:I Y:Q VDD:B VSS:B\n.ENDS\n")
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.kit_outputs(str(garbled))
+    empty = tmp_path / "empty.cdl"
+    empty.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n.ENDS\n")
+    with pytest.raises(compare.CompareError, match="no \\*.PININFO"):
+        compare.kit_outputs(str(empty))
+
+
 def test_missing_mapping_fails(tmp_path):
     with pytest.raises(compare.CompareError, match="no mapped module kit_amble_fa_1"):
         compare.read_mapping(str(tmp_path / "kit_amble_fa_1.json"), "amble_fa_1")

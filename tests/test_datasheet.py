@@ -46,4 +46,5 @@ def test_missing_area_figure_fails(tmp_path):
     report.write_text(json.dumps({"figures": {"amble_inxa2_1.area_um2": 34.474}}))
     table, _ = datasheet.rows(["amble_inxa2_1"], str(report), str(lef), str(schematics),
                               os.path.join(ROOT, datasheet.TABLE3))
-    assert table == [{"cell": "amble_inxa2_1", "transistors": 1, "paper": 8, "sites": 19, "area": 34.474}]
+    assert table == [{"cell": "amble_inxa2_1", "transistors": 1, "paper": 8, "sites": 19, "target": 12,
+                      "area": 34.474}]

@@ -95,3 +95,14 @@ def test_kit_device_pins_go_when_flattened():
     for marker in tech.DEVICE_MARKERS:
         assert shapes(cell, marker) == [], marker
     assert shapes(cell, "Metal1")
+
+
+def test_error_in_the_pcell_fails_the_build(tmp_path, monkeypatch):
+    # KLayout swallows an error raised while a PCell draws; the build must still fail on it
+    text = open(stick.stick_path("amble_ha_1")).read()
+    assert text.count("pin Y h t2 1.52 1.175 1.705") == 1
+    (tmp_path / "amble_ha_1.stick").write_text(text.replace("pin Y h t2 1.52 1.175 1.705",
+                                                            "pin Y h t2 1.52 1.175 1.60"))
+    monkeypatch.setattr(stick, "STICK_FOLDER", str(tmp_path))
+    with pytest.raises(stick.StickError, match="pin Y from x = 1.175 to 1.6 um reaches no"):
+        stick.build("amble_ha_1", str(tmp_path / "amble_ha_1.gds"))

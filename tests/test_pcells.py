@@ -63,7 +63,7 @@ def test_primitive_defaults_draw(layout, name):
     assert not cell.bbox().empty()
 
 
-# Adder PCells whose cells are not drawn yet stand on signoff/pending, so only drawn cells are built.
+# Every adder PCell whose stick diagram exists, at its drive.
 @pytest.mark.parametrize("cell_name", layout_module.drawn_cells())
 def test_adder_pcell_draws(layout, cell_name):
     family, drive = cell_name[len("amble_"):].rsplit("_", 1)

@@ -19,18 +19,23 @@ def netlist(name, folder):
 
 @pytest.mark.parametrize("name", DRAWN)
 def test_pin_rules_hold(name, tmp_path):
-    # inputs reach gates only, outputs come from inv_1-size stages and drive no gate in the cell
+    # inputs reach gates only, outputs come from stages of the drive's inverter and drive no gate in the cell
     path = netlist(name, tmp_path)
     cell = catalogue.cell(name)
-    assert check.check_file(path, cell.inputs, cell.outputs) == []
+    assert check.check_file(path, cell.inputs, cell.outputs, cell.drive) == []
 
 
 # OUTPUT RULES (tests/cases/schematic_output_stages.spice: A -> m -> Y, and Z from zgate)
-def output_case(tmp_path, wn="740n", wp="1120n", zgate="m"):
+def output_case(tmp_path, wn="740n", wp="1120n", zgate="m", drive=1):
     text = open(os.path.join(CASES, "schematic_output_stages.spice")).read()
     path = tmp_path / "case.spice"
-    path.write_text(text.format(wn=wn, wp=wp, zgate=zgate))
-    return check.check_file(str(path), ("A",), ("Y", "Z"))
+    text = text.format(wn=wn, wp=wp, zgate=zgate)
+    if drive == 2:
+        # Z's stage at inv_2's widths, so that only Y's stage is judged
+        text = text.replace("+ Z m VSS VSS\n+ sg13_lv_nmos\n+ w='740n'", "+ Z m VSS VSS\n+ sg13_lv_nmos\n+ w='1480n'")
+        text = text.replace("+ Z m VDD VDD\n+ sg13_lv_pmos\n+ w='1120n'", "+ Z m VDD VDD\n+ sg13_lv_pmos\n+ w='2240n'")
+    path.write_text(text)
+    return check.check_file(str(path), ("A",), ("Y", "Z"), drive)
 
 
 @pytest.mark.parametrize("wn, wp, passes", [
@@ -47,6 +52,52 @@ def test_output_stage_of_inv1_size(tmp_path, wn, wp, passes):
         assert faults == [f"case: output Y does not come from a static stage of inv_1 size: its stage is "
                           f"{0.735 if wn != '740n' else 0.74:.3f} um NMOS and {1.115 if wp != '1120n' else 1.12:.3f} um "
                           f"PMOS, under inv_1's 0.74 and 1.12 um"]
+
+
+# At drive 2 the stage must hold sg13g2_inv_2's 1.48 and 2.24 um (Y's stage; Z's stage is set to
+# 1.48 and 2.24 um)
+@pytest.mark.parametrize("wn, wp, passes", [
+    ("1.48u", "2.24u", True),
+    ("1.475u", "2.24u", False),     # 5 nm under inv_2's NMOS
+    ("1.48u", "2.235u", False),     # 5 nm under inv_2's PMOS
+    ("740n", "1120n", False),       # one inv_1 finger
+])
+def test_output_stage_of_inv2_size_at_drive_2(tmp_path, wn, wp, passes):
+    faults = output_case(tmp_path, wn, wp, drive=2)
+    if passes:
+        assert faults == []
+    else:
+        assert faults == [f"case: output Y does not come from a static stage of inv_2 size: its stage is "
+                          f"{float(wn.rstrip('un')) / (1000 if wn.endswith('n') else 1):.3f} um NMOS and "
+                          f"{float(wp.rstrip('un')) / (1000 if wp.endswith('n') else 1):.3f} um PMOS, under inv_2's "
+                          f"1.48 and 2.24 um"]
+
+
+@pytest.mark.parametrize("name", [name for name in catalogue.cells() if catalogue.cell(name).drive == 2])
+def test_drive_2_stage_as_one_finger_is_caught(name, tmp_path):
+    # the drive-2 schematic with its second output finger of each output removed
+    path = netlist(name, tmp_path)
+    lines = open(path).read().split("\n")
+    seen, kept = set(), []
+    index = 0
+    while index < len(lines):
+        block = [lines[index]]
+        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            index += 1
+            block.append(lines[index])
+        text = " ".join(block)
+        ports = text.split()
+        key = tuple(ports[2:5]) if len(ports) > 4 and ports[0].lower().startswith("x") else None
+        if key and key[0] in ("CO", "S") and key in seen:
+            index += 1
+            continue
+        seen.add(key)
+        kept.extend(block)
+        index += 1
+    open(path, "w").write("\n".join(kept))
+    cell = catalogue.cell(name)
+    faults = check.check_file(path, cell.inputs, cell.outputs, cell.drive)
+    assert sorted(fault.split(":")[1].strip().split()[1] for fault in faults) == ["CO", "S"]
 
 
 @pytest.mark.parametrize("count, passes", [("2", True), ("1", False)])
@@ -116,7 +167,10 @@ def test_sizes_carry_a_prefix(tmp_path):
     assert "w='0.74'" not in text
 
 
-@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 16), ("amble_fa_1", 28), ("amble_ha_1", 14)])
+@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 16),
+                                         ("amble_fa_1", 28), ("amble_ha_1", 14), ("amble_inxa1_2", 34),
+                                         ("amble_inxa2_2", 26), ("amble_inxa3_2", 20), ("amble_fa_2", 32),
+                                         ("amble_ha_2", 18)])
 def test_device_count(name, count, tmp_path):
     with open(netlist(name, tmp_path)) as handle:
         _, _, devices = check.read_subckt(handle.read())

@@ -145,6 +145,10 @@ def kit_device(cell, kind, width, length):
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
 
+# the last error of each adder variant's drawing, by cell name
+ERRORS = {}
+
+
 class AdderCell(db.PCellDeclarationHelper):
     """One adder family, drawn from its stick diagram for the chosen drive."""
 
@@ -160,8 +164,15 @@ class AdderCell(db.PCellDeclarationHelper):
     def produce_impl(self):
         from .. import stick
         name = f"amble_{self.family}_{self.drive}"
-        diagram = stick.load(stick.stick_path(name))
-        stick.draw(diagram, self.cell)
+        try:
+            diagram = stick.load(stick.stick_path(name))
+            stick.draw(diagram, self.cell)
+        except Exception as error:
+            # KLayout catches an error raised here and leaves a half-drawn variant, so the error is
+            # kept for stick.build to raise.
+            ERRORS[name] = error
+            raise
+        ERRORS.pop(name, None)
 
 
 def _family(name):

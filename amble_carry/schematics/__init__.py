@@ -58,6 +58,12 @@ class Schematic:
         self.nmos(out, into, "VSS", nmos)
         self.pmos(out, into, "VDD", pmos)
 
+    def output(self, out, into):
+        """An output stage of the kit's inverter for the cell's drive: one inv_1 finger a drive step,
+        as sg13g2_inv_2 holds two fingers of inv_1's widths."""
+        for _ in range(self.cell.drive):
+            self.inverter(out, into, NMOS_OUT, PMOS_OUT)
+
 
 def build(name):
     from . import cells

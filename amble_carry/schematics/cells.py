@@ -1,4 +1,4 @@
-from . import Schematic, NMOS_OUT, PMOS_OUT, nm
+from . import Schematic, nm
 
 NMOS_INNER = nm(640)        # stacks under gate contacts on track t2
 PMOS_INNER = nm(1000)       # stacks under gate contacts on track t4
@@ -20,16 +20,14 @@ def mirror_carry(cell):
 
 
 def fa(name):
-    """Mirror adder: carry and sum stages, and two inv_1 output stages."""
+    """Mirror adder: carry and sum stages, and two output stages of the drive's inverter."""
     cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
     mirror_carry(cell)
     mirror_sum(cell)
 
     # OUTPUT STAGES
-    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    cell.output("CO", "cob")
+    cell.output("S", "sb")
     return cell.module
 
 
@@ -52,10 +50,8 @@ def mirror_sum(cell):
 
 
 def inxa2(name):
-    """Mirror carry, S = !(CI | (X | Y) & !MAJ) and two inv_1 output stages."""
+    """Mirror carry, S = !(CI | (X | Y) & !MAJ) and two output stages of the drive's inverter."""
     cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
 
     mirror_carry(cell)
 
@@ -70,24 +66,22 @@ def inxa2(name):
     cell.pmos("f", "CI", "VDD", PMOS_INNER)
 
     # OUTPUT STAGES
-    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    cell.output("CO", "cob")
+    cell.output("S", "sb")
     return cell.module
 
 
 def inxa3(name):
     """Mirror carry, CO = !cob and S = !m with m = !cob: S is the inverse of CO."""
     cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
     mirror_carry(cell)
 
     # m drives only the S stage, so that neither output drives a gate in the cell
     cell.inverter("m", "cob", NMOS_INNER, PMOS_GATE_T5)
 
     # OUTPUT STAGES
-    cell.inverter("CO", "cob", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "m", NMOS_OUT, PMOS_OUT)
+    cell.output("CO", "cob")
+    cell.output("S", "m")
     return cell.module
 
 
@@ -97,8 +91,6 @@ def inxa1(name):
     The carry stage only feeds the sum stage: cob drives no output. CO is a restored copy of CI.
     """
     cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
     mirror_carry(cell)
     mirror_sum(cell)
 
@@ -106,16 +98,14 @@ def inxa1(name):
     cell.inverter("CIb", "CI", NMOS_INNER, PMOS_INNER)
 
     # OUTPUT STAGES
-    cell.inverter("CO", "CIb", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "sb", NMOS_OUT, PMOS_OUT)
+    cell.output("CO", "CIb")
+    cell.output("S", "sb")
     return cell.module
 
 
 def ha(name):
     """nd = !(X & Y), CO = !nd; xn = !((X | Y) & nd) = !(X ^ Y), S = !xn."""
     cell = Schematic(name)
-    if cell.cell.drive != 1:
-        raise KeyError(f"{name}: only drive 1 is drawn")
 
     # NAND (nd) and OAI (xn = XNOR), on inner-sized devices
     cell.nmos("nd", "X", "m", NMOS_INNER)
@@ -130,6 +120,6 @@ def ha(name):
     cell.pmos("xn", "nd", "VDD", PMOS_INNER)
 
     # OUTPUT STAGES
-    cell.inverter("CO", "nd", NMOS_OUT, PMOS_OUT)
-    cell.inverter("S", "xn", NMOS_OUT, PMOS_OUT)
+    cell.output("CO", "nd")
+    cell.output("S", "xn")
     return cell.module

@@ -114,13 +114,14 @@ def outputs_on_gates(devices, outputs):
     return [(gate, instance) for instance, _model, _drain, gate, _source, _bulk in devices if gate in outputs]
 
 
-def output_stages(devices, widths, outputs):
-    """Every (output, reason) whose output does not come from a static stage of inv_1 size.
+def output_stages(devices, widths, outputs, drive=1):
+    """Every (output, reason) whose output does not come from a static stage of the drive's size.
 
     Such a stage is an inverter: NMOS from the output to VSS and PMOS from the output to VDD, all
-    on one gate, with at least the widths of the kit's inv_1 in each row. Nothing else touches the
-    output's diffusion.
+    on one gate, with at least drive times the widths of the kit's inv_1 in each row (sg13g2_inv_2
+    holds two inv_1 fingers). Nothing else touches the output's diffusion.
     """
+    least_n, least_p = drive * INV1_NMOS, drive * INV1_PMOS
     faults = []
     for output in outputs:
         touching = [device for device in devices if output in (device[2], device[4])]
@@ -140,13 +141,14 @@ def output_stages(devices, widths, outputs):
             faults.append((output, f"{', '.join(strays)} join it to a net other than a supply"))
         elif len(gates) != 1:
             faults.append((output, f"its devices take {len(gates)} gate nets, not one"))
-        elif rows["sg13_lv_nmos"][1] < INV1_NMOS - TOLERANCE or rows["sg13_lv_pmos"][1] < INV1_PMOS - TOLERANCE:
+        elif rows["sg13_lv_nmos"][1] < least_n - TOLERANCE or rows["sg13_lv_pmos"][1] < least_p - TOLERANCE:
             faults.append((output, f"its stage is {rows['sg13_lv_nmos'][1] * 1e6:.3f} um NMOS and "
-                                   f"{rows['sg13_lv_pmos'][1] * 1e6:.3f} um PMOS, under inv_1's 0.74 and 1.12 um"))
+                                   f"{rows['sg13_lv_pmos'][1] * 1e6:.3f} um PMOS, under inv_{drive}'s "
+                                   f"{least_n * 1e6:.2f} and {least_p * 1e6:.2f} um"))
     return faults
 
 
-def check_file(path, inputs, outputs=()):
+def check_file(path, inputs, outputs=(), drive=1):
     try:
         with open(path) as handle:
             text = handle.read()
@@ -162,8 +164,8 @@ def check_file(path, inputs, outputs=()):
     faults = [f"{name}: input {pin} reaches the {terminal} of {instance}"
               for pin, instance, terminal in inputs_on_diffusion(devices, inputs)]
     faults += [f"{name}: output {pin} drives the gate of {instance}" for pin, instance in outputs_on_gates(devices, outputs)]
-    faults += [f"{name}: output {pin} does not come from a static stage of inv_1 size: {reason}"
-               for pin, reason in output_stages(devices, widths, outputs)]
+    faults += [f"{name}: output {pin} does not come from a static stage of inv_{drive} size: {reason}"
+               for pin, reason in output_stages(devices, widths, outputs, drive)]
     return faults
 
 
@@ -176,7 +178,8 @@ def main(argv=None):
     for path in args.netlists:
         cell = re.sub(r"\.(spice|cdl|sp)$", "", path.rsplit("/", 1)[-1])
         try:
-            faults = check_file(path, catalogue.cell(cell).inputs, catalogue.cell(cell).outputs)
+            entry = catalogue.cell(cell)
+            faults = check_file(path, entry.inputs, entry.outputs, entry.drive)
         except (NetlistError, KeyError) as error:
             print(error, file=sys.stderr)
             failed = True
