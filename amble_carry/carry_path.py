@@ -131,6 +131,14 @@ def read_liberty(path):
     return cells
 
 
+def pin_cap(library, cell, pin):
+    """Input capacitance (F) of a cell's pin from the Liberty."""
+    value = library.get(cell, {}).get(pin, {}).get("capacitance")
+    if value is None:
+        raise PathError(f"the Liberty gives no capacitance of {cell} pin {pin}")
+    return value * 1e-12
+
+
 def outputs_of(library):
     return {cell: [pin for pin, entry in pins.items() if entry.get("direction") == "output"]
             for cell, pins in library.items()}
@@ -544,7 +552,6 @@ def deck(corner, points, instances, library, spef, ports, vdd):
     start = 1e-9
     lines.append(f"vclk clk 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {vdd})")
     lines.append(f"vrst rst 0 pwl(0 0 0.2n 0 0.25n {vdd})")
-    pinnode = {}
 
     def node_of_pin(name, pin):
         net = instances[name][1][pin]
@@ -564,8 +571,6 @@ def deck(corner, points, instances, library, spef, ports, vdd):
         for number, (node, value) in enumerate(sorted(node_caps(spef, net).items())):
             if value > 0:
                 lines.append(f"c{index}_{number} {spice_node(node)} 0 {value:.6g}")
-    held = {}
-
     through = {name: (into[0].rsplit("/", 1)[1], out[0].rsplit("/", 1)[1]) for name, _cell, into, out in path_cells}
 
     def masked(name, pin):
@@ -621,11 +626,13 @@ def deck(corner, points, instances, library, spef, ports, vdd):
             net = instances[name][1].get(pin)
             if net is None or net in nets:
                 continue
-            load = spef[net]["total"] if net in spef else 0.0
-            load += sum(library[instances[other][0]][other_pin].get("capacitance", 0.0) * 1e-12
-                        for other, other_pin in loads_of(instances, net, outputs))
+            if not net:
+                continue                  # an output left open in the netlist
+            if net not in spef:
+                raise PathError(f"the SPEF has no net {net} at {name}/{pin}")
+            load = spef[net]["total"] + sum(pin_cap(library, instances[other][0], other_pin)
+                                            for other, other_pin in loads_of(instances, net, outputs))
             lines.append(f"c_{spice_node(name)[2:]}_{pin} {spice_node(f'{name}:{pin}')} 0 {load:.6g}")
-            held[net] = load
     # measures: each pin of the path at VDD/2 on its edge, after the launching edge
     names = []
     for index, (pin, edge, _slew, _arrival, _cell) in enumerate(points):
@@ -633,7 +640,8 @@ def deck(corner, points, instances, library, spef, ports, vdd):
         node = "clk" if (name == launch and port == "CLK") else spice_node(f"{name}:{port}")
         names.append(f"t{index}")
         lines.append(f".meas tran t{index} when v({node})={vdd / 2:.6g} {edge}=1 td={start:.6g}")
-    stop = start + 4 * (points[-1][3] - points[0][3]) + 2e-9
+    # twice OpenSTA's path delay and 1 ns more leaves room for a slower ngspice path
+    stop = start + 2 * (points[-1][3] - points[0][3]) + 1e-9
     lines += [f".tran 1p {stop:.6g}", ".end", ""]
     return "\n".join(lines), names
 
@@ -729,7 +737,7 @@ def run_corner(key, instances):
     # the Elmore cross-check: the launching flip-flop's Q net to the first cell of the chain
     net_name = instances[points[1][0].rsplit("/", 1)[0]][1]["Q"]
     outputs = outputs_of(library)
-    pin_caps = {f"{name}:{pin}": library[instances[name][0]][pin].get("capacitance", 0.0) * 1e-12
+    pin_caps = {f"{name}:{pin}": pin_cap(library, instances[name][0], pin)
                 for name, pin in loads_of(instances, net_name, outputs)}
     driver, sink = (":".join(points[index][0].rsplit("/", 1)) for index in (1, 2))
     wire = {"net": net_name, "from": points[1][0], "to": points[2][0],
@@ -755,8 +763,8 @@ def doc(report, out):
              f"Figures from the {report['run']} of ``python -m amble_carry.carry_path run``. "
              "Delays are from VDD/2 of one pin to VDD/2 of the next on the edges that OpenSTA reports; a stage "
              "runs from a cell's input pin to the next cell's input pin, so it holds the cell and the wire "
-             "after it; the first stage is the launching flip-flop from its CLK pin. The limits are 10% on "
-             "the path and 15% on each stage, taken relative to ngspice.", ""]
+             "after it; the first stage is the launching flip-flop from its CLK pin. The difference is OpenSTA's "
+             "delay less ngspice's, over ngspice's; the limits are 10% of it on the path and 15% on each stage.", ""]
     for entry in report["corners"]:
         title = entry["corner"]
         lines += [title, "~" * len(title), ""]

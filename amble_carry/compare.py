@@ -307,8 +307,8 @@ def side_figures(cell, waves, vdd):
     outputs = waves[len(cell.inputs):len(cell.inputs) + len(cell.outputs)]
     supply, driver, held_low, held_high = waves[-4:]
     found = delays(cell, inputs, outputs, vdd)
-    transitions = len(pairs_sequence(len(input_states(cell)))) - 1
-    end = len(pairs_sequence(len(input_states(cell)))) * STEP
+    steps = len(pairs_sequence(len(input_states(cell))))
+    transitions, end = steps - 1, steps * STEP
     # the held copies draw their leakage from the operating point on; read it at the end
     leakage = {label: -currents[-1] * vdd for label, (_, currents) in (("low", held_low), ("high", held_high))}
     slowest = worst(found)

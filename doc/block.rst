@@ -79,7 +79,7 @@ Review finding R3 asks whether the Liberty tables hold on a real carry chain, wh
 
 * OpenSTA reads 6_final.v, our Liberty and the kit's, the flow's SDC and the SPEF that the flow's final report wrote with OpenRCX and the platform's rules (``RCX_RULES``, rcx_patterns.rules), with every other register held by case analysis, and reports the path through the chosen pins and edges.
 * The package writes the ngspice deck from the same netlist and SPEF: our cells' netlists from ``signoff extract``, the kit's cells from its SPICE library, every net of the path as the SPEF's resistors and capacitors (coupling capacitors grounded, as OpenSTA reads them with its coupling reduction factor of 1), every other cell with an input on those nets as a real load, the outputs of path cells that leave the path loaded by their net's capacitance and pin loads, the side inputs held at the values that an evaluation of the netlist's Liberty functions gives (a side input that changes with A must be masked by the path cell's function, or the run fails), the launching flip-flop clocked by a ramp of the slew that OpenSTA reports at its CLK pin, and the capturing flip-flop as the end.
-* The test (``tests/test_carry_path.py``) asks agreement within 10% on the path and 15% on each stage; a miss stands on ``signoff/pending`` with its figures. For the first wire of the path, the SPEF's Elmore delay is printed next to both tools' wire delay, and the test file holds the package's Elmore sum of that net (taken into ``tests/fixtures/carry_net.spef``) to a sum worked by hand.
+* The test (``tests/test_carry_path.py``) asks agreement within 10% on the path and 15% on each stage; a miss stands on ``signoff/pending`` with its figures. For the first wire of the path, the SPEF's Elmore delay is printed next to both tools' wire delay, and the test file holds the package's Elmore sum of that net (taken into ``tests/fixtures/carry_net.spef``) to the same sum written out term by term in the test from the fixture's numbers.
 
 .. include:: carry_path.rst
 

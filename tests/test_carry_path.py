@@ -91,7 +91,7 @@ def test_report_lines_are_read():
     assert points[1][2] == pytest.approx(287.94e-12) and points[3][3] == pytest.approx(777.39e-12)
 
 
-# ELMORE: the fixture's net from Q of a_q[0] to X of adder 2's bit 0, by hand
+# ELMORE: the fixture's net from Q of a_q[0] to X of adder 2's bit 0, its sum written out term by term
 def test_elmore_against_a_hand_calculation():
     spef = carry_path.read_spef(os.path.join(FIXTURES, "carry_net.spef"))
     # Capacitance at or beyond each node (fF): grounded plus coupling capacitors at this net's end.
@@ -104,13 +104,13 @@ def test_elmore_against_a_hand_calculation():
     beyond_29 = 0.747984 + 0.0 + beyond_35                          # with 428:X, the sink
     beyond_10 = 1.13419 + (0.419637 + 0.0792265) + beyond_29        # with 437:X
     # resistors on the way: Q to 90:10 (43.5288), 90:10 to 90:29 (22.398), 90:29 to 428:X (20)
-    by_hand = (43.5288 * beyond_10 + 22.398 * beyond_29 + 20 * 0.0) * 1e-15
-    assert by_hand * 1e12 == pytest.approx(0.4429, abs=1e-4)
+    written_out = (43.5288 * beyond_10 + 22.398 * beyond_29 + 20 * 0.0) * 1e-15
+    assert written_out * 1e12 == pytest.approx(0.4429, abs=1e-4)
     driver, sink = f"{LAUNCH}:Q", f"{SINK}:X"
-    assert carry_path.elmore(spef, NET, driver, sink, {}) == pytest.approx(by_hand, rel=1e-6)
+    assert carry_path.elmore(spef, NET, driver, sink, {}) == pytest.approx(written_out, rel=1e-6)
     # a 2 fF pin at the sink adds the three resistors times 2 fF
     with_pin = carry_path.elmore(spef, NET, driver, sink, {sink: 2e-15})
-    assert with_pin - by_hand == pytest.approx((43.5288 + 22.398 + 20) * 2e-15, rel=1e-6)
+    assert with_pin - written_out == pytest.approx((43.5288 + 22.398 + 20) * 2e-15, rel=1e-6)
 
 
 def test_net_total_is_the_sum_of_its_node_caps():
@@ -182,3 +182,36 @@ def test_block_path_agrees_or_its_miss_is_listed():
         assert all(stage["ngspice_ps"] > 0 and stage["sta_ps"] > 0 for stage in entry["stages"])
         for miss in entry["misses"]:
             assert "release:test:carry_path" in pending and entry["corner"] in pending, miss
+
+
+# LIBERTY
+def test_liberty_pins_are_read_past_nested_groups():
+    library = carry_path.read_liberty(os.path.join(ROOT, "tests", "cases", "carry_liberty.lib"))
+    assert library["case_aoi"]["A"] == {"direction": "input", "capacitance": 0.0021}
+    assert library["case_aoi"]["Y"] == {"direction": "output", "function": "!(A&B)"}
+    assert carry_path.outputs_of(library) == {"case_aoi": ["Y"], "case_dff": ["Q"]}
+
+
+def test_a_state_output_is_not_evaluated():
+    library = carry_path.read_liberty(os.path.join(ROOT, "tests", "cases", "carry_liberty.lib"))
+    instances = {"u1": ("case_aoi", {"A": "a", "B": "b", "Y": "y"}),
+                 "u2": ("case_dff", {"D": "y", "CLK": "clk", "Q": "q"}),
+                 "a_q[0]$_DFF_P_": ("case_dff", {"D": "d", "CLK": "clk", "Q": "a"}),
+                 "b_q[0]$_DFF_P_": ("case_dff", {"D": "d", "CLK": "clk", "Q": "b"})}
+    values = carry_path.evaluate(instances, library, 1, 1, 0)
+    assert values == {"a": 1, "b": 1, "y": 0}
+
+
+def test_missing_or_empty_liberty_fails(tmp_path):
+    with pytest.raises(carry_path.PathError, match="missing.lib"):
+        carry_path.read_liberty(str(tmp_path / "missing.lib"))
+    (tmp_path / "empty.lib").write_text("library (x) { }\n")
+    with pytest.raises(carry_path.PathError, match="no cell"):
+        carry_path.read_liberty(str(tmp_path / "empty.lib"))
+
+
+def test_pin_without_capacitance_fails():
+    library = carry_path.read_liberty(os.path.join(ROOT, "tests", "cases", "carry_liberty.lib"))
+    assert carry_path.pin_cap(library, "case_aoi", "B") == pytest.approx(1.7e-15)
+    with pytest.raises(carry_path.PathError, match="no capacitance of case_aoi pin Y"):
+        carry_path.pin_cap(library, "case_aoi", "Y")
