@@ -24,10 +24,10 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 from . import tech
 from .characterise import spice
+from .compare import CompareError, kit_ports
 from .datasheet import DatasheetError
 
 BLOCK = os.path.join("build", "block")
@@ -257,8 +257,8 @@ def evaluate(instances, library, a, b, sel):
 def read_spef(path):
     """{net: {"total", "conns", "caps", "res"}} of a SPEF, in farads and ohms, names unescaped.
 
-    Nodes are "instance:pin", "net:index" or a port name. A coupling capacitor appears under its
-    net with its own node first.
+    Nodes are "instance:pin", "net:index" or a port name. A coupling capacitor lists its two nodes
+    in either order, one of them of the net it stands under (node_caps sorts them out).
     """
     try:
         with open(path) as handle:
@@ -478,16 +478,6 @@ def run_sta(corner, paths, instances, folder):
 
 
 # THE DECK
-def subckt_ports(path):
-    ports = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:1] and words[0].lower() == ".subckt":
-                ports[words[1]] = words[2:]
-    return ports
-
-
 def spice_node(name):
     return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
 
@@ -648,13 +638,13 @@ def deck(corner, points, instances, library, spef, ports, vdd):
 
 def spice_ports(cells):
     kit = tech.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    ports = subckt_ports(kit)
+    ports = kit_ports(kit)
     ours = []
     for cell in cells:
         path = os.path.abspath(os.path.join("build", "extracted", cell + ".spice"))
         if not os.path.isfile(path):
             raise PathError(f"{path}: no extracted netlist (run make extract)")
-        ports.update(subckt_ports(path))
+        ports.update(kit_ports(path))
         ours.append(path)
     ports["__kit__"] = kit
     ports["__ours__"] = ours
@@ -686,7 +676,7 @@ def compare(points, times):
 
 
 def difference(entry):
-    """Relative difference of ngspice from OpenSTA."""
+    """OpenSTA's delay less ngspice's, over ngspice's."""
     if entry["ngspice_ps"] <= 0:
         raise PathError(f"ngspice gives a delay of {entry['ngspice_ps']} ps")
     return (entry["sta_ps"] - entry["ngspice_ps"]) / entry["ngspice_ps"]
@@ -817,7 +807,7 @@ def main(argv=None):
         for miss in found:
             print(f"carry_path: {miss}", file=sys.stderr)
         return 1 if found else 0
-    except (PathError, spice.SpiceError, KeyError, DatasheetError) as error:
+    except (PathError, spice.SpiceError, KeyError, DatasheetError, CompareError) as error:
         print(f"carry_path: {error}", file=sys.stderr)
         return 1
 

@@ -34,14 +34,15 @@ def kit_liberty():
 
 
 def kit_ports(path=None):
-    """Port order of every kit cell, from the kit's CDL, which signoff extract keeps."""
+    """Port order of every subcircuit of a netlist: by default the kit's CDL, which signoff extract
+    keeps. .SUBCKT is read in either case, as the kit's SPICE library writes it in lower case."""
     path = path or tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
     ports = {}
     try:
         with open(path) as handle:
             for line in handle:
                 words = line.split()
-                if words[:1] == [".SUBCKT"]:
+                if words and words[0].upper() == ".SUBCKT" and len(words) > 1:
                     ports[words[1]] = words[2:]
     except OSError as error:
         raise CompareError(f"{path}: {error.strerror}") from None

@@ -4,7 +4,7 @@ import hdl21 as h
 import pytest
 
 from amble_carry import catalogue, layout
-from amble_carry.schematics import build, check
+from amble_carry.schematics import Schematic, build, check
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 DRAWN = layout.drawn_cells()
@@ -74,27 +74,10 @@ def test_output_stage_of_inv2_size_at_drive_2(tmp_path, wn, wp, passes):
 
 
 @pytest.mark.parametrize("name", [name for name in catalogue.cells() if catalogue.cell(name).drive == 2])
-def test_drive_2_stage_as_one_finger_is_caught(name, tmp_path):
-    # the drive-2 schematic with its second output finger of each output removed
+def test_drive_2_stage_as_one_finger_is_caught(name, tmp_path, monkeypatch):
+    # the drive-2 schematic drawn with one inv_1 finger an output
+    monkeypatch.setattr(Schematic, "output", lambda self, out, into: self.inverter(out, into))
     path = netlist(name, tmp_path)
-    lines = open(path).read().split("\n")
-    seen, kept = set(), []
-    index = 0
-    while index < len(lines):
-        block = [lines[index]]
-        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
-            index += 1
-            block.append(lines[index])
-        text = " ".join(block)
-        ports = text.split()
-        key = tuple(ports[2:5]) if len(ports) > 4 and ports[0].lower().startswith("x") else None
-        if key and key[0] in ("CO", "S") and key in seen:
-            index += 1
-            continue
-        seen.add(key)
-        kept.extend(block)
-        index += 1
-    open(path, "w").write("\n".join(kept))
     cell = catalogue.cell(name)
     faults = check.check_file(path, cell.inputs, cell.outputs, cell.drive)
     assert sorted(fault.split(":")[1].strip().split()[1] for fault in faults) == ["CO", "S"]
