@@ -10,7 +10,7 @@ TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
 FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-.PHONY: all venv schematics layout lef verilog extract lib char-bench block carry-path views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib char-bench bench-step block carry-path views test pytest signoff clean
 
 all: extract lib verilog block
 
@@ -43,10 +43,17 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds amble_carry/abstract.py
 	$(PYTHON) -m amble_carry.abstract $(BUILD)/lef $<
 
 # EXTRACTION (netlists that characterisation and the benches simulate)
-extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+# The kit's cells that the benches drive, load and compare with are extracted too, for the tests
+# that run a bench's deck as sign-off runs it.
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(BUILD)/extracted/kit/.done
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/schematic/%.spice $(BUILD)/lef/%.lef
 	signoff extract $(SIGNOFF) $*
+
+$(BUILD)/extracted/kit/.done: $(VENV)/.done amble_carry/compare.py amble_carry/catalogue.py
+	signoff extract $(SIGNOFF) $$($(PYTHON) -m amble_carry.compare kit-cells)
+	mkdir -p $(@D)
+	touch $@
 
 # CHARACTERISATION (every locked corner, slow and fast first)
 lib: $(BUILD)/lib/.done
@@ -58,6 +65,10 @@ $(BUILD)/lib/.done: $(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/characteri
 # CHARACTERISATION BENCHMARK (both methods side by side on fixed arcs, tables compared point by point)
 char-bench: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	$(PYTHON) -m amble_carry.characterise.bench
+
+# STEP STUDY OF THE BENCHES (every family's decks against finer steps; about 12,000 core-seconds, outside CI)
+bench-step: extract
+	$(PYTHON) -m amble_carry.bench_step
 
 # VERILOG (specify delays from the typical Liberty)
 verilog: $(BUILD)/lib/.done
@@ -96,7 +107,7 @@ views: lef lib verilog
 test: pytest signoff
 
 pytest: extract lib verilog block carry-path
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $$(nproc)
 
 signoff: extract lib verilog block
 	signoff run $(SIGNOFF)

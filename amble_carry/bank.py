@@ -1,3 +1,5 @@
+import functools
+import itertools
 import os
 import re
 from dataclasses import dataclass
@@ -53,15 +55,21 @@ def rtl_built(path=BANK_RTL):
     return [index for index in range(8) if bits[7 - index] == "1"]
 
 
+@functools.lru_cache(maxsize=None)
+def truth_table(name):
+    """{input bits in pin order: outputs} of a cell, from its catalogue functions."""
+    cell = catalogue.cell(name)
+    return {bits: catalogue.evaluate(cell, dict(zip(cell.inputs, bits)))
+            for bits in itertools.product((0, 1), repeat=len(cell.inputs))}
+
+
 def result(adder, a, b):
     """The 9-bit result of the adder, bit by bit from the catalogue functions of its cells."""
     carry, total = 0, 0
     for bit in range(8):
         cell = catalogue.cell(adder.cell_at(bit))
-        inputs = {"X": (a >> bit) & 1, "Y": (b >> bit) & 1}
-        if "CI" in cell.inputs:
-            inputs["CI"] = carry
-        outputs = catalogue.evaluate(cell, inputs)
+        inputs = {"X": (a >> bit) & 1, "Y": (b >> bit) & 1, "CI": carry}
+        outputs = truth_table(cell.name)[tuple(inputs[pin] for pin in cell.inputs)]
         total |= outputs["S"] << bit
         carry = outputs["CO"]
     return total | carry << 8

@@ -27,8 +27,8 @@ import sys
 
 from . import tech
 from .characterise import spice
-from .compare import CompareError, kit_ports
-from .datasheet import DatasheetError
+from .report import run_name
+from .stimulus import kit_ports
 
 BLOCK = os.path.join("build", "block")
 OUT = os.path.join("build", "carry_path")
@@ -782,7 +782,6 @@ def main(argv=None):
         if args.action == "run":
             instances = read_netlist(os.path.join(BLOCK, "6_final.v"))
             corners = [run_corner(key, instances) for key in CORNERS]
-            from .datasheet import run_name
             os.makedirs(OUT, exist_ok=True)
             with open(args.report, "w") as handle:
                 json.dump({"corners": corners}, handle, indent=1)
@@ -807,7 +806,7 @@ def main(argv=None):
         for miss in found:
             print(f"carry_path: {miss}", file=sys.stderr)
         return 1 if found else 0
-    except (PathError, spice.SpiceError, KeyError, DatasheetError, CompareError) as error:
+    except (PathError, spice.SpiceError, KeyError, ValueError) as error:
         print(f"carry_path: {error}", file=sys.stderr)
         return 1
 

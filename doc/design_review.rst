@@ -36,12 +36,12 @@ The plan of the first release was read by three reviewers before any cell was dr
      - Yosys and ABC map InXA1's CO = CI to a wire and ignore drive, so the comparison would be unfair.
      - medium
      - ``insbuf`` with sg13g2_buf_1 on wire outputs, kit cells at _2 for our drive-2 cells, energy from the cells under test only.
-     - ``python -m amble_carry.compare map`` maps each drawn cell's function with Yosys and ABC against the kit's typical Liberty and puts sg13g2_buf_1 on an output that maps to a wire (``tests/test_compare.py`` holds amble_inxa1_1's CO to one). Energy comes from the supply of the cell under test only, the drivers and the held leakage copies have supplies of their own. For a drive-2 cell each kit cell that drives an output is taken at _2 where the kit has one, and drives the output through sg13g2_buf_2 where it has none (``tests/test_compare.py`` holds both cases and the unchanged drive-1 mapping).
+     - ``python -m amble_carry.compare map`` maps each drawn cell's function with Yosys and ABC against the kit's typical Liberty and puts sg13g2_buf_1 on an output that maps to a wire (``tests/test_compare.py`` holds amble_inxa1_1's CO to one). Energy comes from the supply of the cell under test only, and the drivers have supplies of their own. Leakage is read at two operating points of the cell in place, with every input low and with every input high. For a drive-2 cell each kit cell that drives an output is taken at _2 where the kit has one, and drives the output through sg13g2_buf_2 where it has none (``tests/test_compare.py`` holds both cases and the unchanged drive-1 mapping).
    * - R6
      - The compare bench measures delay on transitions that move no output, and the half adder has 12 transitions, so measures fail while the stretch rows stay green.
      - medium
      - Vector lists per cell, delay averaged where an output moves with the count printed, energy over all transitions.
-     - The compare bench walks every ordered pair of each cell's own input states, averages delay only where an output moves and prints the count; ``tests/test_compare.py`` holds a transition that moves no output out of the delay and in the energy. ``python -m amble_carry.compare check``, which ``make test`` runs after ``signoff run``, fails when a compare figure of a drawn cell is missing from the run's report.json or from the post logs beside it.
+     - The compare bench walks every ordered pair of each cell's own input states, averages delay only where an output moves and prints the count, and divides energy by the transitions in which some input changes (56, or 12 for the half adder). ``tests/test_compare.py`` holds a transition that moves no output out of the delay and in the energy, and a walk of four steps with two transitions to the energy per transition of a hand calculation. ``python -m amble_carry.compare check``, which ``make test`` runs after ``signoff run``, fails when a compare figure of a drawn cell is missing from the run's report.json or from the post logs beside it.
    * - R7
      - InXA3 returns 2^NAB - 1 at A = B = 0, not 1, and InXA2 with CI low is an exact half adder (ER = 0 at NAB 1).
      - medium
@@ -87,3 +87,23 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - medium
      - A net that reaches an output through a transmission gate drives nothing else in the cell.
      - The schematic check refuses every output that is not an inverter of at least inv_1's widths (``tests/test_schematics.py``), so R12's failing case is refused today, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The form of the rule that admits a transmission-gate output at drive 1 when its source net drives nothing else is not built, because no drawn cell has such an output (row ``release:rule:pass_output_net`` on ``signoff/pending``). The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
+
+Review of the third plan
+------------------------
+
+After all ten cells landed, the plan gained targets against the kit's gates, a budget for CI in core-seconds, a section on using the cells in a block and an outline of the next release. One reviewer read the change. The rows covered so far are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - A larger step cap does not hold delay within 1 ps: on amble_ha_1 and its kit equivalent, 15 ps kept 93% of 28 output edges within 1 ps of a 1 ps run and 20 ps 64%, while the best single edge was off by 0.05 ps, so one transition can't justify a cap.
+     - high
+     - Fine steps only where outputs move, every output edge of one deck held to a 1 ps run, a large cap of its own for the swing deck, and one deck per cell family.
+     - The compare deck takes a charge tolerance of 1e-17 C, so that the extracted capacitors hold the step short where a node moves, and steps of up to 1 ns elsewhere. ``tests/test_compare.py`` runs the half adders' deck at that setting and at 1 ps steps and holds all 56 output edges that the delays read within 1 ps. ``python -m amble_carry.bench_step`` does the same for every family at -40, 27 and 125 C, and for the swing deck against 10 ps steps at every corner and temperature (``doc/bench_step.rst``). The family decks are those of the tests and the study: signoff takes one deck a bench and the locked rows name the benches swing and compare, so its runs hold every family in one deck (row ``release:budget:benches`` on ``signoff/pending`` while the benches' target is missed).

@@ -2,6 +2,7 @@ import os
 import re
 import stat
 import subprocess
+import sys
 import threading
 import time
 
@@ -183,7 +184,8 @@ def test_time_points_equal_the_rows_of_every_transient(tmp_path):
 
 def test_cpu_seconds_of_a_run_that_burns_half_a_second(fake_ngspice, tmp_path):
     """CPU time, not wall time: a busy child of 0.5 CPU seconds reads about 0.5 s on any load."""
-    fake_ngspice('python3 -c "import time\nstart = time.process_time()\n'
+    # the interpreter itself, not a launcher script, whose own start would count too
+    fake_ngspice(f'{sys.executable} -S -c "import time\nstart = time.process_time()\n'
                  'while time.process_time() - start < 0.5: pass"')
     output = spice.run(str(tmp_path / "run"), "* deck\n.end\n")
     assert 0.45 <= output.seconds <= 0.8

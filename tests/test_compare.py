@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from amble_carry import catalogue, compare, layout, swing
+from amble_carry import bench_step, catalogue, compare, layout, stimulus
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -87,12 +87,6 @@ def ramp(edges, stop, vdd=1.2, rise=20e-12):
     return times, values
 
 
-def test_crossings_of_a_ramp():
-    times, values = ramp([(1e-9, 1)], 3e-9)
-    assert compare.crossings(times, values, 0.6, 0, 3e-9) == pytest.approx([1.01e-9])
-    assert compare.crossings(times, values, 0.6, 1.5e-9, 3e-9) == []
-
-
 @pytest.mark.parametrize("first, second", [(30e-12, 50e-12), (50e-12, 30e-12)])
 def test_worst_delay_whatever_the_order(first, second):
     picked = compare.worst([(3, "S", first), (4, "S", second)])
@@ -107,16 +101,15 @@ def test_worst_of_nothing_fails():
 def ideal_side(cell, vdd, delay, stuck=None):
     """Inputs ramping at each state change and outputs following after delay; stuck names an output
     that never moves."""
-    states = swing.input_states(cell)
-    order = swing.pairs_sequence(len(states))
-    stop = len(order) * swing.STEP
+    states, order = stimulus.cell_sequence(cell)
+    stop = stimulus.end_time(order)
     waves = []
     for pin in cell.inputs:
-        edges = [(index * swing.STEP, states[state][pin]) for index, state in enumerate(order) if index]
+        edges = [(index * stimulus.STEP, states[state][pin]) for index, state in enumerate(order) if index]
         waves.append(ramp(edges, stop, vdd))
     for pin in cell.outputs:
         values = [catalogue.evaluate(cell, states[state])[pin] for state in order]
-        edges = [(index * swing.STEP + delay, value) for index, value in enumerate(values) if index and pin != stuck]
+        edges = [(index * stimulus.STEP + delay, value) for index, value in enumerate(values) if index and pin != stuck]
         start = ramp([], stop, vdd) if values[0] == 0 else ramp([(0.0, 1)], stop, vdd, 1e-15)
         waves.append(ramp(edges, stop, vdd) if values[0] == 0 else
                      (start[0][:1] + ramp(edges, stop, vdd)[0][1:], [vdd] + ramp(edges, stop, vdd)[1][1:]))
@@ -130,27 +123,61 @@ def test_delay_from_the_last_input_that_moved():
     # each output edge is 100 ps after the inputs' edge; both cross half way 10 ps into their ramps
     assert all(delay == pytest.approx(100e-12) for _, _, delay in found)
     # S and CO of inxa3 are inverses: both move whenever MAJ moves
-    moves = sum(1 for index in range(1, 65) if catalogue.evaluate(cell, swing.input_states(cell)[swing.pairs_sequence(8)[index]])["CO"]
-                != catalogue.evaluate(cell, swing.input_states(cell)[swing.pairs_sequence(8)[index - 1]])["CO"])
+    states, order = stimulus.cell_sequence(cell)
+    moves = sum(1 for index in range(1, 65) if catalogue.evaluate(cell, states[order[index]])["CO"]
+                != catalogue.evaluate(cell, states[order[index - 1]])["CO"])
     assert len(found) == 2 * moves
+
+
+LEAKAGE = {"low": -2e-10, "high": -1e-10}
 
 
 def test_transition_with_no_output_move_adds_no_delay_but_counts_in_energy():
     cell = catalogue.cell("amble_inxa3_1")
     waves = ideal_side(cell, 1.2, 100e-12)
-    order = swing.pairs_sequence(8)
+    states, order = stimulus.cell_sequence(cell)
     # 000 to 001 leaves MAJ at 0, so no output of inxa3 moves
     quiet = [index for index in range(1, 65) if (order[index - 1], order[index]) == (0, 1)][0]
     found = compare.delays(cell, waves[:3], waves[3:], 1.2)
     assert quiet not in {index for index, _, _ in found}
-    # a steady 1 uA from the cell's supply over the 130 ns is shared by all 64 transitions
-    stop = 65 * swing.STEP
+    # a steady 1 uA from the cell's supply over the 130 ns is shared by the 56 transitions that
+    # change an input; the 8 steps that hold a state take none
+    stop = 65 * stimulus.STEP
     steady = ([0.0, stop], [-1e-6, -1e-6])
-    held = ([0.0, stop], [-1e-10, -2e-10])
-    figures = compare.side_figures(cell, waves + [steady, steady, held, held], 1.2)
-    assert figures["energy"] == pytest.approx(1e-6 * stop * 1.2 / 64)
+    figures = compare.side_figures(cell, waves + [steady, steady], 1.2, LEAKAGE)
+    assert figures["energy"] == pytest.approx(1e-6 * stop * 1.2 / 56)
     assert figures["count"] == len(found)
-    assert figures["leak_low"] == pytest.approx(2.4e-10) and figures["leak_high"] == pytest.approx(2.4e-10)
+    assert figures["leak_low"] == pytest.approx(2.4e-10) and figures["leak_high"] == pytest.approx(1.2e-10)
+
+
+def test_energy_per_transition_of_a_hand_made_walk():
+    # four steps of amble_ha_1 (states 00, 00, 11, 11, 00), of which two change the inputs; each of
+    # those draws 6 fC from the supply in a 100 ps pulse of 60 uA
+    cell = catalogue.cell("amble_ha_1")
+    order = [0, 0, 3, 3, 0]
+    stop = stimulus.end_time(order)
+    times, currents = [0.0], [0.0]
+    for index in stimulus.changes(order):
+        start = index * stimulus.STEP + 50e-12
+        times += [start, start + 1e-15, start + 100e-12, start + 100e-12 + 1e-15]
+        currents += [0.0, -60e-6, -60e-6, 0.0]
+    times.append(stop)
+    currents.append(0.0)
+    x = ramp([(2 * stimulus.STEP, 1), (4 * stimulus.STEP, 0)], stop)
+    s = ramp([], stop)
+    co = ramp([(2 * stimulus.STEP + 80e-12, 1), (4 * stimulus.STEP + 80e-12, 0)], stop)
+    figures = compare.side_figures(cell, [x, x, s, co, (times, currents), (times, currents)], 1.2, LEAKAGE, order)
+    # 2 * 6 fC * 1.2 V over 2 transitions: 7.2 fJ (dividing by all 4 steps would give 3.6)
+    assert figures["energy"] == pytest.approx(7.2e-15, rel=1e-3)
+    assert figures["input_energy"] == pytest.approx(7.2e-15, rel=1e-3)
+    assert figures["count"] == 2 and figures["delay"] == pytest.approx(80e-12, abs=1e-13)
+
+
+def test_walk_that_changes_nothing_fails():
+    cell = catalogue.cell("amble_ha_1")
+    flat = ramp([], 4 * stimulus.STEP)
+    with pytest.raises(compare.CompareError, match="changes no input"):
+        compare.side_figures(cell, [flat] * 6, 1.2, LEAKAGE, [0, 0, 0, 0])
 
 
 def test_output_that_does_not_move_fails():
@@ -161,7 +188,57 @@ def test_output_that_does_not_move_fails():
 
 
 def test_missing_samples_fail(tmp_path):
-    with pytest.raises(compare.CompareError, match="no samples"):
+    with pytest.raises(ValueError, match="no samples"):
+        compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+
+
+# A RUN OF THE DECK (ideal waveforms written as the deck's wrdata lines would hold them)
+def write_bench_run(folder, name, delay=100e-12, high=1.2):
+    cell = catalogue.cell(name)
+    stop = stimulus.end_time(stimulus.cell_sequence(cell)[1])
+    steady = ([0.0, stop], [-1e-6, -1e-6])
+    columns = []
+    for side_delay in (delay, 2 * delay):
+        columns += ideal_side(cell, 1.2, side_delay) + [steady, steady]
+    # every column on one time axis, as wrdata writes them
+    times = sorted({moment for moments, _ in columns for moment in moments})
+    lines = [" ".join(f"{moment:.9e} {stimulus.value_at(*column, moment):.9e}" for column in columns)
+             for moment in times]
+    (folder / compare.SAMPLES).write_text("\n".join(lines) + "\n")
+    for level, inputs in (("low", 0.0), ("high", high)):
+        values = [value for _ in range(2) for value in [-1e-10] + [inputs] * len(cell.inputs)]
+        (folder / compare.LEAKAGE[level]).write_text(" ".join(f"1.2 {value:.6e}" for value in values) + "\n")
+
+
+def test_post_gives_the_figures_of_both_sides(tmp_path):
+    write_bench_run(tmp_path, "amble_inxa3_1")
+    figures = dict(line.split(" = ") for line in compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"]))
+    assert float(figures["amble_inxa3_1_delay_ratio"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["amble_inxa3_1_delay_ps"]) == pytest.approx(100.0, abs=0.01)
+    assert float(figures["amble_inxa3_1_energy_fj"]) == pytest.approx(1e-6 * 130e-9 * 1.2 / 56 * 1e15, abs=1e-3)
+    assert float(figures["amble_inxa3_1_leakage_high_pw"]) == pytest.approx(120.0)
+    assert set(figures) == {f"amble_inxa3_1_{figure}" for figure in compare.FIGURES}
+
+
+def test_missing_operating_point_fails(tmp_path):
+    write_bench_run(tmp_path, "amble_inxa3_1")
+    (tmp_path / compare.LEAKAGE["high"]).unlink()
+    with pytest.raises(ValueError, match="compare_leakage_high.txt: no values"):
+        compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+
+
+def test_operating_point_with_the_inputs_left_low_fails(tmp_path):
+    # what an alter of the hold source that did not take would leave
+    write_bench_run(tmp_path, "amble_inxa3_1", high=0.0)
+    with pytest.raises(compare.CompareError, match="input X of amble_inxa3_1_ours is at 0% of VDD, not high"):
+        compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
+
+
+def test_samples_cut_short_fail(tmp_path):
+    write_bench_run(tmp_path, "amble_inxa3_1")
+    lines = (tmp_path / compare.SAMPLES).read_text().splitlines()
+    (tmp_path / compare.SAMPLES).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError, match="before the walk ends"):
         compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
 
 
@@ -256,9 +333,9 @@ def one_transition(tmp_path, step):
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout[-2000:]
     measured = spice.measures(result.stdout, ["delay", "dutq"], "case.sp")
-    (tx, vx), (ts, vs), (ti, current) = swing.read_samples(str(folder / "compare_case.txt"), 3)
-    ours_delay = compare.crossings(ts, vs, 0.6, 2e-9, 4e-9)[-1] - compare.crossings(tx, vx, 0.6, 2e-9, 4e-9)[0]
-    ours_energy = compare.charge(ti, current, 2e-9, 4e-9) * 1.2
+    (tx, vx), (ts, vs), (ti, current) = stimulus.read_samples(str(folder / "compare_case.txt"), 3)
+    ours_delay = stimulus.crossings(ts, vs, 0.6, 2e-9, 4e-9)[-1] - stimulus.crossings(tx, vx, 0.6, 2e-9, 4e-9)[0]
+    ours_energy = stimulus.charge(ti, current, 2e-9, 4e-9) * 1.2
     return ours_delay, ours_energy, measured["delay"], -measured["dutq"] * 1.2
 
 
@@ -275,3 +352,53 @@ def test_one_transition_against_ngspice_and_a_finer_step(tmp_path):
     assert 20e-12 < delay < 200e-12 and 1e-15 < energy < 50e-15
     print(f"amble_fa_1 X rising, 27 C: {delay * 1e12:.2f} ps and {energy * 1e15:.3f} fJ at 10 ps; "
           f"{fine_delay * 1e12:.2f} ps and {fine_energy * 1e15:.3f} fJ at 1 ps")
+
+
+# THE STEP (review finding R14): one family's deck at the bench's setting against the same deck at
+# 1 ps steps, every output edge that a delay reads, of both sides
+def family_run(folder, names, setting):
+    text = compare.deck({name: compare.map_cell(name, str(folder / "mapped")) for name in names}, compare.kit_ports(),
+                        **setting)
+    _, cost = bench_step.run_deck(folder, text, "tt", 1.2, 27, os.path.join(ROOT, bench_step.EXTRACTED))
+    edges, charges = bench_step.compare_readings(str(folder), names, 1.2)
+    figures = dict(line.split(" = ") for line in compare.post(str(folder), 1.2, names))
+    return edges, {key: float(value) for key, value in figures.items()}, cost
+
+
+@pytest.fixture(scope="module")
+def half_adders(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("half_adders")
+    names = bench_step.families()["ha"]
+    return names, family_run(folder / "bench", names, {}), family_run(folder / "reference", names, compare.REFERENCE)
+
+
+def test_every_output_edge_at_the_benchs_step_holds_to_1_ps(half_adders):
+    names, (edges, figures, cost), (reference, reference_figures, reference_cost) = half_adders
+    gap, key = bench_step.largest_gap(edges, reference)
+    print(f"half adders at 27 C: {len(edges)} output edges, the largest gap {gap * 1e12:.3f} ps ({key}) from the "
+          f"1 ps run; {cost['points']} time points against {reference_cost['points']}")
+    # 28 output moves of each side in the 12 transitions of each half adder
+    assert len(edges) == 56
+    assert gap <= bench_step.EDGE_LIMIT
+    for name in names:
+        for figure in ("delay_ps", "kit_delay_ps", "energy_fj", "kit_energy_fj"):
+            assert figures[f"{name}_{figure}"] == pytest.approx(reference_figures[f"{name}_{figure}"], rel=0.01)
+
+
+def test_leakage_of_the_bench_against_a_second_deck(half_adders, tmp_path):
+    from amble_carry.characterise import spice
+    names, (_, figures, _), _ = half_adders
+    name = names[0]
+    deck = open(os.path.join(ROOT, "tests", "cases", "compare_leakage_ha1.sp")).read()
+    for cell, placeholder in ((name, "EXTRACTED_DUT"), ("sg13g2_buf_1", "EXTRACTED_BUF"), ("sg13g2_inv_1", "EXTRACTED_INV")):
+        deck = deck.replace(placeholder, os.path.join(ROOT, bench_step.EXTRACTED, cell + ".spice"))
+    output = spice.run(str(tmp_path), deck)
+    currents = [float(line.split()[-1]) for line in output.text.splitlines() if line.startswith("i(vdut) = ")]
+    assert len(currents) == 2, output.text[-2000:]
+    low, high = (-current * 1.2 * 1e12 for current in currents)
+    print(f"{name} leakage at 27 C: bench {figures[f'{name}_leakage_low_pw']} and {figures[f'{name}_leakage_high_pw']} pW, "
+          f"second deck {low:.1f} and {high:.1f} pW")
+    assert figures[f"{name}_leakage_low_pw"] == pytest.approx(low, rel=0.01)
+    assert figures[f"{name}_leakage_high_pw"] == pytest.approx(high, rel=0.01)
+    # low and high are not swapped: this cell leaks more with both inputs high
+    assert high > 1.05 * low

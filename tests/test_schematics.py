@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import hdl21 as h
 import pytest
@@ -191,3 +193,12 @@ def test_missing_netlist_fails(tmp_path):
 def test_input_that_reaches_no_gate_fails():
     with pytest.raises(check.NetlistError, match="input VDD of amble_inxa2_1 reaches no gate"):
         check.check_file(os.path.join(CASES, "schematic_ci_on_source.spice"), ("X", "CI", "VDD"))
+
+
+def test_command_names_an_unknown_cell_in_one_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "amble_carry.schematics", str(tmp_path), "nokit_cell"],
+                            capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines() == [
+        "schematics: unknown cell nokit_cell; known cells are " + ", ".join(catalogue.cells())]
+    assert not list(tmp_path.iterdir())

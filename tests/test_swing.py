@@ -1,33 +1,38 @@
-import itertools
 import os
 import subprocess
 
 import pytest
 
-from amble_carry import catalogue, layout, swing
+from amble_carry import bench_step, catalogue, layout, stimulus, swing
 from amble_carry.characterise import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-# THE SEQUENCE
-@pytest.mark.parametrize("count", [1, 2, 4, 8])
-def test_sequence_holds_every_ordered_pair_once(count):
-    order = swing.pairs_sequence(count)
-    steps = list(zip(order, order[1:]))
-    assert len(order) == count * count + 1 and order[0] == 0
-    assert sorted(steps) == sorted(itertools.product(range(count), repeat=2))
-
-
-def test_sequence_of_no_state_fails():
-    with pytest.raises(swing.SwingError, match="at least one state"):
-        swing.pairs_sequence(0)
-
-
 def test_deck_is_the_generated_one():
     with open(os.path.join(ROOT, swing.DECK)) as handle:
         assert handle.read() == swing.deck(layout.drawn_cells())
+
+
+# THE STEP (the bench's large cap against the first bench's 10 ps, one family at the slow corner)
+def family_levels(folder, names, setting):
+    folder.mkdir()
+    _, cost = bench_step.run_deck(folder, swing.deck(names, **setting), "ss", 1.08, 125,
+                                  os.path.join(ROOT, bench_step.EXTRACTED))
+    return bench_step.swing_readings(str(folder), names), cost
+
+
+def test_levels_at_the_benchs_step_hold_to_10_ps(tmp_path):
+    names = bench_step.families()["fa"]
+    levels, cost = family_levels(tmp_path / "bench", names, {})
+    reference, reference_cost = family_levels(tmp_path / "reference", names, swing.REFERENCE)
+    gap, key = bench_step.largest_gap(levels, reference)
+    print(f"fa family, slow corner, 125 C: {len(levels)} levels, the largest {gap * 1e3:.3f} mV ({key}) from the "
+          f"10 ps run; {cost['points']} time points against {reference_cost['points']}")
+    assert len(levels) == 2 * 2 * 65
+    assert gap <= bench_step.LEVEL_LIMIT * 1.08
+    assert cost["points"] * 5 < reference_cost["points"]
 
 
 # PICKING THE LEVELS
@@ -75,30 +80,9 @@ def write_samples(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_missing_samples_fail(tmp_path):
-    with pytest.raises(swing.SwingError, match="no samples"):
-        swing.read_samples(str(tmp_path / swing.SAMPLES), 1)
-
-
-@pytest.mark.parametrize("text, message", [("0 0 1e-9\n", "3 numbers, not 2"), ("0 0\n1e-9 x\n", "cannot read"),
-                                           ("0 0\n", "1 time points"), ("1e-9 0\n0 0\n", "go back")])
-def test_garbled_samples_fail(tmp_path, text, message):
-    path = tmp_path / swing.SAMPLES
-    path.write_text(text)
-    with pytest.raises(swing.SwingError, match=message):
-        swing.read_samples(str(path), 1)
-
-
-def test_value_between_points_and_outside():
-    assert swing.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 0.5], 1.5) == pytest.approx(0.75)
-    with pytest.raises(swing.SwingError, match="outside the waveform"):
-        swing.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
-
-
 def ideal_waves(cell, vdd, degrade=None):
     """Ideal output waveforms of a cell over the bench's sequence; degrade = (pin, state index, volts)."""
-    states = swing.input_states(cell)
-    order = swing.pairs_sequence(len(states))
+    states, order = stimulus.cell_sequence(cell)
     columns = []
     for pin in cell.outputs:
         column = []
@@ -106,7 +90,7 @@ def ideal_waves(cell, vdd, degrade=None):
             volts = vdd * catalogue.evaluate(cell, states[state])[pin]
             if degrade and degrade[0] == pin and degrade[1] == index:
                 volts = degrade[2]
-            column += [(index * swing.STEP + 1e-10, volts), ((index + 1) * swing.STEP, volts)]
+            column += [(index * stimulus.STEP + 1e-10, volts), ((index + 1) * stimulus.STEP, volts)]
         columns.append(column)
     return columns
 
@@ -116,14 +100,14 @@ def test_post_reads_the_levels_of_each_cell(tmp_path):
     write_samples(tmp_path / swing.SAMPLES, ideal_waves(cell, 1.2, ("S", 5, 1.08)))
     lines = swing.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
     # state 5 of the sequence is 000 -> S = 1, read at 1.08 V: 90% of VDD
-    assert swing.pairs_sequence(8)[5] == 0
+    assert stimulus.pairs_sequence(8)[5] == 0
     assert lines == ["amble_inxa3_1_one_pct = 90.0000", "amble_inxa3_1_zero_pct = 0.0000"]
 
 
 def test_post_with_too_few_columns_fails(tmp_path):
     cell = catalogue.cell("amble_inxa3_1")
     write_samples(tmp_path / swing.SAMPLES, ideal_waves(cell, 1.2)[:1])
-    with pytest.raises(swing.SwingError, match="2 numbers, not 4"):
+    with pytest.raises(stimulus.StimulusError, match="2 numbers, not 4"):
         swing.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
 
 
@@ -136,12 +120,12 @@ def test_planted_pass_device_is_a_miss(tmp_path):
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout[-2000:]
     measured = spice.measures(result.stdout, ["out_one", "out_zero"], "case.sp")
-    (times, values), = swing.read_samples(str(tmp_path / swing.SAMPLES), 1)
+    (times, values), = stimulus.read_samples(str(tmp_path / swing.SAMPLES), 1)
     # the bench's reading against ngspice's own measure at the same moments (a second method)
-    assert swing.value_at(times, values, 5.999e-9) == pytest.approx(measured["out_one"], abs=5e-4)
-    assert swing.value_at(times, values, 3.999e-9) == pytest.approx(measured["out_zero"], abs=5e-4)
+    assert stimulus.value_at(times, values, 5.999e-9) == pytest.approx(measured["out_one"], abs=5e-4)
+    assert stimulus.value_at(times, values, 3.999e-9) == pytest.approx(measured["out_zero"], abs=5e-4)
     # input 0 1 0 1 0, output its inverse; the first state settles from the operating point
-    readings = [(1 - bit, swing.value_at(times, values, (index + 1) * swing.STEP - swing.SETTLED))
+    readings = [(1 - bit, stimulus.value_at(times, values, (index + 1) * stimulus.STEP - stimulus.SETTLED))
                 for index, bit in enumerate((0, 1, 0, 1, 0))]
     one, zero = swing.levels(readings, 1.08)
     # a 1 passed by the NMOS stops a threshold voltage under VDD: 0.66 V of 1.08 V here
@@ -195,5 +179,5 @@ def test_garbled_values_fail(tmp_path):
 
 
 def test_missing_report_fails(tmp_path):
-    with pytest.raises(swing.SwingError, match="report.json"):
+    with pytest.raises(ValueError, match="report.json"):
         swing.report_levels(str(tmp_path / "report.json"))

@@ -14,6 +14,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     names = args.cells or catalogue.cells()
+    unknown = [name for name in names if name not in catalogue.cells()]
+    if unknown:
+        print(f"schematics: unknown cell {', '.join(unknown)}; known cells are {', '.join(catalogue.cells())}",
+              file=sys.stderr)
+        return 1
     os.makedirs(args.outdir, exist_ok=True)
     for name in names:
         module = build(name)

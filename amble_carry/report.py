@@ -1,0 +1,37 @@
+import json
+import os
+import subprocess
+import time
+
+
+class ReportError(ValueError):
+    pass
+
+
+def spec_check(path):
+    """The spec check of a signoff report.json."""
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (OSError, json.JSONDecodeError) as problem:
+        raise ReportError(f"{path}: {problem}") from None
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise ReportError(f"{path}: no spec check")
+    return spec
+
+
+def run_name(report_path, what="signoff run"):
+    """The commit and date of the run (a sign-off run unless named) that wrote the report."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise ReportError("cannot read the commit of the work tree") from None
+    try:
+        day = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(report_path)))
+    except OSError as error:
+        raise ReportError(f"{report_path}: {error.strerror}") from None
+    return f"{what} of {day} on commit {commit}{' with local changes' if dirty else ''}"
