@@ -49,7 +49,7 @@ def subcircuits(text):
 
 def run_deck(folder, text, process, vdd, temp, extracted=EXTRACTED):
     """A bench deck with the kit's models at the process, VDD and temperature and the netlists that
-    signoff extract wrote, in its own folder. Returns ngspice's output and its counts."""
+    signoff extract wrote, in its own folder. Returns ngspice's output and its cost."""
     cells = subcircuits(text)
     missing = [cell for cell in cells if not os.path.isfile(os.path.join(extracted, cell + ".spice"))]
     if missing:
@@ -63,9 +63,13 @@ def run_deck(folder, text, process, vdd, temp, extracted=EXTRACTED):
     for line in lines[1:]:
         deck += ["rusage all", ".endc"] if line == ".endc" else [line]
     output = spice.run(str(folder), "\n".join(deck) + "\n")
-    transistors = sum(spice.devices(os.path.join(extracted, cell + ".spice")) for cell in
-                      [line.split()[-1] for line in lines if re.match(r"x\S+\s", line)])
-    return output, spice.cost(output, transistors, str(folder))
+    return output, spice.cost(output, transistors(text, extracted), str(folder))
+
+
+def transistors(text, extracted=EXTRACTED):
+    """Transistors that one time point of a deck evaluates, over every instance of a cell."""
+    return sum(spice.devices(os.path.join(extracted, line.split()[-1] + ".spice"))
+               for line in text.splitlines() if re.match(r"x\S+\s", line))
 
 
 # READINGS
@@ -141,17 +145,29 @@ def job(task):
         else:
             text = swing.deck(names, **SETTINGS[bench][setting])
         _, cost = run_deck(folder, text, corner["process"], corner["vdd"], temp)
-        readings = (compare_readings(folder, names, corner["vdd"]) if bench == "compare" else swing_readings(folder, names))
-        return task[1], cost, readings, None
+        return task[1], cost, read_run(folder, bench, names, corner["vdd"])[1], None
     except (ValueError, spice.SpiceError) as error:
         return task[1], None, None, f"{folder}: {error}"
+
+
+def read_run(folder, bench, names, vdd):
+    """Work and readings of a finished run, from the deck and the files that it left in its folder."""
+    try:
+        with open(os.path.join(folder, "deck.sp")) as handle:
+            deck = handle.read()
+        with open(os.path.join(folder, "ngspice.out")) as handle:
+            counts = spice.counts(handle.read(), folder)
+    except OSError as error:
+        raise StudyError(f"{folder}: {error.strerror}") from None
+    work = {"work": counts["iterations"] * transistors(deck), "points": counts["points"]}
+    return work, (compare_readings(folder, names, vdd) if bench == "compare" else swing_readings(folder, names))
 
 
 def summarise(results):
     """Rows of the study: for each bench, family, corner and temperature, the largest gaps of the
     bench's setting and of the first bench against the finest run, and the work of each."""
     rows = []
-    for (bench, family, corner, temp, setting), (cost, readings) in sorted(results.items(), key=str):
+    for (bench, family, corner, temp, setting), (cost, readings) in sorted(results.items(), key=lambda item: item[0]):
         if setting != "bench":
             continue
         finest = "reference" if bench == "compare" else "first"
@@ -217,17 +233,27 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS)
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--out", default=PAGE)
+    parser.add_argument("--page", action="store_true", help="write the page from the runs on disk, running none")
     args = parser.parse_args(argv)
-    tasks = [(args.runs, entry) for entry in jobs()]
     results, errors = {}, []
-    with multiprocessing.Pool(args.workers) as pool:
-        for (bench, family, corner, temp, setting), cost, readings, error in pool.imap_unordered(job, tasks):
-            if error:
-                errors.append(error)
-                continue
-            results[(bench, family, corner["name"], temp, setting)] = (cost, readings)
-            print(f"bench_step: {bench} {family} {corner['name']} {temp} C {setting}: {cost['points']} time points, "
-                  f"{cost['work']:.3e} transistor-iterations, {cost['seconds']:.1f} s", flush=True)
+    if args.page:
+        for bench, family, corner, temp, setting in jobs():
+            folder = folder_of(args.runs, bench, family, corner, temp, setting)
+            try:
+                results[(bench, family, corner["name"], temp, setting)] = read_run(folder, bench, families()[family],
+                                                                                   corner["vdd"])
+            except (ValueError, spice.SpiceError) as error:
+                errors.append(f"{folder}: {error}")
+    else:
+        tasks = [(args.runs, entry) for entry in jobs()]
+        with multiprocessing.Pool(args.workers) as pool:
+            for (bench, family, corner, temp, setting), cost, readings, error in pool.imap_unordered(job, tasks):
+                if error:
+                    errors.append(error)
+                    continue
+                results[(bench, family, corner["name"], temp, setting)] = (cost, readings)
+                print(f"bench_step: {bench} {family} {corner['name']} {temp} C {setting}: {cost['points']} time "
+                      f"points, {cost['work']:.3e} transistor-iterations, {cost['seconds']:.1f} s", flush=True)
     if errors:
         for error in errors:
             print(f"bench_step: {error}", file=sys.stderr)

@@ -47,3 +47,8 @@ def test_study_runs_every_setting_of_every_family():
     # per family: 3 compare settings at 3 temperatures, 2 swing settings at 3 corners and 3 temperatures
     assert len(found) == 2 * (3 * 3 + 2 * 3 * 3)
     assert {entry[1] for entry in found} == {"fa", "ha"}
+
+
+def test_run_that_left_no_files_fails(tmp_path):
+    with pytest.raises(bench_step.StudyError, match="No such file"):
+        bench_step.read_run(str(tmp_path), "swing", ["amble_ha_1"], 1.2)
