@@ -227,6 +227,20 @@ def test_missing_operating_point_fails(tmp_path):
         compare.post(str(tmp_path), 1.2, ["amble_inxa3_1"])
 
 
+@pytest.mark.parametrize("level, share, passes", [("low", 0.11, False), ("low", 0.09, True),
+                                                   ("high", 0.89, False), ("high", 0.91, True)])
+def test_inputs_of_an_operating_point_just_past_their_level(tmp_path, level, share, passes):
+    write_bench_run(tmp_path, "amble_inxa3_1")
+    cell = catalogue.cell("amble_inxa3_1")
+    values = [value for _ in range(2) for value in [-1e-10] + [share * 1.2] * len(cell.inputs)]
+    (tmp_path / compare.LEAKAGE[level]).write_text(" ".join(f"1.2 {value:.6e}" for value in values) + "\n")
+    if passes:
+        assert compare.leakage_currents(str(tmp_path), [cell], 1.2)[("amble_inxa3_1", "kit")][level] == -1e-10
+    else:
+        with pytest.raises(compare.CompareError, match=f"not {level}"):
+            compare.leakage_currents(str(tmp_path), [cell], 1.2)
+
+
 def test_operating_point_with_the_inputs_left_low_fails(tmp_path):
     # what an alter of the hold source that did not take would leave
     write_bench_run(tmp_path, "amble_inxa3_1", high=0.0)
