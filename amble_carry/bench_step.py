@@ -72,6 +72,12 @@ def transistors(text, extracted=EXTRACTED):
                for line in text.splitlines() if re.match(r"x\S+\s", line))
 
 
+def compare_deck(names, mapped, setting):
+    """The compare deck of the cells named at a step setting, their kit equivalents mapped into the
+    folder mapped (one a run, as parallel mappings into one folder overwrite each other's files)."""
+    return compare.deck({name: compare.map_cell(name, mapped) for name in names}, compare.kit_ports(), **setting)
+
+
 # READINGS
 def compare_readings(folder, names, vdd):
     """Delay of every output edge that a delay figure reads, by (cell, side, transition, output), and
@@ -140,12 +146,11 @@ def job(task):
     folder = folder_of(runs, bench, family, corner, temp, setting)
     try:
         if bench == "compare":
-            text = compare.deck({name: compare.map_cell(name, os.path.join(folder, "mapped")) for name in names},
-                                compare.kit_ports(), **SETTINGS[bench][setting])
+            text = compare_deck(names, os.path.join(folder, "mapped"), SETTINGS[bench][setting])
         else:
             text = swing.deck(names, **SETTINGS[bench][setting])
         _, cost = run_deck(folder, text, corner["process"], corner["vdd"], temp)
-        return task[1], cost, read_run(folder, bench, names, corner["vdd"])[1], None
+        return task[1], cost, readings_of(folder, bench, names, corner["vdd"]), None
     except (ValueError, spice.SpiceError) as error:
         return task[1], None, None, f"{folder}: {error}"
 
@@ -160,7 +165,11 @@ def read_run(folder, bench, names, vdd):
     except OSError as error:
         raise StudyError(f"{folder}: {error.strerror}") from None
     work = {"work": counts["iterations"] * transistors(deck), "points": counts["points"]}
-    return work, (compare_readings(folder, names, vdd) if bench == "compare" else swing_readings(folder, names))
+    return work, readings_of(folder, bench, names, vdd)
+
+
+def readings_of(folder, bench, names, vdd):
+    return compare_readings(folder, names, vdd) if bench == "compare" else swing_readings(folder, names)
 
 
 def summarise(results):

@@ -371,8 +371,7 @@ def test_one_transition_against_ngspice_and_a_finer_step(tmp_path):
 # THE STEP (review finding R14): one family's deck at the bench's setting against the same deck at
 # 1 ps steps, every output edge that a delay reads, of both sides
 def family_run(folder, names, setting):
-    text = compare.deck({name: compare.map_cell(name, str(folder / "mapped")) for name in names}, compare.kit_ports(),
-                        **setting)
+    text = bench_step.compare_deck(names, str(folder / "mapped"), setting)
     _, cost = bench_step.run_deck(folder, text, "tt", 1.2, 27, os.path.join(ROOT, bench_step.EXTRACTED))
     edges, charges = bench_step.compare_readings(str(folder), names, 1.2)
     figures = dict(line.split(" = ") for line in compare.post(str(folder), 1.2, names))

@@ -1,9 +1,9 @@
-import itertools
 import os
 import tomllib
 
 from .. import catalogue
 from ..abstract import read_size
+from ..stimulus import input_states
 from . import arcs as arcs_module
 from . import spice
 
@@ -23,10 +23,6 @@ def corners(path=LIMITS):
     if not found:
         raise ValueError(f"{path}: no [[corner]]")
     return sorted(found, key=lambda corner: CORNER_ORDER.index(corner["process"]))
-
-
-def input_states(cell):
-    return [dict(zip(cell.inputs, vector)) for vector in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
 def leakage(cell_name, corner, netlist, folder):
