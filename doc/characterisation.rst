@@ -36,36 +36,46 @@ Every input to output pair gets one arc for each side state of the other inputs 
 Transients
 ----------
 
-Each arc runs in one ngspice process, which holds one copy of the cell and one load capacitor on its output. The process runs one transient for every pair of the kit's seven input slews (18.6 ps to 2.507 ns) and seven loads (1 fF to 300 fF), 49 in all. Before each transient the input source and the load are altered, and the vectors of the previous transient are dropped once it is measured. The input is a straight ramp, first rising and then falling, whose 20% to 80% time is the slew. Delays are taken between the 50% points and output slews between the 20% and 80% points.
+Each arc runs in one process, which holds one copy of the cell and one load capacitor on its output. The process runs one transient for every pair of the kit's seven input slews (18.6 ps to 2.507 ns) and seven loads (1 fF to 300 fF), 49 in all. Before each transient the input source and the load are altered, and the vectors of the previous transient are dropped once it is measured. The input is a straight ramp, first rising and then falling, whose 20% to 80% time is the slew. Delays are taken between the 50% points and output slews between the 20% and 80% points.
 
-Every transient has a window and a step limit of its own load:
+The window after each edge is the ramp plus 0.8 ns plus a settling time per pF of the largest load (22 ns at the slow corner, 11 ns at the typical and 9 ns at the fast), the same for every load of a slew. A run fails when the output is further than 1% from its rail at the end of a window.
 
-* The window after each edge is the ramp plus 0.8 ns plus a settling time per pF of the load (22 ns at the slow corner, 11 ns at the typical and 9 ns at the fast). A run fails when the output is further than 1% from its rail at the end of a window.
-* The step limit is 5 ps plus 150 ps per pF of the load, and at most 15 ps. The output of the smallest load switches in about 25 ps even behind the slowest ramp, so it keeps the 5 ps step. A step tied to the input ramp gave output slews up to twice too long.
-* The charge tolerance of the truncation error is 1e-19 C. The kit's PSP transistors add nothing to the truncation error, and the extracted wiring capacitors hold far less charge than the default tolerance of 10 fC, so without it nothing shortens the step while an inner node switches. With a 50 ps limit at 0.3 pF and the default tolerance, the fast-corner internal energy of amble_fa_1 CI to CO was 10% high. At 50 ps with the tighter tolerance, amble_inxa2_1 X to S at the typical corner was still 0.25 fJ off, which set a 20 ps limit. On the relaid amble_inxa2_1 of 15 sites, 20 ps left three large-load points of that arc's rise energy 0.10 fJ off the first method's, past the benchmark's bar, and 15 ps brings the largest gap to 0.085 fJ. A 10 ps limit gave 0.046 fJ at a work ratio of 2.90, and 5 ps no gap past the bar at a ratio of 1.85 (the same benchmark, run on one machine in one session).
+Most of a window is quiet: the input ramp before the output moves, or the settled tail after it. ngspice holds one step limit for a whole transient, and the kit's PSP transistors add nothing to its truncation error, so a single limit either holds the fine step over the whole window or lets the output's edge through coarse. The process therefore drives ngspice's shared library (``amble_carry/characterise/steer.py``), whose synchronisation callback is asked for the next step before every time point, and lowers it there:
 
-.. list-table:: Step limit and window after the ramp at the slow corner
+.. list-table:: Step rules of one edge
    :header-rows: 1
 
-   * - load
-     - step limit
-     - window after the ramp
-   * - 1 fF
-     - 5.15 ps
-     - 0.82 ns
-   * - 64.8 fF
-     - 14.7 ps
-     - 2.23 ns
-   * - 300 fF
-     - 15 ps
-     - 7.40 ns
+   * - phase
+     - largest step
+   * - before the first ramp, and once the output has settled and the ramp has ended
+     - 2 ns, below which ngspice's truncation error steers
+   * - first step after a ramp start
+     - 0.1 ps
+   * - input ramp
+     - the ramp over 20, at least 5 ps
+   * - from the ramp start until the output has settled
+     - the step in which no node of the cell moves by more than 2% of VDD at its slope over the last step, not below the output's limit
+   * - output between 1% off its old rail and 80% of its swing
+     - 5 ps plus 300 ps per pF of the load, at most 30 ps (and the ramp's limit while the ramp lasts)
+   * - output from 80% of its swing until within 1% of its new rail, after the ramp
+     - a tenth of the output's own 20% to 80% time, not below the output's limit
+   * - window end
+     - a time point, so that no integral ends inside a step
+
+Three things need care with coarse steps:
+
+* Trapezoidal integration rings in the currents of a coarse tail. After a breakpoint (each ramp corner), ngspice takes one backward-Euler step, whose charge does not match the trapezoid of the ringing current before it. Without the short first step, the second edge of amble_fa_1 Y to S at 180 fF and 18.6 ps (slow corner) drew 0.13 fC less than a run at 1 ps steps. With it, and with a 200 ps tail limit, the trapezoid of the stored points came within 0.01 fC.
+* ngspice's own ``meas integ`` was 0.24 fC off over that window, against the trapezoid of the same vectors. The supply and input charges are therefore the trapezoid of the stored points between window start and end, taken by the runner, and both bounds must be time points.
+* With a synchronisation callback, ngspice 45 ends every transient with "Timestep too small" once it stands on the stop time, after its last point is stored. The runner checks that each transient reached its stop time and fails otherwise. It also fails a transient of more than 200,000 steps, a step rule that is not positive, an unknown command and a window bound that is not a time point.
+
+The charge tolerance of the truncation error is 1e-19 C, so that the extracted wiring capacitors steer the step where an inner node moves. The limits were set on the benchmark's arcs by probes in the work tree of this change (2026-12-21). Output limits of 40 and 50 ps at 0.3 pF moved energies by up to 0.29 and 0.45 fJ against the first method, the second past the benchmark's bar. A ramp over 10 steps instead of 20 moved a typical-corner delay by 3.7 ps, Without the node rule the ramp needed 80 steps, because a fast output edge inside a slow ramp went through coarse: at 40 steps a fast-corner slew at the slowest ramp was 30 ps long.
 
 Power and capacitance
 ---------------------
 
-* Internal energy of an edge is the charge drawn from VDD over the load's window, times VDD, less the leakage of the new state over the window, less the load's C V^2 on an edge where the supply charges the load. The charge that the input source delivers is not counted, because the driving cell pays for it.
-* Entries can be negative. Part of the charge that a rising input pushes through the gate capacitances reaches the output and VDD, so the supply delivers less than C V^2. For amble_fa_1 of 22 sites, X rising into S with Y and CI low at 18.6 ps and 1 fF (typical corner), VDD delivered 0.31 fC, the load took 1.2 fC and the entry was -1.064 fJ. On the relaid cell of 18 sites, whose X wiring lies further from S, the same entry is +0.10 fJ. The rise and fall entries of every arc add up to a positive energy at every grid point (at least 12.4 fJ, in the tables of the run of commit 0cd4d66). ``tests/test_characterise.py`` works that one entry out from the deck's own supply integral and the Liberty leakage.
-* The window ends once the output has settled. The slow settling of inner stack nodes after it is left out, which moves an entry by up to 0.32 fJ (1.48%) at the slow corner against the window of the largest load that the first method used (``make char-bench`` on commit 0cd4d66).
+* Internal energy of an edge is the charge drawn from VDD over the window, times VDD, less the leakage of the new state over the window, less the load's C V^2 on an edge where the supply charges the load. The charge that the input source delivers is not counted, because the driving cell pays for it.
+* Entries can be negative. Part of the charge that a rising input pushes through the gate capacitances reaches the output and VDD, so the supply delivers less than C V^2. For amble_fa_1 of 22 sites, X rising into S with Y and CI low at 18.6 ps and 1 fF (typical corner), VDD delivered 0.31 fC, the load took 1.2 fC and the entry was -1.064 fJ. On the relaid cell of 18 sites, whose X wiring lies further from S, the same entry is +0.10 fJ. The rise and fall entries of every arc add up to a positive energy at every grid point (at least 12.4 fJ, in the tables of the run of commit 0cd4d66). ``tests/test_characterise.py`` works that one entry out from the run's own supply integral and the Liberty leakage, and ``tests/test_steer.py`` holds the runner's charge of a ramp into 100 fF to C times the capacitor's voltage within 0.01%.
+* Every load of a slew shares the window of the largest load, so every entry takes in the same settling of inner nodes after its edge. Stack nodes that a transistor charges to within its threshold of a rail keep settling for microseconds, so no window of a few ns holds all of it. What an edge still draws after the window is measured by the benchmark (below): over nine more windows, up to 0.40 fJ at the slow corner, 0.11 fJ at the fast and 0.77 fJ at the typical, the largest at 0.3 pF, where the output's last 1% also settles, and 0.1 to 0.25 fJ at every other load. It stands on ``signoff/pending`` (``release:char:energy_window``).
 * Pin capacitance is the charge that the input source delivers over the swing, at the fastest slew and the smallest load. ``rise_capacitance`` and ``fall_capacitance`` are its mean over the pin's arcs, and ``rise_capacitance_range`` and ``fall_capacitance_range`` its least and greatest.
 * Leakage is computed at every input state from an operating point. It counts the supply and the sources that hold inputs high, so the gate current drawn through a held-high input is part of it. For amble_fa_1 in state X&Y&CI at the typical corner, 256 pW come from VDD and 222 pW through the three inputs, 477.75 pW in all.
 * Every drive of a family shares one ``cell_footprint`` (amble_inxa2, amble_fa, and so on), so a resizer can swap drives.
@@ -73,59 +83,51 @@ Power and capacitance
 Runs
 ----
 
-Every ngspice process has its own folder under build/char/CORNER/CELL/ARC with the kit's ``.spiceinit`` and ``set num_threads=1``, because ngspice 45 starts two threads per run whatever OMP_NUM_THREADS says. A pool of one worker a core runs the arcs, slow and fast corners first. The characteriser prints a line with the transients done, their total and the time elapsed after every arc (49 transients). A missing or failed measure, an unreadable line, an error line or a non-zero exit of ngspice fails the whole characterisation.
+Every process has its own folder under build/char/CORNER/CELL/ARC with the kit's ``.spiceinit`` and ``set num_threads=1``, because ngspice 45 starts two threads per run whatever OMP_NUM_THREADS says. An arc's process is the Python interpreter running ``steer.py`` on ngspice's shared library (/usr/local/lib/libngspice.so, or the one that NGSPICE_LIBRARY names), with the circuit in deck.sp and the commands in script.txt. The leakage decks run the ngspice program. A pool of one worker a core runs the arcs, slow and fast corners first. The characteriser prints a line with the transients done, their total and the time elapsed after every arc (49 transients). A missing or failed measure, an unreadable line, an error line, an unknown command or a non-zero exit fails the whole characterisation.
 
-A run has no time-out. ngspice 45 offers no limit on the count of time points or iterations of a transient (it answers ``option itl5`` with "currently unsupported"), and a limit in seconds would depend on the machine. Each time point is still held to ngspice's default of ten iterations (ITL4), after which the step is cut, and a step below the minimum ends the run with an error. CI's own bound ends a hung run.
+A run has no time-out. ngspice 45 offers no limit on the count of time points or iterations of a transient (it answers ``option itl5`` with "currently unsupported"), and a limit in seconds would depend on the machine. Each time point is still held to ngspice's default of ten iterations (ITL4), after which the step is cut, and a step below the minimum ends the run with an error. The runner ends its process after 200,000 steps in one transient, several hundred times the usual count.
 
 Cost
 ----
 
 The characteriser counts its own work in figures that do not depend on the machine:
 
-* simulator work, the Newton iterations of each process (ngspice's ``rusage`` report, "Total iterations", summed over its analyses) times the transistors that each iteration evaluates (copies of the cell times the transistors of its extracted netlist). Every iteration loads every transistor's model, and in one deck of the first method (slow corner, amble_fa_1 X to S with Y and CI low, 2.507 ns) loading took 19.9 s of the 22.6 s of analysis;
-* time points, from the same report. They are printed but not used as the cost, because a time point takes one or several iterations. Weighted by the transistors, time points fall 4.11 times on the benchmark's arcs, but iterations only 3.82 times, because the longer steps of the method by load take more iterations each;
-* ngspice processes started, each of which costs about 0.32 s before its first time point.
+* simulator work, the Newton iterations of each process (ngspice's ``rusage`` report, "Total iterations", summed over its analyses) times the transistors that each iteration evaluates (copies of the cell times the transistors of its extracted netlist). Every iteration loads every transistor's model, and loading takes most of the analysis (16.5 s of 19.7 s in the steered run of the slow benchmark arc);
+* time points, from the same report. They are printed but not used as the cost, because a time point takes one or several iterations. The steered method's coarse steps take more iterations each (3.2 against 2.4 for the method by load, on the slow benchmark arc);
+* processes started, each of which costs about 0.3 s before its first time point.
 
-It also prints the CPU seconds of its ngspice processes (user and system time of each child) and the wall time. These depend on the machine and are never gated. The characterisation of both drawn cells at the three corners (90 arcs) measured, on one 8-core machine of this project:
+It also prints the CPU seconds of its processes (user and system time of each child) and the wall time. These depend on the machine and are never gated, and the reference decks of the benchmark took 62.5 core-seconds an arc on one machine at 11:54 and 114.1 at 13:52 of the same day, so figures of different runs are compared by their counts and only the benchmark compares core-seconds, side by side in one pool. The characterisation of the ten cells at the three corners (366 arcs, 17,934 transients, 396 processes) measured:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - first method, commit 3f9208a
-     - by load, commit 0cd4d66
+     - by load, CI run of 56f8419
+     - steered, ``make lib`` in the work tree of this change
      - ratio
-   * - transients
-     - 630, seven copies each
-     - 4410, one copy each
-     -
-   * - ngspice processes
-     - 636
-     - 96
-     - 6.6
    * - transistor-iterations an arc
-     - 7.19e6
-     - 1.88e6
-     - 3.83
+     - 2.04e6
+     - 1.052e6
+     - 1.94
    * - time points an arc
-     - 1.76e4
-     - 2.97e4
+     -
+     - 1.25e4
      -
    * - core-seconds an arc
-     - 88.9
-     - 19.5
-     - 4.56
+     - 17.4
+     - 11.6
+     -
    * - wall time with 8 workers
-     - 1011 s
-     - 228 s
+     - 1078 s
+     - 543 s
      -
 
-At 19.5 core-seconds an arc, the 366 arcs of the first release take 14.9 minutes on 8 cores and 59.6 minutes on 2. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 measured 21.4, 21.8 and 20.8 core-seconds an arc (242 s to 254 s with 8 workers), which project to at most 16.6 minutes on 8 cores and 66.4 on 2. The counts of simulator work, time points and processes were the same in every run. With the 15 ps step limit and three drawn cells (126 arcs, 135 processes), a run in the work tree of this session took 362 s with 8 workers, 22.3 core-seconds an arc and 1.84e6 transistor-iterations an arc, which projects to 17.0 minutes on 8 cores and 68.0 on 2. With four drawn cells (165 arcs, 177 processes) a later run of the same session took 400 s, 19.1 core-seconds an arc and 1.98e6 transistor-iterations an arc.
+The two core-second figures come from different machines and are not a ratio. The benchmark's ratio against the same reference, in one pool, rose from 3.83 (method by load, 11:54) to 7.31 (steered, 13:52), 1.91 times, which puts the steered method at about 9.1 core-seconds an arc at the CI rate of 56f8419. The CI run of this change measures it, and its figure is on ``signoff/pending`` (``release:budget:ci_two_cores``).
 
 Benchmark
 ---------
 
-``make char-bench`` (``python -m amble_carry.characterise.bench``), which ``.ci/run`` calls, runs both methods side by side in one pool on three fixed arcs, so that the ratio of their core-seconds does not depend on the machine:
+``make char-bench`` (``python -m amble_carry.characterise.bench``), which ``.ci/run`` calls, runs the characteriser's method beside a fine reference in one pool on three fixed arcs, so that the ratio of their core-seconds does not depend on the machine. The reference is the first method: one transient a slew with seven copies of the cell, one a load, at a 5 ps step limit and the window of the largest load, the window that the characteriser also takes.
 
 .. list-table::
    :header-rows: 1
@@ -143,16 +145,10 @@ Benchmark
      - amble_inxa2_1
      - X to S with Y and CI low
 
-For each method it prints the processes, transistor-iterations, time points and core-seconds an arc, and the ratios. It fails when a delay or slew point of the two methods differs by more than 1% and 1 ps, or an energy point by more than 1% and 0.1 fJ (under a tenth of the smallest load's C V^2, 1.44 fJ at 1.2 V). Energy is compared over the same window, which the first method's deck also integrates for every copy, so that the comparison sees the step and not the window. The effect of the window is printed apart. On commit 0cd4d66, with a 20 ps step limit, the run measured:
+For each method it prints the processes, transistor-iterations, time points and core-seconds an arc, and the ratios. It fails when a delay or slew point of the two methods differs by more than 1% and 1 ps, or an energy point by more than 1% and 0.1 fJ (under a tenth of the smallest load's C V^2, 1.44 fJ at 1.2 V). It also runs the fastest slew of each arc with windows ten times as long, and prints the largest energy that an edge still draws after the window. In the work tree of this change (2026-12-21, 13:52) the run measured:
 
-* no point past the limits. The largest gaps were 1.45% (0.29 ps) in a fast-corner slew and 0.069 fJ in energy;
-* 3.82 times less simulator work, 4.34 times fewer core-seconds and 7 times fewer processes. The CI runs of commits 7c2f6af, fbe8c07 and efaa567 gave the same counts and 4.21, 4.39 and 4.05 times fewer core-seconds;
-* energy moved by the window up to 0.32 fJ (1.48%) at the slow corner and 0.18 fJ (11%) for a 1.6 fJ entry of amble_inxa2_1 at the typical corner.
+* no point past the limits. The largest gaps were 0.71% (0.17 ps) in a fast-corner slew and 0.267 fJ (0.54%) in a fast-corner energy, and 3.77% of a small typical-corner entry (0.057 fJ);
+* 6.76 times less simulator work, 9.22 times fewer time points weighted by transistors, 7.31 times fewer core-seconds and 7 times fewer processes than the reference. The method by load gave 3.51, 3.74, 3.83 and 7 in the same benchmark at 11:54;
+* after the window, an edge still drew up to 0.404 fJ over nine more windows at the slow corner, 0.109 fJ at the fast and 0.768 fJ at the typical.
 
-On the relaid cells, with the 20 ps limit, three energy points of amble_inxa2_1 X to S passed the limit (0.102 fJ, in the CI run of commit 57e76f4, which failed). With the 15 ps limit the run in the work tree of this session measured:
-
-* no point past the limits. The largest gaps were 1.39% (0.27 ps) in a fast-corner slew and 0.085 fJ (5.9% of a small entry) in amble_inxa2_1's rise energy;
-* 3.51 times less simulator work, 3.94 times fewer core-seconds and 7 times fewer processes;
-* energy moved by the window up to 0.31 fJ (1.43%) at the slow corner and 0.195 fJ (8.4%) in amble_inxa2_1 at the typical corner.
-
-The work ratio misses the factor of four asked of the method, and the window's energy effect misses the 1% against the first method. Both stand on ``signoff/pending``, with the projection for a 2-core machine, on which characterisation alone would take about an hour.
+Below 8 core-seconds an arc, the next steps are fewer Newton iterations in the coarse steps (3.2 a time point against 2.4 at fine steps) and fewer steps in the input ramp, which takes most of the time points of a slow slew.

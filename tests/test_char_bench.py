@@ -1,6 +1,6 @@
 import pytest
 
-from amble_carry.characterise import bench, spice
+from amble_carry.characterise import bench
 
 NAMES = bench.TABLES
 
@@ -68,28 +68,44 @@ def test_unknown_table_has_no_limit():
         bench.table_kind("rise_constraint")
 
 
-# STEP AND WINDOW OF EACH LOAD
-def test_each_load_gets_the_same_pick_in_either_order():
-    forward = spice.plan([0.001, 0.3], "ss")
-    backward = spice.plan([0.3, 0.001], "ss")
-    assert forward == backward
-    assert forward[0.001] != forward[0.3]
+# LARGEST GAP
+def test_largest_gap_in_both_orders():
+    small, large = changed("cell_rise", 0.503), changed("cell_rise", 0.51)
+    both = changed("rise_power", 0.0102, changed("cell_rise", 0.503))
+    assert bench.largest_gap(tables(), large, ["cell_rise"])[0] == pytest.approx(0.02)
+    assert bench.largest_gap(small, tables(), ["cell_rise"])[1] == pytest.approx(0.003)
+    # the energy gap of 2% is larger than the delay gap of 0.6%, whichever table comes first
+    assert bench.largest_gap(tables(), both, ["cell_rise", "rise_power"])[2] == "rise_power"
+    assert bench.largest_gap(tables(), both, ["rise_power", "cell_rise"])[2] == "rise_power"
 
 
-def test_small_load_keeps_the_short_step_and_window():
-    step, settle = spice.plan([0.001], "ss")[0.001]
-    assert step == pytest.approx(5.15e-12)
-    assert settle == pytest.approx(0.822e-9)
-    step, settle = spice.plan([0.0648], "ss")[0.0648]
-    assert step == pytest.approx(14.72e-12)
-    step, settle = spice.plan([0.3], "ss")[0.3]
-    assert step == pytest.approx(15e-12)
-    assert settle == pytest.approx(7.4e-9)
+def test_largest_gap_of_no_point_fails():
+    with pytest.raises(ValueError, match="no table point"):
+        bench.largest_gap({"cell_rise": [[]]}, {"cell_rise": [[]]}, ["cell_rise"])
 
 
-def test_unknown_process_has_no_window():
-    with pytest.raises(KeyError):
-        spice.plan([0.001], "nokit")
+# SETTLING AFTER THE WINDOW
+def settled_point(window, first, second):
+    return {"window": window, "first": {"supply_charge": first}, "second": {"supply_charge": second}}
+
+
+def test_settling_takes_off_the_leakage_of_the_longer_window():
+    arc = bench.find_arc("amble_inxa2_1", "X_S_Y0_CI0")
+    corner = {"vdd": 1.2}
+    leakage = {tuple(sorted(state.items())): 1e5 for state in
+               [{"X": x, "Y": 0, "CI": 0} for x in (0, 1)]}
+    # 1 fC more over 9 ns more, against 100 nW of leakage: 1.2 fJ less 0.9 fJ
+    rows = bench.settling(arc, corner, leakage, [0.001], [settled_point(1e-9, 10e-15, 20e-15)],
+                          [settled_point(10e-9, 11e-15, 20e-15)])
+    assert rows[0]["first"] == pytest.approx(0.3e-3)
+    assert rows[0]["second"] == pytest.approx(-0.9e-3)
+
+
+def test_settling_of_a_window_that_is_not_longer_fails():
+    arc = bench.find_arc("amble_inxa2_1", "X_S_Y0_CI0")
+    leakage = {tuple(sorted(state.items())): 100.0 for state in [{"X": x, "Y": 0, "CI": 0} for x in (0, 1)]}
+    with pytest.raises(ValueError, match="not longer"):
+        bench.settling(arc, {"vdd": 1.2}, leakage, [0.001], [settled_point(1e-9, 0, 0)], [settled_point(1e-9, 0, 0)])
 
 
 # THE FIXED ARCS
@@ -105,7 +121,7 @@ def test_unknown_arc_fails():
 
 
 def test_ratio_of_a_zero_count_fails():
-    totals = {"shared": {"work": 10}, "per_load": {"work": 0}}
+    totals = {"shared": {"work": 10}, "steered": {"work": 0}}
     with pytest.raises(ValueError, match="counts 0"):
         bench.ratio_line("work", totals, "work")
 

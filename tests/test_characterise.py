@@ -319,8 +319,8 @@ def test_footprint_is_shared_by_the_drives():
 def test_one_energy_entry_against_a_hand_calculation():
     """amble_fa_1 X rising into S with Y and CI low, at 18.6 ps and 1 fF, typical corner.
 
-    The entry is worked out here from the deck's own supply integral: charge times VDD, less the
-    leakage of state X&!Y&!CI over the window, less the 1 fF load's C V^2.
+    The entry is worked out here from the run's own supply integral: charge times VDD, less the
+    leakage of state X&!Y&!CI over the window of the largest load, less the 1 fF load's C V^2.
     """
     run = os.path.join(ROOT, "build", "char", "typ_1p20V_27C", "amble_fa_1", "X_S_Y0_CI0", "ngspice.out")
     library = os.path.join(ROOT, "build", "lib", "amble_carry_typ_1p20V_27C.lib")
@@ -329,7 +329,7 @@ def test_one_energy_entry_against_a_hand_calculation():
     text = open(library).read()
     cell = text[text.index("cell (amble_fa_1)"):]
     leakage = float(re.search(r'value : (\S+);\s*when : "X&!Y&!CI";', cell).group(1))    # pW
-    window = 0.0186e-9 / 0.6 + 0.8e-9 + 11e-9 * 0.001      # ramp, then the settling time of 1 fF
+    window = 0.0186e-9 / 0.6 + 0.8e-9 + 11e-9 * 0.3        # ramp, then the settling time of 300 fF
     energy = -supply * 1.2 - leakage * 1e-12 * window - 1e-15 * 1.2 ** 2
 
     power = cell[cell.index("internal_power"):]

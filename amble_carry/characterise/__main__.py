@@ -121,7 +121,7 @@ def main(argv=None):
     per_arc = total["seconds"] / arcs
     print(f"characterisation: {transients} transients for {arcs} arcs at {len(corners)} corners in "
           f"{wall:.0f} s with {args.workers} workers, {per_arc:.1f} core-seconds an arc")
-    print(f"characterisation cost: {total['processes']} ngspice processes, "
+    print(f"characterisation cost: {total['processes']} processes, "
           f"{total['work'] / arcs:.4g} transistor-iterations and {total['points'] / arcs:.4g} time points an arc")
     print(projection(per_arc))
 

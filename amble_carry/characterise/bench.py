@@ -5,6 +5,7 @@ import os
 import sys
 import time
 
+from .. import catalogue
 from . import arcs as arcs_module
 from . import core, liberty, spice
 
@@ -15,16 +16,17 @@ ARCS = (
     ("tt", "amble_inxa2_1", "X_S_Y0_CI0"),
 )
 
-# A table point of the two methods may differ by 1% of the first method's value or by the
-# absolute limit of its kind, whichever is larger. The energy limit is under a tenth of the smallest
-# load's C V^2 (1.44 fJ at 1.2 V).
+# A table point of the steered method may differ from the first method's by 1% of the first method's
+# value or by the absolute limit of its kind, whichever is larger. The energy limit is under a tenth of
+# the smallest load's C V^2 (1.44 fJ at 1.2 V).
 RELATIVE = 0.01
 ABSOLUTE = {"cell": 1e-3, "transition": 1e-3, "power": 1e-4}     # ns, ns, pJ
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 TABLES = TIMING + POWER
 
-METHODS = ("shared", "per_load")
+METHODS = ("shared", "steered")
+STRETCH = 10            # windows of the settling study, in windows of the method
 COUNTED = ("processes", "work", "point_work", "points", "seconds")
 
 
@@ -78,16 +80,39 @@ def job(task):
             leakage, cost = core.leakage(arc.cell, corner, netlist, folder)
             return task, leakage, cost, None
         if method == "shared":
-            points, refitted, cost = core.shared_points(arc, corner, netlist, slews[0], loads, folder)
-            return task, (points, refitted), cost, None
-        results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder)
+            points, cost = core.shared_points(arc, corner, netlist, slews[0], loads, folder)
+            return task, points, cost, None
+        stretch = STRETCH if method == "settling" else 1
+        results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder, stretch=stretch)
         return task, results, cost, None
     except (spice.SpiceError, OSError, ValueError) as error:
         return task, None, None, str(error)
 
 
+def settling(arc, corner, leakage, loads, short, long):
+    """Energy that each edge of one slew still draws after the window, by load (pJ).
+
+    short and long are the points of one slew by the method, over its window and over STRETCH times it.
+    """
+    cell = catalogue.cell(arc.cell)
+    vdd = corner["vdd"]
+    rows = []
+    for load, brief, stretched in zip(loads, short, long):
+        row = {}
+        for label, value in (("first", 1), ("second", 0)):
+            state = {**{pin: 0 for pin in cell.inputs}, **dict(arc.side), arc.related: value}
+            leak_watts = leakage[tuple(sorted(state.items()))] * 1e-12
+            extra = stretched["window"] - brief["window"]
+            if extra <= 0:
+                raise ValueError("the stretched window is not longer")
+            charge = stretched[label]["supply_charge"] - brief[label]["supply_charge"]
+            row[label] = (charge * vdd - leak_watts * extra) * 1e12
+        rows.append(row)
+    return rows
+
+
 def ratio_line(label, totals, key):
-    first, second = totals["shared"][key], totals["per_load"][key]
+    first, second = totals["shared"][key], totals["steered"][key]
     if second <= 0:
         raise ValueError(f"{label}: the second method counts {second}")
     return f"{label}: {first:.4g} against {second:.4g}, ratio {first / second:.2f}"
@@ -114,7 +139,8 @@ def main(argv=None):
             return 1
         base = os.path.join(args.runs, corner["name"], cell_name)
         tasks.append(("leakage", corner, arc, slews, loads, netlist, os.path.join(base, f"{arc.name}_leakage")))
-        tasks.append(("per_load", corner, arc, slews, loads, netlist, os.path.join(base, arc.name, "per_load")))
+        tasks.append(("steered", corner, arc, slews, loads, netlist, os.path.join(base, arc.name, "steered")))
+        tasks.append(("settling", corner, arc, slews[:1], loads, netlist, os.path.join(base, arc.name, "settling")))
         for index, slew in enumerate(slews):
             tasks.append(("shared", corner, arc, [slew], loads, netlist,
                           os.path.join(base, arc.name, "shared", f"slew{index}")))
@@ -144,36 +170,36 @@ def main(argv=None):
         arc = find_arc(cell_name, arc_name)
         leakage = {tuple(sorted(state.items())): value
                    for state, value in found[("leakage", corner["name"], arc, None)]}
-        shared = [found[("shared", corner["name"], arc, slew)] for slew in slews]
-        reference, _ = core.tables(arc, corner, [first for first, _ in shared], leakage, loads)
-        refitted, _ = core.tables(arc, corner, [fitted for _, fitted in shared], leakage, loads)
-        candidate, _ = core.tables(arc, corner, found[("per_load", corner["name"], arc, None)], leakage, loads)
-
-        # timing against the first method, energy over the same window
-        misses = differences(reference, candidate, TIMING) + differences(refitted, candidate, POWER)
+        reference, _ = core.tables(arc, corner, [found[("shared", corner["name"], arc, slew)] for slew in slews],
+                                   leakage, loads)
+        steered = found[("steered", corner["name"], arc, None)]
+        candidate, _ = core.tables(arc, corner, steered, leakage, loads)
+        misses = differences(reference, candidate)
         label = f"char-bench: {corner['name']} {cell_name} {arc_name}"
         timing = largest_gap(reference, candidate, TIMING)
-        energy = largest_gap(refitted, candidate, POWER)
-        window = largest_gap(reference, refitted, POWER)
+        energy = largest_gap(reference, candidate, POWER)
         print(f"{label}: {len(misses)} of {len(TABLES) * len(slews) * len(loads)} points past 1% and the "
               f"absolute limit; largest gaps {100 * timing[0]:.2f}% ({timing[1] * 1e3:.2f} ps) in {timing[2]}, "
               f"{100 * energy[0]:.2f}% ({energy[1] * 1e3:.3f} fJ) in {energy[2]}")
-        print(f"{label}: each load's own window against the first method's moves energy by up to "
-              f"{100 * window[0]:.2f}% ({window[1] * 1e3:.3f} fJ) in {window[2]}")
         for name, row, column, value, other in misses:
             print(f"char-bench: miss {cell_name} {arc_name} {name}[{row}][{column}]: {value:.6g} against {other:.6g}")
             status = 1
+        after = settling(arc, corner, leakage, loads, steered[0], found[("settling", corner["name"], arc, None)][0])
+        worst = max((abs(row[label]), row[label], label, load) for row, load in zip(after, loads)
+                    for label in ("first", "second"))
+        print(f"{label}: after the window of slew {slews[0]} ns, an edge still draws up to {worst[1] * 1e3:.3f} fJ "
+              f"over {STRETCH - 1} more windows ({worst[2]} edge, {worst[3]} pF)")
 
     # COST
     count = len(ARCS)
     for method in METHODS:
         total = totals[method]
-        print(f"char-bench: {method}: {total['processes']} ngspice processes, {total['work'] / count:.4g} "
+        print(f"char-bench: {method}: {total['processes']} processes, {total['work'] / count:.4g} "
               f"transistor-iterations, {total['points'] / count:.4g} time points and "
               f"{total['seconds'] / count:.1f} core-seconds an arc")
     try:
         for label, key in (("transistor-iterations", "work"), ("time points weighted by transistors", "point_work"),
-                           ("core-seconds", "seconds"), ("ngspice processes", "processes")):
+                           ("core-seconds", "seconds"), ("processes", "processes")):
             print("char-bench: " + ratio_line(label, totals, key))
     except ValueError as error:
         print(f"char-bench: {error}", file=sys.stderr)

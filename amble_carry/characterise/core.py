@@ -66,14 +66,14 @@ def measure_names(keys):
             for kind in ("delay", "slew", "supply", "input", "end")]
 
 
-def arc_points(arc, corner, netlist, slews, loads, folder, started=None):
-    """Raw points of one arc at every slew and load, from one ngspice process.
+def arc_points(arc, corner, netlist, slews, loads, folder, started=None, stretch=1):
+    """Raw points of one arc at every slew and load, from one process of ngspice's shared library.
 
     Returns the points by slew (each a list by load of both edges) and the cost of the process.
     """
     cell = catalogue.cell(arc.cell)
-    deck, windows = spice.arc_deck(arc, cell, corner, netlist, slews, loads)
-    output = spice.run(folder, deck, started=started)
+    circuit, script, windows = spice.arc_deck(arc, cell, corner, netlist, slews, loads, stretch)
+    output = spice.run_steered(folder, circuit, script, started=started)
     values = spice.measures(output.text, measure_names(windows), folder)
     results = [[edges(arc, corner, values, f"{slew_index}_{load_index}", load,
                       windows[f"{slew_index}_{load_index}"], folder)
@@ -83,24 +83,14 @@ def arc_points(arc, corner, netlist, slews, loads, folder, started=None):
 
 
 def shared_points(arc, corner, netlist, slew, loads, folder, started=None):
-    """Raw points of one arc at one slew by the first method (seven copies in one transient).
-
-    Returns the points with the supply charge over the first method's window, the same points with
-    the supply charge over each load's own window, and the cost of the process.
-    """
+    """Raw points of one arc at one slew by the first method (seven copies in one transient), and the
+    cost of the process."""
     cell = catalogue.cell(arc.cell)
-    deck, windows, fitted = spice.shared_deck(arc, cell, corner, netlist, slew, loads)
+    deck, windows = spice.shared_deck(arc, cell, corner, netlist, slew, loads)
     output = spice.run(folder, deck, started=started)
-    names = measure_names(windows) + [f"fitted_{label}_{index}" for index in fitted for label in ("first", "second")]
-    values = spice.measures(output.text, names, folder)
+    values = spice.measures(output.text, measure_names(windows), folder)
     points = [edges(arc, corner, values, index, load, windows[index], folder) for index, load in enumerate(loads)]
-    refitted = []
-    for index, point in enumerate(points):
-        copy = {"window": fitted[index]}
-        for label in ("first", "second"):
-            copy[label] = {**point[label], "supply_charge": -values[f"fitted_{label}_{index}"]}
-        refitted.append(copy)
-    return points, refitted, spice.cost(output, len(loads) * spice.devices(netlist), folder)
+    return points, spice.cost(output, len(loads) * spice.devices(netlist), folder)
 
 
 def tables(arc, corner, results, leakage_by_state, loads):

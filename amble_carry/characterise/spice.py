@@ -1,9 +1,11 @@
+import json
 import math
 import os
 import re
 import resource
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 
 from .. import tech
@@ -20,14 +22,22 @@ SETTLE = 0.01                   # an output counts as settled within 1% of its r
 SETTLE_PER_PF = {"tt": 11e-9, "ss": 22e-9, "ff": 9e-9}
 SETTLE_BASE = 0.8e-9
 
-# The output of the smallest load switches in about 25 ps even behind the slowest input ramp, so the
-# first method holds the step at 5 ps in every run. A step tied to the input ramp gave output slews up
-# to twice too long. The second method gives each load its own limit, which grows with the load's
-# slower output edge up to 15 ps. At 20 ps the relaid amble_inxa2_1 (15 sites) was 0.10 fJ off in its
-# X to S rise energy at the large loads against the first method (make char-bench).
+# The first method holds the step at 5 ps in every run of its shared deck: the output of the smallest
+# load switches in about 25 ps even behind the slowest input ramp.
 STEP_BASE = 5e-12
-STEP_PER_PF = 150e-12
-STEP_MAX = 15e-12
+
+# The method by point steers the step from ngspice's shared library (characterise/steer.py). The output
+# edge takes 5 ps plus 300 ps per pF, at most 30 ps; 50 ps at 300 fF moved fast-corner energies by up
+# to 0.45 fJ against the first method (make char-bench in the work tree of this change).
+FINE_BASE = 5e-12
+FINE_PER_PF = 300e-12
+FINE_MAX = 30e-12
+COARSE = 2e-9                   # limit where nothing moves; ngspice's truncation error steers below it
+RAMP_STEPS = 20                 # the input ramp takes at least this many steps
+LEAVE = 0.01                    # the output has left its rail once it is 1% of VDD away
+GROW = 10                       # steps over the output's own 20% to 80% time once it has passed 80%
+KICK = 1e-13                    # first step after each ramp start
+NODE_STEP = 0.02                # no node of the cell moves by more than 2% of VDD in one step
 
 # Inner nodes still switch in tens of ps when the load is large. The kit's PSP transistors add nothing
 # to the truncation error, and the extracted wiring capacitors hold far less than the default charge
@@ -58,13 +68,27 @@ def settle_time(load, process):
 
 
 def step_limit(load):
-    """Largest time step (s) of a transient whose output drives a load (pF)."""
-    return min(STEP_BASE + STEP_PER_PF * load, STEP_MAX)
+    """Largest time step (s) while the output of a load (pF) switches."""
+    return min(FINE_BASE + FINE_PER_PF * load, FINE_MAX)
 
 
-def plan(loads, process):
-    """Step limit and settling time of each load's own transient, by load."""
-    return {load: (step_limit(load), settle_time(load, process)) for load in loads}
+def window(slew, loads, process):
+    """Window (s) after each edge start: the ramp and the settling time of the largest load.
+
+    Every load of a slew gets the same window, so that every energy entry takes in the same settling
+    of inner nodes after its edge.
+    """
+    return ramp_time(slew) + settle_time(max(loads), process)
+
+
+def plan(slews, loads, process, stretch=1):
+    """Picks of every point, by (slew, load): the output's step limit, the ramp's and the window.
+
+    stretch lengthens every window, to see what settles after it.
+    """
+    return {(slew, load): {"fine": step_limit(load), "ramp": max(FINE_BASE, ramp_time(slew) / RAMP_STEPS),
+                           "window": stretch * window(slew, loads, process)}
+            for slew in slews for load in loads}
 
 
 def spiceinit(folder):
@@ -119,10 +143,11 @@ def edge_windows(span):
     return (("first", first, first + span), ("second", second, second + span)), second + span + MARGIN
 
 
-def measure_lines(arc, vdd, index, key, edges):
+def measure_lines(arc, vdd, index, key, edges, charges=True):
     """Delay, slew, supply and input charge, and end level of both edges of copy index.
 
     edges holds (label, start, end) of the first and second window. Measures are named KIND_LABEL_KEY.
+    Without charges the supply and input charges are left to the caller.
     """
     out = f"v({arc.pin.lower()}{index})"
     out_rises_first = arc.sense == "positive_unate"
@@ -136,23 +161,23 @@ def measure_lines(arc, vdd, index, key, edges):
             f"targ {out} val={vdd * DELAY_THRESHOLD} {out_edge}=1",
             f"meas tran slew_{label}_{key} trig {out} val={vdd * low} {out_edge}=1 "
             f"targ {out} val={vdd * high} {out_edge}=1",
-            f"meas tran supply_{label}_{key} integ i(vdd{index}) from={start:.6e} to={end:.6e}",
-            f"meas tran input_{label}_{key} integ i(vin{index}) from={start:.6e} to={end:.6e}",
-            f"meas tran end_{label}_{key} find {out} at={end - MARGIN:.6e}",
         ]
+        if charges:
+            lines += [f"meas tran supply_{label}_{key} integ i(vdd{index}) from={start:.6e} to={end:.6e}",
+                      f"meas tran input_{label}_{key} integ i(vin{index}) from={start:.6e} to={end:.6e}"]
+        lines.append(f"meas tran end_{label}_{key} find {out} at={end - MARGIN:.6e}")
     return lines
 
 
 def shared_deck(arc, cell, corner, netlist, slew, loads):
     """The first method: one transient of seven copies of the cell, one for each load, on one ramp up and down.
 
-    Every copy takes the step of the smallest load and the window of the largest. The benchmark keeps
-    it to compare with the method that the characteriser uses. Each copy's supply charge is also taken
-    over the window of its own load (fitted_LABEL_INDEX), as the second method takes it.
+    Every copy takes the 5 ps step and the window of the largest load. The benchmark keeps it as the
+    fine reference of the method that the characteriser uses.
     """
     vdd = corner["vdd"]
     ramp = ramp_time(slew)
-    span = ramp + settle_time(max(loads), corner["process"])
+    span = window(slew, loads, corner["process"])
     edges, stop = edge_windows(span)
     first, second = edges[0][1], edges[1][1]
     lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
@@ -166,53 +191,71 @@ def shared_deck(arc, cell, corner, netlist, slew, loads):
         ]
     lines.append(f".tran {TRAN_STEP:.3e} {stop:.6e} 0 {STEP_BASE:.3e}")
     lines += [".control", "run"]
-    fitted = {}
-    for index, load in enumerate(loads):
+    for index in range(len(loads)):
         lines += measure_lines(arc, vdd, index, index, edges)
-        fitted[index] = ramp + settle_time(load, corner["process"])
-        lines += [f"meas tran fitted_{label}_{index} integ i(vdd{index}) from={start:.6e} to={start + fitted[index]:.6e}"
-                  for label, start, _ in edges]
     lines += ["rusage all", ".endc", ".end"]
     windows = {index: span for index in range(len(loads))}
-    return "\n".join(lines) + "\n", windows, fitted
+    return "\n".join(lines) + "\n", windows
 
 
-def arc_deck(arc, cell, corner, netlist, slews, loads):
+def inner_nodes(netlist, cell):
+    """Nets of an extracted cell that are not its ports, as node names of instance x0."""
+    nets = set()
+    with open(netlist) as handle:
+        for line in handle:
+            if DEVICE.match(line.strip()):
+                nets.update(line.split()[1:5])
+    return [f"x0.{net.lower()}" for net in sorted(nets - set(cell.ports))]
+
+
+def arc_deck(arc, cell, corner, netlist, slews, loads, stretch=1):
     """Every slew and load of one arc in one ngspice process, one copy of the cell.
 
-    Each transient has its own load, ramp, step limit and window: the ramp source and the load
-    capacitor are altered before each run, and its vectors are dropped once it is measured.
+    Returns the circuit, the script that steered.run follows, and the window of every point by key.
+    Each transient has its own load, ramp and step rules: the ramp source and the load capacitor are
+    altered before each run, and its vectors are dropped once it is measured.
     """
     vdd = corner["vdd"]
-    steps = plan(loads, corner["process"])
+    picks = plan(slews, loads, corner["process"], stretch)
     nodes = copy_nodes(cell, 0, input_nodes(arc, cell, 0))
-    lines = header(f"{arc.cell} {arc.name}, every slew and load", corner, netlist)
-    lines += [
+    out = f"{arc.pin.lower()}0"
+    circuit = header(f"{arc.cell} {arc.name}, every slew and load", corner, netlist)
+    circuit += [
         f"vdd0 vdd0 0 {vdd}",
         f"vin0 in0 0 pwl({ramp_source(vdd, START, 2 * START, START / 2)})",
         f"x0 {' '.join(nodes)} {arc.cell}",
-        f"cload0 {arc.pin.lower()}0 0 {loads[0]}p",
+        f"cload0 {out} 0 {loads[0]}p",
         f".option {TRAN_OPTIONS}",
-        ".control",
+        ".end",
     ]
+    watched = inner_nodes(netlist, cell) + [out]
+    script = ["source deck.sp"]
     windows = {}
     for slew_index, slew in enumerate(slews):
         ramp = ramp_time(slew)
         for load_index, load in enumerate(loads):
-            step, settle = steps[load]
-            span = ramp + settle
-            edges, stop = edge_windows(span)
+            pick = picks[(slew, load)]
+            edges, stop = edge_windows(pick["window"])
             key = f"{slew_index}_{load_index}"
-            windows[key] = span
-            lines += [
+            windows[key] = pick["window"]
+            rules = {"out": out, "nodes": watched, "vdd": vdd, "rises_first": arc.sense == "positive_unate",
+                     "starts": [edges[0][1], edges[1][1]], "ramp": ramp, "fine": pick["fine"], "coarse": COARSE,
+                     "base": FINE_BASE, "ramp_steps": RAMP_STEPS, "leave": LEAVE, "settled": SETTLE, "grow": GROW,
+                     "kick": KICK, "node_step": NODE_STEP, "ends": [end for _, _, end in edges]}
+            script += [
                 f"alter @vin0[pwl] = [ {ramp_source(vdd, edges[0][1], edges[1][1], ramp)} ]",
                 f"alter cload0 = {load * 1e-12:.6e}",
-                f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {step:.3e}",
+                "#steer " + json.dumps(rules),
+                f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {COARSE:.3e}",
+                "#release",
             ]
-            lines += measure_lines(arc, vdd, 0, key, edges)
-            lines.append("destroy all")
-    lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
+            script += measure_lines(arc, vdd, 0, key, edges, charges=False)
+            for label, start, end in edges:
+                script += [f"#charge supply_{label}_{key} vdd0#branch {start:.9e} {end:.9e}",
+                           f"#charge input_{label}_{key} vin0#branch {start:.9e} {end:.9e}"]
+            script.append("destroy all")
+    script.append("rusage all")
+    return "\n".join(circuit) + "\n", "\n".join(script) + "\n", windows
 
 
 def leakage_deck(cell, corner, netlist, states):
@@ -241,30 +284,58 @@ def run(folder, deck, started=None):
     """
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
-    path = os.path.join(folder, "deck.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
+    with open(os.path.join(folder, "ngspice.out"), "w") as log:
+        return finish(folder, ["ngspice", "-b", "deck.sp"], log, started)
+
+
+STEER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "steer.py")
+
+
+def run_steered(folder, circuit, script, started=None):
+    """Runs a script of steer.py in its own folder, one process. Any failure raises SpiceError."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    for name, text in (("deck.sp", circuit), ("script.txt", script)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    # the runner needs the standard library only, so the interpreter starts without site packages
+    with open(os.path.join(folder, "steer.err"), "w") as log:
+        return finish(folder, [sys.executable, "-S", STEER, "."], log, started, "ngspice.out")
+
+
+def finish(folder, command, log, started, output=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "ngspice.out"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        if started:
-            started(process)
-        process.wait()
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    if started:
+        started(process)
+    process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # one ngspice at a time in this process, so the children's usage grew by this run alone
+    # one child at a time in this process, so the children's usage grew by this run alone
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(os.path.join(folder, "ngspice.out")) as handle:
-        text = handle.read()
+    log.flush()
+    texts = [os.path.join(folder, name) for name in (output, os.path.basename(log.name)) if name]
+    text = ""
+    for path in texts:
+        if os.path.isfile(path):
+            with open(path) as handle:
+                text += handle.read()
     if process.returncode != 0:
-        raise SpiceError(f"{folder}: ngspice exited with {process.returncode}")
+        last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
+        program = "ngspice" if command[0] == "ngspice" else "steer.py"
+        raise SpiceError(f"{folder}: {program} exited with {process.returncode} ({last[0].strip()})")
     for line in text.splitlines():
-        if re.match(r"\s*(Error|ERROR)\b", line) or "could not find a valid modelname" in line:
+        if re.match(r"\s*(Error|ERROR)\b", line) or any(sign in line for sign in FAILURES):
             raise SpiceError(f"{folder}: {line.strip()}")
     return Output(text, seconds)
+
+
+# lines of ngspice that fail a run although they do not begin with "Error"
+FAILURES = ("could not find a valid modelname", "no such command available")
 
 
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
