@@ -104,25 +104,25 @@ It also prints the CPU seconds of its processes (user and system time of each ch
    * - figure
      - by load, CI run of 56f8419
      - steered, ``make lib`` in the work tree of this change
-     - ratio
+     - steered, CI run of fdca0e0
    * - transistor-iterations an arc
      - 2.04e6
      - 1.052e6
-     - 1.94
+     - 1.052e6
    * - time points an arc
      -
      - 1.25e4
-     -
+     - 1.25e4
    * - core-seconds an arc
      - 17.4
      - 11.6
-     -
+     - 12.9
    * - wall time with 8 workers
      - 1078 s
      - 543 s
-     -
+     - 646 s
 
-The two core-second figures come from different machines and are not a ratio. The benchmark's ratio against the same reference, in one pool, rose from 3.83 (method by load, 11:54) to 7.31 (steered, 13:52), 1.91 times, which puts the steered method at about 9.1 core-seconds an arc at the CI rate of 56f8419. The CI run of this change measures it, and its figure is on ``signoff/pending`` (``release:budget:ci_two_cores``).
+The work fell 1.94 times. The core-second figures come from different machines and times and are not a ratio. The benchmark's ratio against the same reference, in one pool, rose from 3.83 (method by load, 11:54) to 7.31 (steered, 13:52), 1.91 times, and was 7.03 in the CI run of fdca0e0. At 12.9 core-seconds an arc in that CI run the target of 8 is not met, and it stands on ``signoff/pending`` (``release:char:cost``).
 
 Benchmark
 ---------
@@ -150,5 +150,7 @@ For each method it prints the processes, transistor-iterations, time points and 
 * no point past the limits. The largest gaps were 0.71% (0.17 ps) in a fast-corner slew and 0.267 fJ (0.54%) in a fast-corner energy, and 3.77% of a small typical-corner entry (0.057 fJ);
 * 6.76 times less simulator work, 9.22 times fewer time points weighted by transistors, 7.31 times fewer core-seconds and 7 times fewer processes than the reference. The method by load gave 3.51, 3.74, 3.83 and 7 in the same benchmark at 11:54;
 * after the window, an edge still drew up to 0.404 fJ over nine more windows at the slow corner, 0.109 fJ at the fast and 0.768 fJ at the typical.
+
+The CI run of fdca0e0 gave the same counts and a core-second ratio of 7.03.
 
 Below 8 core-seconds an arc, the next steps are fewer Newton iterations in the coarse steps (3.2 a time point against 2.4 at fine steps) and fewer steps in the input ramp, which takes most of the time points of a slow slew.

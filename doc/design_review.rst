@@ -106,7 +106,7 @@ After all ten cells landed, the plan gained targets against the kit's gates, a b
      - At 8 core-seconds an arc the first release's 366 arcs take 2,928 core-seconds, and CI reaches 5,828 of its 6,000. The next release's cells come to about 220 arcs a corner at each drive (the exact 4:2 compressor alone 126, with twice amble_fa_1's devices), 1,320 arcs at two drives, 10,560 core-seconds at 8 an arc, 1.8 times the whole budget.
      - high
      - 8 core-seconds an arc is a first step. Before the next release is filed, its review picks from the measured cost: about 2.5 core-seconds an arc for the whole library, or one arc per pin pair and sense for cells with more than three inputs (slowest side state from a coarse grid, dropped ``when`` arcs listed), or drive 1 only for the wide cells.
-     - The step is steered through ngspice's shared library: fine only while the input ramps and the output moves, coarse in the quiet parts of each window (``doc/characterisation.rst``, Transients). ``make char-bench``, run by ``.ci/run``, holds every table point of the three fixed arcs to the 5 ps reference and prints the ratios: 6.76 in transistor-iterations and 7.31 in core-seconds in the work tree of that change, against 3.51 and 3.83 for the method by load in the same benchmark. The whole characterisation took 1.052e6 transistor-iterations an arc against 2.04e6. ``.ci/run`` prints the core-seconds an arc of the characterisation and the CPU of the whole run, and the 8 core-seconds target stays on ``signoff/pending`` until a CI run meets it.
+     - The step is steered through ngspice's shared library: fine only while the input ramps and the output moves, coarse in the quiet parts of each window (``doc/characterisation.rst``, Transients). ``make char-bench``, run by ``.ci/run``, holds every table point of the three fixed arcs to the 5 ps reference and prints the ratios: 6.76 in transistor-iterations and 7.31 in core-seconds in the work tree of that change, against 3.51 and 3.83 for the method by load in the same benchmark. The whole characterisation took 1.052e6 transistor-iterations an arc against 2.04e6. ``.ci/run`` prints the core-seconds an arc of the characterisation and the CPU of the whole run: 12.9 core-seconds an arc in the CI run of fdca0e0, so the 8 core-seconds target stands on ``signoff/pending`` (``release:char:cost``).
    * - R14
      - A larger step cap does not hold delay within 1 ps: on amble_ha_1 and its kit equivalent, 15 ps kept 93% of 28 output edges within 1 ps of a 1 ps run and 20 ps 64%, while the best single edge was off by 0.05 ps, so one transition can't justify a cap.
      - high

@@ -4,14 +4,15 @@ ngspice holds one step limit for a whole transient. The shared library's synchro
 asked for the next step before every time point, so this runner lowers it there: fine while the input
 ramps and the output moves, coarse once the output has settled.
 
-Run as ``python -m amble_carry.characterise.steer FOLDER``. FOLDER holds deck.sp (the circuit) and
-script.txt, one ngspice command a line, with three lines of its own:
+Run as ``python -S steer.py FOLDER`` (it needs the standard library only). FOLDER holds deck.sp (the
+circuit) and script.txt, one ngspice command a line, with three lines of its own:
 
     #steer {json}                  step rules for the transients that follow (Steering's fields)
     #release                       no step rule
     #charge NAME VECTOR FROM TO    trapezoidal integral of VECTOR from FROM to TO, printed as NAME = value
 
-Everything ngspice prints goes to FOLDER/ngspice.out. A failure prints one line on stderr and exits 1.
+Everything ngspice prints goes to FOLDER/ngspice.out. A failure prints one line on stderr and exits
+with 1, or with 3 after too many steps in one transient.
 """
 import ctypes
 import ctypes.util
@@ -126,15 +127,16 @@ class Spice:
             raise SteerError(f"no vector {name}")
         return info.contents.v_realdata[:info.contents.v_length]
 
-    def last(self, name, back=0):
-        """Value of a vector at its last time point (back points earlier), or None."""
+    def last(self, name, count=1):
+        """Values of a vector at its last count time points, latest first, or None."""
         info = self.lib.ngGet_Vec_Info(name)
         if not info:
             return None
         data = info.contents
-        if not data.v_realdata or data.v_length <= back:
+        if not data.v_realdata or data.v_length < count:
             return None
-        return data.v_realdata[data.v_length - 1 - back]
+        values = data.v_realdata
+        return values[data.v_length - 1] if count == 1 else [values[data.v_length - 1 - back] for back in range(count)]
 
 
 class Steering:
@@ -209,9 +211,9 @@ class Steering:
             return limit
         fastest = 0.0
         for name in self.nodes:
-            now, before = self.spice.last(name), self.spice.last(name, 1)
-            if now is not None and before is not None:
-                fastest = max(fastest, abs(now - before))
+            values = self.spice.last(name, 2)
+            if values is not None:
+                fastest = max(fastest, abs(values[0] - values[1]))
         if fastest == 0:
             return limit
         return min(limit, max(self.node_step * self.vdd * span / fastest, self.fine))
