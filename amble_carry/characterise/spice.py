@@ -26,9 +26,9 @@ SETTLE_BASE = 0.8e-9
 # load switches in about 25 ps even behind the slowest input ramp.
 STEP_BASE = 5e-12
 
-# The method by point steers the step from ngspice's shared library (characterise/steer.py). The output
-# edge takes 5 ps plus 300 ps per pF, at most 30 ps; 50 ps at 300 fF moved fast-corner energies by up
-# to 0.45 fJ against the first method (make char-bench in the work tree of this change).
+# The steered method sets the step through ngspice's shared library (characterise/steer.py). The
+# output edge takes 5 ps plus 300 ps per pF, at most 30 ps. At 50 ps for 300 fF, energies moved by up
+# to 0.45 fJ against the first method on the benchmark's arcs.
 FINE_BASE = 5e-12
 FINE_PER_PF = 300e-12
 FINE_MAX = 30e-12
@@ -211,7 +211,7 @@ def inner_nodes(netlist, cell):
 def arc_deck(arc, cell, corner, netlist, slews, loads, stretch=1):
     """Every slew and load of one arc in one ngspice process, one copy of the cell.
 
-    Returns the circuit, the script that steered.run follows, and the window of every point by key.
+    Returns the circuit, the script that steer.py follows, and the window of every point by key.
     Each transient has its own load, ramp and step rules: the ramp source and the load capacitor are
     altered before each run, and its vectors are dropped once it is measured.
     """
