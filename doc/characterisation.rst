@@ -68,14 +68,14 @@ Three things need care with coarse steps:
 * ngspice's own ``meas integ`` was 0.24 fC off over that window, against the trapezoid of the same vectors. The supply and input charges are therefore the trapezoid of the stored points between window start and end, taken by the runner, and both bounds must be time points.
 * With a synchronisation callback, ngspice 45 ends every transient with "Timestep too small" once it stands on the stop time, after its last point is stored. The runner checks that each transient reached its stop time and fails otherwise. It also fails a transient of more than 200,000 steps, a step rule that is not positive, an unknown command and a window bound that is not a time point.
 
-The charge tolerance of the truncation error is 1e-19 C, so that the extracted wiring capacitors steer the step where an inner node moves. The limits were set on the benchmark's arcs by probes in the work tree of this change (2026-12-21). Output limits of 40 and 50 ps at 0.3 pF moved energies by up to 0.29 and 0.45 fJ against the first method, the second past the benchmark's bar. A ramp over 10 steps instead of 20 moved a typical-corner delay by 3.7 ps, Without the node rule the ramp needed 80 steps, because a fast output edge inside a slow ramp went through coarse: at 40 steps a fast-corner slew at the slowest ramp was 30 ps long.
+The charge tolerance of the truncation error is 1e-19 C, so that the extracted wiring capacitors steer the step where an inner node moves. The limits were set on the benchmark's arcs by probes in the work tree of this change (2026-12-21). Output limits of 40 and 50 ps at 0.3 pF moved energies by up to 0.29 and 0.45 fJ against the first method, the second past the benchmark's bar. A ramp over 10 steps instead of 20 moved a typical-corner delay by 3.7 ps, Without the node rule the ramp needed 80 steps, because a fast output edge inside a slow ramp went through coarse: at 40 steps a fast-corner slew at the slowest ramp came out 30 ps too long.
 
 Power and capacitance
 ---------------------
 
 * Internal energy of an edge is the charge drawn from VDD over the window, times VDD, less the leakage of the new state over the window, less the load's C V^2 on an edge where the supply charges the load. The charge that the input source delivers is not counted, because the driving cell pays for it.
 * Entries can be negative. Part of the charge that a rising input pushes through the gate capacitances reaches the output and VDD, so the supply delivers less than C V^2. For amble_fa_1 of 22 sites, X rising into S with Y and CI low at 18.6 ps and 1 fF (typical corner), VDD delivered 0.31 fC, the load took 1.2 fC and the entry was -1.064 fJ. On the relaid cell of 18 sites, whose X wiring lies further from S, the same entry is +0.10 fJ. The rise and fall entries of every arc add up to a positive energy at every grid point (at least 12.4 fJ, in the tables of the run of commit 0cd4d66). ``tests/test_characterise.py`` works that one entry out from the run's own supply integral and the Liberty leakage, and ``tests/test_steer.py`` holds the runner's charge of a ramp into 100 fF to C times the capacitor's voltage within 0.01%.
-* Every load of a slew shares the window of the largest load, so every entry takes in the same settling of inner nodes after its edge. Stack nodes that a transistor charges to within its threshold of a rail keep settling for microseconds, so no window of a few ns holds all of it. What an edge still draws after the window is measured by the benchmark (below): over nine more windows, up to 0.40 fJ at the slow corner, 0.11 fJ at the fast and 0.77 fJ at the typical, the largest at 0.3 pF, where the output's last 1% also settles, and 0.1 to 0.25 fJ at every other load. It stands on ``signoff/pending`` (``release:char:energy_window``).
+* Every load of a slew shares the window of the largest load, so every entry takes in the same settling of inner nodes after its edge. Stack nodes that a transistor charges to within its threshold of a rail keep settling for microseconds, so no window of a few ns holds all of it. What an edge still draws after the window is measured by the benchmark (below): over nine more windows, up to 0.40 fJ at the slow corner, 0.11 fJ at the fast and 0.77 fJ at the typical, the largest at 0.3 pF, where the output's last 1% also settles. At every other load the larger edge drew 0.1 to 0.25 fJ, in an earlier run of the method with a 1 ns coarse limit. It stands on ``signoff/pending`` (``release:char:energy_window``).
 * Pin capacitance is the charge that the input source delivers over the swing, at the fastest slew and the smallest load. ``rise_capacitance`` and ``fall_capacitance`` are its mean over the pin's arcs, and ``rise_capacitance_range`` and ``fall_capacitance_range`` its least and greatest.
 * Leakage is computed at every input state from an operating point. It counts the supply and the sources that hold inputs high, so the gate current drawn through a held-high input is part of it. For amble_fa_1 in state X&Y&CI at the typical corner, 256 pW come from VDD and 222 pW through the three inputs, 477.75 pW in all.
 * Every drive of a family shares one ``cell_footprint`` (amble_inxa2, amble_fa, and so on), so a resizer can swap drives.
