@@ -138,6 +138,8 @@ def test_runaway_transient_fails(tmp_path, monkeypatch):
     # a copy of the runner whose step count limit is within this transient's 2,000 or so steps
     source = open(spice.STEER).read().replace("MOST_STEPS = 200000", "MOST_STEPS = 500")
     monkeypatch.setattr(spice, "STEER", str(tmp_path / "limit" / "steer.py"))
+    # the copy finds the project's stimulus module through the path, not beside itself
+    monkeypatch.setenv("PYTHONPATH", ROOT)
     (tmp_path / "limit" / "steer.py").write_text(source)
     with pytest.raises(spice.SpiceError, match="more than 500 steps"):
         spice.run_steered(str(tmp_path / "run"), RC, script)

@@ -5,7 +5,6 @@ import os
 import sys
 import time
 
-from .. import catalogue
 from . import arcs as arcs_module
 from . import core, liberty, spice
 
@@ -94,14 +93,12 @@ def settling(arc, corner, leakage, loads, short, long):
 
     short and long are the points of one slew by the method, over its window and over STRETCH times it.
     """
-    cell = catalogue.cell(arc.cell)
     vdd = corner["vdd"]
     rows = []
     for load, brief, stretched in zip(loads, short, long):
         row = {}
         for label, value in (("first", 1), ("second", 0)):
-            state = {**{pin: 0 for pin in cell.inputs}, **dict(arc.side), arc.related: value}
-            leak_watts = leakage[tuple(sorted(state.items()))] * 1e-12
+            leak_watts = core.leakage_after(arc, leakage, value)
             extra = stretched["window"] - brief["window"]
             if extra <= 0:
                 raise ValueError("the stretched window is not longer")

@@ -93,6 +93,12 @@ def shared_points(arc, corner, netlist, slew, loads, folder, started=None):
     return points, spice.cost(output, len(loads) * spice.devices(netlist), folder)
 
 
+def leakage_after(arc, leakage_by_state, value):
+    """Leakage (W) of the state that an edge of the arc's related pin to value leaves."""
+    state = {**{pin: 0 for pin in catalogue.cell(arc.cell).inputs}, **dict(arc.side), arc.related: value}
+    return leakage_by_state[tuple(sorted(state.items()))] * 1e-12
+
+
 def tables(arc, corner, results, leakage_by_state, loads):
     """Liberty tables of one arc from its raw points, by slew (rows) and load (columns).
 
@@ -104,15 +110,12 @@ def tables(arc, corner, results, leakage_by_state, loads):
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                     "rise_power", "fall_power")}
     charges = {"rise": [], "fall": []}
-    side = dict(arc.side)
     for by_load in results:
         rows = {name: [] for name in tables}
         for load, point in zip(loads, by_load):
             for label, value in (("first", 1), ("second", 0)):
                 edge = point[label]
-                state = {**{pin: 0 for pin in catalogue.cell(arc.cell).inputs}, **side, arc.related: value}
-                leak_watts = leakage_by_state[tuple(sorted(state.items()))] * 1e-12
-                energy = edge["supply_charge"] * vdd - leak_watts * point["window"]
+                energy = edge["supply_charge"] * vdd - leakage_after(arc, leakage_by_state, value) * point["window"]
                 if edge["output"] == "rise":
                     energy -= load * 1e-12 * vdd * vdd
                 direction = edge["output"]

@@ -21,6 +21,10 @@ import os
 import re
 import sys
 
+# the runner starts as a script, so the project root goes on the path for the stimulus module
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from amble_carry.stimulus import charge as delivered      # noqa: E402
+
 LIBRARY = "/usr/local/lib/libngspice.so"
 EDGE = 1e-18           # two times closer than this are the same time point
 MOST_STEPS = 200000    # a steered transient of a cell takes a few hundred
@@ -251,8 +255,8 @@ def charge(spice, name, vector, start, end):
         nearest = [min(times, key=lambda point: abs(point - time)) for time in (start, end)]
         raise SteerError(f"{name}: {start:.6e} to {end:.6e} are not time points of the run "
                          f"(nearest {nearest[0]:.9e} and {nearest[1]:.9e})")
-    return sum(0.5 * (times[index + 1] - times[index]) * (values[index] + values[index + 1])
-               for index in range(first, last))
+    # the integral itself, with ngspice's sign: a source that delivers charge carries a negative current
+    return -delivered(times[first:last + 1], values[first:last + 1])
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
