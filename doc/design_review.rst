@@ -86,7 +86,7 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - The rule that no output pin drives a gate inside the cell still allowed a net feeding CO through a transmission gate to drive the S stage too. With inv_1 stages, X to S rose in 116 ps at 1 fF on CO and 376 ps at 300 fF, so STA would be out by up to 3.2 times.
      - medium
      - A net that reaches an output through a transmission gate drives nothing else in the cell.
-     - The schematic check refuses every output that is not an inverter of at least inv_1's widths (``tests/test_schematics.py``), so R12's failing case is refused today, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The form of the rule that admits a transmission-gate output at drive 1 when its source net drives nothing else is not built, because no drawn cell has such an output (row ``release:rule:pass_output_net`` on ``signoff/pending``). The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
+     - The schematic check refuses every output that is not an inverter of at least inv_1's widths (``tests/test_schematics.py``), so R12's failing case is refused today, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The plan no longer allows a transmission gate straight into an output pin (R17), so the check keeps refusing every such output and the patch stays. The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
 
 Review of the third plan
 ------------------------
@@ -112,3 +112,13 @@ After all ten cells landed, the plan gained targets against the kit's gates, a b
      - high
      - Fine steps only where outputs move, every output edge of one deck held to a 1 ps run, a large cap of its own for the swing deck, and one deck per cell family.
      - The compare deck takes a charge tolerance of 1e-17 C, so that the extracted capacitors hold the step short where a node moves, and steps of up to 1 ns elsewhere. ``tests/test_compare.py`` runs the half adders' deck at that setting and at 1 ps steps and holds all 56 output edges that the delays read within 1 ps. ``python -m amble_carry.bench_step`` does the same for every family at -40, 27 and 125 C, and for the swing deck against 10 ps steps at every corner and temperature (``doc/bench_step.rst``). The family decks are those of the tests and the study: signoff takes one deck a bench and the locked rows name the benches swing and compare, so its runs hold every family in one deck (row ``release:budget:benches`` on ``signoff/pending`` while the benches' target is missed).
+   * - R17
+     - Admitting any static stage at an output, with the transmission-gate output gone, would make the planted R12 patch a legal two-high stack, and a drive test that sums widths a row counts a two-high stack of 0.74 um NMOS as 1.48 um. The check of today refuses every output that is not an inverter, which would also refuse the mirror-stage output of a carry-chain cell.
+     - medium
+     - Outputs stay inverters until the first cell with a complex-gate output. That cell brings the definition: the channel-connected devices between pin and rails, no gate tied to a rail, no inner node reaching a gate or another stage, and each series path at least its depth times inv_1's width. The allowance of a transmission gate straight into an output pin is withdrawn.
+     - ``tests/test_schematics.py`` holds every drawn cell's outputs to an inverter of at least inv_1's widths for its drive, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` must fail it. The complex-gate form of the check is not built: it comes with the first cell that has a complex-gate output, with a mirror-stage output that must pass, a two-high stack at inv_1 widths that must fail, and the R12 patch.
+   * - R18
+     - amble_ha_1's kit equivalent is 13 sites (sg13g2_and2_1 5, sg13g2_xor2_1 8), so an area ratio of 0.75 needs 9 sites, while the width target was 10. amble_inxa3_2's target of 18 sites was 0.86 of its kit equivalent's 21.
+     - low
+     - Width targets in sites from each kit equivalent's width, 0.75 of it rounded down, with amble_ha_1 at 10 sites (0.77) because a half adder that shares one NAND between S and CO needs about 10 gate columns.
+     - The compare bench's area ratios (``doc/compare.rst``, with the table of every cell against the targets) and the LEF widths, reported again in each redesign issue's closing note.
