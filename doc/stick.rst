@@ -7,10 +7,14 @@ Design
 We draw every cell from a stick diagram, a symbolic layout in a text file
 ``cells/NAME.stick``. The diagram lists the diffusion nodes and gates of the
 NMOS and PMOS rows from left to right, and places contacts and Metal1 on a
-small set of horizontal tracks. ``amble_carry/stick.py`` turns it into gate
-columns at legal pitches and draws the cell with the primitives of
-``amble_carry/pcells/primitives.py``. ``stick.build(name, path)`` draws it
-through the AmbleCarry PCell library, and ``library=False`` draws it directly.
+small set of horizontal tracks. ``amble_carry/pcells/diagram.py`` reads it,
+places the gate columns at legal pitches and draws the cell with the primitives
+of ``amble_carry/pcells/primitives.py``. Each adder PCell of the AmbleCarry
+library draws the diagram that its ``source`` parameter names, or the one in
+``cells/`` when it is empty. The stick step, ``stick.build(name, path)`` in
+``amble_carry/stick.py``, places that PCell with the diagram's path and writes
+the flat GDS, and ``library=False`` draws the diagram directly. The PCells never
+import the stick step.
 The numbers below come from ``amble_carry/tech.py``.
 
 The row template is the one of the kit's core site:
@@ -227,7 +231,7 @@ path, library=False)`` after pointing ``stick.STICK_FOLDER`` at
 Errors
 ------
 
-Every error raises ``stick.StickError``. An error in one statement gives the
+Every error raises ``StickError`` of ``amble_carry/pcells/diagram.py``. An error in one statement gives the
 file and line (``cells/amble_inxa2_1.stick:12: ...``). Errors about the whole
 cell and errors found while placing and drawing give the file only, except
 that pin errors also give the line.

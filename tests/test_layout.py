@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from amble_carry import catalogue, layout, stick, tech
+from amble_carry.pcells import diagram as sticks
 from amble_carry.pcells import library, primitives
 from amble_carry.schematics import check
 
@@ -91,7 +92,7 @@ def test_kit_device_pins_go_when_flattened():
     library.kit_device(cell, "n", tech.NMOS_WIDTH, tech.GAT_A)
     cell.flatten(-1, False)
     assert shapes(cell, "GatPoly.pin") and shapes(cell, "Metal1.pin")
-    stick.flatten(cell, drop=tech.DEVICE_MARKERS)
+    sticks.flatten(cell, drop=tech.DEVICE_MARKERS)
     for marker in tech.DEVICE_MARKERS:
         assert shapes(cell, marker) == [], marker
     assert shapes(cell, "Metal1")

@@ -72,6 +72,25 @@ def test_adder_pcell_draws(layout, cell_name):
     assert not cell.bbox().empty()
 
 
+# The PCells draw a diagram given by its path, and never reach back into the stick step.
+def test_adder_pcell_draws_the_diagram_given(layout, tmp_path):
+    text = (ROOT / "cells" / "amble_ha_1.stick").read_text()
+    narrower = tmp_path / "amble_ha_1.stick"
+    narrower.write_text(text.replace("space g0 0.615\n", ""))
+    plain = layout.create_cell("HA", library.LIBRARY_NAME, {"drive": 1})
+    given = layout.create_cell("HA", library.LIBRARY_NAME, {"drive": 1, "source": str(narrower)})
+    poly = primitives.layer(layout, "GatPoly")
+    moved = db.Region(given.begin_shapes_rec(poly)) ^ db.Region(plain.begin_shapes_rec(poly))
+    assert not moved.is_empty()
+
+
+def test_pcells_do_not_import_the_stick_step():
+    code = "import sys, amble_carry.pcells.library; print('amble_carry.stick' in sys.modules)"
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "False"
+
+
 def test_every_family_has_a_pcell():
     families = {getattr(amble_carry().layout().pcell_declaration(name), "family", None) for name in PCELL_NAMES}
     assert families - {None} == {"inxa1", "inxa2", "inxa3", "fa", "ha"}

@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from amble_carry.pcells import diagram as sticks
 from amble_carry import stick, tech
 from amble_carry.stick import StickError
 
@@ -26,10 +27,10 @@ def line_of(text, wanted):
 
 
 def draw(text, path="variant.stick"):
-    diagram = stick.parse(text, path)
+    diagram = sticks.parse(text, path)
     layout = db.Layout()
     layout.dbu = tech.DBU
-    return stick.draw(diagram, layout.create_cell(diagram.name))
+    return sticks.draw(diagram, layout.create_cell(diagram.name))
 
 
 def pitches(plan):
@@ -40,31 +41,31 @@ def pitches(plan):
 def test_missing_file_names_the_path(tmp_path):
     path = str(tmp_path / "nowhere.stick")
     with pytest.raises(StickError, match="nowhere.stick"):
-        stick.load(path)
+        sticks.load(path)
 
 
 def test_garbled_line_names_file_and_line():
     path = CASES / "stick_garbled.stick"
     number = line_of(path.read_text(), "gaet 1 t3 + narrow")
     with pytest.raises(StickError) as error:
-        stick.load(str(path))
+        sticks.load(str(path))
     assert f"{path}:{number}:" in str(error.value)
 
 
 def test_unequal_gate_counts_fail():
     with pytest.raises(StickError, match="2 n gates and 3 p gates"):
-        stick.load(str(CASES / "stick_gates.stick"))
+        sticks.load(str(CASES / "stick_gates.stick"))
 
 
 def test_even_island_fails():
     with pytest.raises(StickError, match="end on a node"):
-        stick.load(str(CASES / "stick_even.stick"))
+        sticks.load(str(CASES / "stick_even.stick"))
 
 
 def test_unknown_gate_names_its_line():
     text = example_text() + "gate 5 t3\n"
     with pytest.raises(StickError) as error:
-        stick.parse(text, "extra.stick")
+        sticks.parse(text, "extra.stick")
     assert f"extra.stick:{line_of(text, 'gate 5 t3')}:" in str(error.value)
 
 
@@ -75,24 +76,24 @@ def test_place_for_a_track_fails():
 
 # PLACING
 def test_example_pitches():
-    plan = stick.Plan(stick.load(str(EXAMPLE)))
+    plan = sticks.Plan(sticks.load(str(EXAMPLE)))
     assert pitches(plan) == pytest.approx([0.51])
     assert plan.width == pytest.approx(4 * tech.SITE_WIDTH)
 
 
 def test_stacked_pitch():
-    plan = stick.Plan(stick.load(str(CASES / "stick_stack.stick")))
+    plan = sticks.Plan(sticks.load(str(CASES / "stick_stack.stick")))
     assert pitches(plan) == pytest.approx([0.31])
 
 
 def test_space_under_pitch_fails():
-    diagram = stick.parse(variant("gate 0 t3", "space g0 0.505\ngate 0 t3"))
+    diagram = sticks.parse(variant("gate 0 t3", "space g0 0.505\ngate 0 t3"))
     with pytest.raises(StickError, match="under the 0.51 um pitch"):
-        stick.Plan(diagram)
+        sticks.Plan(diagram)
 
 
 def test_inxa2_width_is_whole_sites():
-    plan = stick.Plan(stick.load(str(CELLS / "amble_inxa2_1.stick")))
+    plan = sticks.Plan(sticks.load(str(CELLS / "amble_inxa2_1.stick")))
     sites = plan.width / tech.SITE_WIDTH
     assert sites == pytest.approx(round(sites))
     assert plan.width >= plan.right + tech.EDGE_MARGIN
@@ -102,7 +103,7 @@ def test_inxa2_width_is_whole_sites():
 def test_width_on_a_site_boundary(gap, sites):
     # a break of 0.36 um puts the last Activ EDGE_MARGIN from the 15th site's edge, 5 nm more takes a 16th
     text = (CELLS / "amble_inxa2_1.stick").read_text().replace("a | c", f"a |{gap} c")
-    plan = stick.Plan(stick.parse(text))
+    plan = sticks.Plan(sticks.parse(text))
     assert plan.width == pytest.approx(sites * tech.SITE_WIDTH)
     if sites == 15:
         assert plan.right + tech.EDGE_MARGIN == pytest.approx(15 * tech.SITE_WIDTH)
@@ -112,26 +113,26 @@ def test_edge_margin_keeps_psd_enclosure():
     # the row's pSD overhangs the side by 0.07 um and must enclose P+ Activ by 0.18 um
     assert tech.EDGE_MARGIN == pytest.approx(0.11)
     with pytest.raises(StickError, match="under 0.11 um from the cell's side"):
-        stick.Plan(stick.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.255")))
-    stick.Plan(stick.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.26")))
+        sticks.Plan(sticks.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.255")))
+    sticks.Plan(sticks.parse(variant("cell stick_nand2", "cell stick_nand2\nalign d0 0.26")))
 
 
 # ACTIV ENDS
 def test_end_moves_the_first_gate():
-    plain = stick.Plan(stick.load(str(EXAMPLE)))
-    longer = stick.Plan(stick.parse(variant("gate 0 t3", "end g0 0.54\ngate 0 t3")))
+    plain = sticks.Plan(sticks.load(str(EXAMPLE)))
+    longer = sticks.Plan(sticks.parse(variant("gate 0 t3", "end g0 0.54\ngate 0 t3")))
     assert longer.gate_x[0] - longer.node_x[0] == pytest.approx(plain.gate_x[0] - plain.node_x[0] + 0.2)
 
 
 def test_end_under_the_contacts_fails():
     with pytest.raises(StickError, match="end of g0 of 0.335 um is under the 0.34 um"):
-        stick.Plan(stick.parse(variant("gate 0 t3", "end g0 0.335\ngate 0 t3")))
+        sticks.Plan(sticks.parse(variant("gate 0 t3", "end g0 0.335\ngate 0 t3")))
 
 
 def test_end_of_an_inner_gate_fails():
     text = (CELLS / "amble_inxa2_1.stick").read_text().replace("end g0 0.54", "end g1 0.54")
     with pytest.raises(StickError, match="g1 is not the first or last gate of an island"):
-        stick.Plan(stick.parse(text))
+        sticks.Plan(sticks.parse(text))
 
 
 # DRAWING
@@ -182,11 +183,11 @@ def draws_or_fails(text, message):
 
 def pin_boxes(text):
     """Bounding boxes of the Metal1.pin pieces of a drawn variant, in nm."""
-    diagram = stick.parse(text)
+    diagram = sticks.parse(text)
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell(diagram.name)
-    stick.draw(diagram, cell)
+    sticks.draw(diagram, cell)
     return [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal1.pin"]))).each()]
 
 
@@ -218,23 +219,23 @@ def test_flat_pin_is_drawn_on_metal1_pin():
 
 def test_flat_pin_garbled_place_fails():
     with pytest.raises(StickError, match="is not a place across"):
-        stick.parse(variant("pin B k1 1.535 2.245", "pin B h 1.62 1.83 0.215 t3"))
+        sticks.parse(variant("pin B k1 1.535 2.245", "pin B h 1.62 1.83 0.215 t3"))
 
 
 def test_stick_flat_reach():
-    assert stick.flat_reach(0.215, 0.745) == [0.48]
-    assert stick.flat_reach(0.215, 1.225) == [0.48, 0.96]
-    assert stick.flat_reach(0.216, 0.745) == []
+    assert sticks.flat_reach(0.215, 0.745) == [0.48]
+    assert sticks.flat_reach(0.215, 1.225) == [0.48, 0.96]
+    assert sticks.flat_reach(0.216, 0.745) == []
 
 
 # METAL2 JUMPERS
 def test_jumper_draws_two_vias_and_metal2():
     text = example_text() + "jumper B 1.43 0.5 1.0\n"
-    diagram = stick.parse(text)
+    diagram = sticks.parse(text)
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell(diagram.name)
-    stick.draw(diagram, cell)
+    sticks.draw(diagram, cell)
     vias = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Via1"]))).each()]
     metal2 = [polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal2"]))).each()]
     assert sorted(vias) == [db.Box(405, 1335, 595, 1525), db.Box(905, 1335, 1095, 1525)]
@@ -249,7 +250,7 @@ def test_jumper_needs_room_for_two_vias(end, passes):
 
 def test_jumper_with_a_garbled_place_fails():
     with pytest.raises(StickError, match="cannot read the places"):
-        stick.parse(example_text() + "jumper B t9 0.5 1.0\n")
+        sticks.parse(example_text() + "jumper B t9 0.5 1.0\n")
 
 
 # BRIDGES

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from .. import tech
-from . import primitives
+from . import diagram, primitives
 
 LIBRARY_NAME = "AmbleCarry"
 TECHNOLOGY = "sg13g2"
@@ -157,16 +157,16 @@ class AdderCell(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("drive", self.TypeInt, "Drive", default=1, choices=[["1", 1], ["2", 2]])
+        self.param("source", self.TypeString, "Stick diagram (empty for the one in cells/)", default="")
 
     def display_text_impl(self):
         return f"amble_{self.family}_{self.drive}"
 
     def produce_impl(self):
-        from .. import stick
         name = f"amble_{self.family}_{self.drive}"
         try:
-            diagram = stick.load(stick.stick_path(name))
-            stick.draw(diagram, self.cell)
+            source = self.source or os.path.join(diagram.CELLS, name + ".stick")
+            diagram.draw(diagram.load(source), self.cell)
         except Exception as error:
             # KLayout catches an error raised here and leaves a half-drawn variant, so the error is
             # kept for stick.build to raise.
