@@ -33,6 +33,26 @@ OPTIONS = "chgtol=1e-17"
 # a run at 1 ps steps, against which tests hold every output edge
 REFERENCE = {"cap": 1e-12, "options": ""}
 
+# TARGETS OF THE THIRD PLAN (ours over the kit equivalent's at 27 C; they gate nothing)
+TARGET_TEMP = "27"
+TARGETS = (("mean delay", 1.00), ("worst delay", 1.15), ("energy", 0.85), ("energy with drivers", 1.00))
+WIDTH_SHARE = 0.75
+# A half adder that shares one NAND between S and CO needs about 10 gate columns, one site more than
+# 0.75 of its kit equivalent's 13 (review finding R18).
+WIDTH_TARGETS = {"amble_ha_1": 10}
+# what each redesign tried, for the cells that miss a target
+TRIED = {
+    "amble_inxa1_1": "Not redrawn yet. Its transmission-gate XOR3 (22 devices: a NAND and an OAI give X XNOR Y, "
+                     "an inverter X XOR Y, and CI picks one into the S stage) was studied before layout. Its gate "
+                     "pair sits between the columns of the three nets that it joins, so CI and CIb reach it only "
+                     "through Metal2 crossings that the stick step does not draw yet.",
+    "amble_inxa1_2": "Not redrawn yet, for the reason of drive 1.",
+    "amble_ha_1": "Not redrawn yet. Its 14 devices need two Activ breaks (the NMOS row has six nodes of odd "
+                  "degree), 4.91 um of Activ and margins at the least with both outputs at the sides, so 10 sites "
+                  "can't hold them with the output bars. Sizing the NAND and the OAI alone does not reach the delay "
+                  "or energy targets.",
+}
+
 
 class CompareError(ValueError):
     pass
@@ -443,6 +463,7 @@ def page(found, rows, names, mappings, our_areas, run, source):
         lines += [f"   * - {name}", f"     - {our_areas.get(name, float('nan')):.3f}",
                   f"     - {', '.join(kinds)}", f"     - {kit_area:.3f}"]
     lines.append("")
+    lines += targets_table(found, names, mappings, our_areas)
     for where in sorted(found, key=lambda key: float(key.split("temp=")[1])):
         figures = found[where]
         title = f"{where.split(' temp=')[1]} C"
@@ -462,6 +483,80 @@ def page(found, rows, names, mappings, our_areas, run, source):
                           f"     - {figures[f'{name}_energy_ratio']:.3f}" if not side else "     -"]
         lines.append("")
     return "\n".join(lines)
+
+
+def target_sites(name, kit_area):
+    """Width target of a cell in sites: 0.75 of its kit equivalent's width, rounded down."""
+    if name in WIDTH_TARGETS:
+        return WIDTH_TARGETS[name]
+    site = tech.SITE_WIDTH * tech.ROW_HEIGHT
+    return int(WIDTH_SHARE * round(kit_area / site) + 1e-9)
+
+
+def against_targets(figures, name, our_area, kit_area):
+    """(figure, ratio, target, met) of one cell at the targets' temperature, and its sites against its width
+    target. A figure that the run lacks raises CompareError."""
+    def get(key):
+        if f"{name}_{key}" not in figures:
+            raise CompareError(f"{name}: the run has no {key} at {TARGET_TEMP} C")
+        return figures[f"{name}_{key}"]
+    if min(get("kit_delay_ps"), get("kit_worst_delay_ps"), get("kit_energy_fj")) <= 0 or kit_area <= 0:
+        raise CompareError(f"{name}: a figure of the kit equivalent is not positive")
+    ratios = {
+        "mean delay": get("delay_ps") / get("kit_delay_ps"),
+        "worst delay": get("worst_delay_ps") / get("kit_worst_delay_ps"),
+        "energy": get("energy_fj") / get("kit_energy_fj"),
+        "energy with drivers": (get("energy_fj") + get("input_energy_fj")) / (get("kit_energy_fj") + get("kit_input_energy_fj")),
+    }
+    rows = [(figure, ratios[figure], limit, ratios[figure] <= limit + 1e-9) for figure, limit in TARGETS]
+    sites = round(our_area / (tech.SITE_WIDTH * tech.ROW_HEIGHT))
+    wanted = target_sites(name, kit_area)
+    rows.insert(2, ("area", our_area / kit_area, f"{wanted} sites", sites <= wanted))
+    return rows, sites
+
+
+def targets_table(found, names, mappings, our_areas):
+    """Lines of the table of every cell against the targets of the third plan."""
+    runs = [where for where in found if where.endswith(f" temp={TARGET_TEMP}")]
+    if len(runs) != 1:
+        raise CompareError(f"{len(runs)} compare runs at {TARGET_TEMP} C, not one")
+    figures = found[runs[0]]
+    areas = kit_areas()
+    lines = ["Targets", "-------", "",
+             f"The third plan asks, at {TARGET_TEMP} C and as ours over the kit equivalent's, a mean delay of at most "
+             "1.00, a worst delay of at most 1.15, at most 0.75 of the kit equivalent's width in whole sites "
+             "(10 sites for amble_ha_1, review finding R18), an energy of at most 0.85 and an energy with the input "
+             "drivers of at most 1.00. The targets gate nothing. Each miss is named with its figure.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - cell", "     - devices", "     - sites (target)", "     - area", "     - mean delay",
+             "     - worst delay", "     - energy", "     - energy with drivers", "     - misses and what was tried"]
+    for name in names:
+        kit_area = sum(areas[kind] for kind, _ in mappings[name])
+        rows, sites = against_targets(figures, name, our_areas[name], kit_area)
+        by_figure = {figure: (ratio, met) for figure, ratio, _, met in rows}
+        misses = [f"{figure} {ratio:.2f}" for figure, ratio, _, met in rows if not met]
+        note = ", ".join(misses) if misses else "none"
+        if misses and name in TRIED:
+            note += ". " + TRIED[name]
+        lines += [f"   * - {name}", f"     - {cell_devices(name)}", f"     - {sites} ({target_sites(name, kit_area)})"]
+        lines += [f"     - {by_figure[figure][0]:.2f}" for figure in
+                  ("area", "mean delay", "worst delay", "energy", "energy with drivers")]
+        lines.append(f"     - {note}")
+    return lines + [""]
+
+
+def cell_devices(name, folder=os.path.join("build", "schematic")):
+    """MOS devices of a cell's schematic netlist, every m counted."""
+    from .schematics import check
+    path = os.path.join(folder, name + ".spice")
+    try:
+        with open(path) as handle:
+            _, _, devices, _ = check.read_cell(handle.read(), path)
+    except OSError as error:
+        raise CompareError(f"{path}: {error.strerror}") from None
+    except check.NetlistError as error:
+        raise CompareError(str(error)) from None
+    return len(devices)
 
 
 def main(argv=None):

@@ -415,3 +415,63 @@ def test_leakage_of_the_bench_against_a_second_deck(half_adders, tmp_path):
     assert figures[f"{name}_leakage_high_pw"] == pytest.approx(high, rel=0.01)
     # low and high are not swapped: this cell leaks more with both inputs high
     assert high > 1.05 * low
+
+
+# TARGETS OF THE THIRD PLAN
+SITE = 0.48 * 3.78
+
+
+def target_figures(**changes):
+    figures = {"delay_ps": 100.0, "kit_delay_ps": 100.0, "worst_delay_ps": 115.0, "kit_worst_delay_ps": 100.0,
+               "energy_fj": 8.5, "kit_energy_fj": 10.0, "input_energy_fj": 11.5, "kit_input_energy_fj": 10.0}
+    figures.update(changes)
+    return {f"amble_inxa1_1_{key}": value for key, value in figures.items()}
+
+
+def test_width_targets_from_the_kit_equivalent():
+    assert compare.target_sites("amble_inxa1_1", 20 * SITE) == 15
+    assert compare.target_sites("amble_inxa3_2", 21 * SITE) == 15
+    assert compare.target_sites("amble_ha_1", 13 * SITE) == 10
+    assert compare.target_sites("amble_ha_2", 19 * SITE) == 14
+
+
+def test_figures_on_their_targets_are_met():
+    rows, sites = compare.against_targets(target_figures(), "amble_inxa1_1", 15 * SITE, 20 * SITE)
+    assert sites == 15
+    assert [(figure, met) for figure, _, _, met in rows] == [
+        ("mean delay", True), ("worst delay", True), ("area", True), ("energy", True), ("energy with drivers", True)]
+
+
+@pytest.mark.parametrize("figure, changes, area_sites", [
+    ("mean delay", {"delay_ps": 100.2}, 15),
+    ("worst delay", {"worst_delay_ps": 115.2}, 15),
+    ("area", {}, 16),
+    ("energy", {"energy_fj": 8.52, "input_energy_fj": 11.48}, 15),
+    ("energy with drivers", {"input_energy_fj": 11.52}, 15),
+])
+def test_a_figure_just_past_its_target_is_a_miss(figure, changes, area_sites):
+    rows, _ = compare.against_targets(target_figures(**changes), "amble_inxa1_1", area_sites * SITE, 20 * SITE)
+    assert [name for name, _, _, met in rows if not met] == [figure]
+
+
+def test_a_figure_missing_at_the_targets_temperature_fails():
+    figures = target_figures()
+    del figures["amble_inxa1_1_kit_input_energy_fj"]
+    with pytest.raises(compare.CompareError, match="no kit_input_energy_fj at 27 C"):
+        compare.against_targets(figures, "amble_inxa1_1", 15 * SITE, 20 * SITE)
+
+
+def test_a_kit_figure_that_is_not_positive_fails():
+    with pytest.raises(compare.CompareError, match="not positive"):
+        compare.against_targets(target_figures(kit_worst_delay_ps=0.0), "amble_inxa1_1", 15 * SITE, 20 * SITE)
+
+
+def test_page_names_each_miss(tmp_path):
+    path = write_run(tmp_path, ["amble_inxa1_1"])
+    found, rows = compare.run_figures(path)
+    mappings = {"amble_inxa1_1": [("sg13g2_xnor2_1", {}), ("sg13g2_xnor2_1", {}), ("sg13g2_buf_1", {})]}
+    text = compare.page(found, rows, ["amble_inxa1_1"], mappings, {"amble_inxa1_1": 22 * SITE}, "run", path)
+    table = text[text.index("\nTargets\n"):text.index("\n-40 C\n")]
+    # every figure of write_run is 1.5, so each ratio is 1.00: the width and the energy miss
+    assert "     - 22 (15)" in table
+    assert "area 1.10, energy 1.00. Not redrawn yet." in table
