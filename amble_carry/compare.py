@@ -43,14 +43,16 @@ WIDTH_TARGETS = {"amble_ha_1": 10}
 # what each redesign tried, for the cells that miss a target
 TRIED = {
     "amble_inxa1_1": "Not redrawn yet. Its transmission-gate XOR3 (22 devices: a NAND and an OAI give X XNOR Y, "
-                     "an inverter X XOR Y, and CI picks one into the S stage) was studied before layout. Its gate "
-                     "pair sits between the columns of the three nets that it joins, so CI and CIb reach it only "
-                     "through Metal2 crossings that the stick step does not draw yet.",
+                     "an inverter X XOR Y, and CI picks one into the S stage) was studied before layout. Each "
+                     "transmission gate lies between the Metal1 columns that join the rows of the two nets it "
+                     "passes, and the two gates take CI and CIb in opposite rows, so the pair needs crossings that "
+                     "the stick step can't draw yet: its only second layer is a horizontal Metal2 jumper, and it "
+                     "joins the halves of a split gate only through contacts.",
     "amble_inxa1_2": "Not redrawn yet, for the reason of drive 1.",
-    "amble_ha_1": "Not redrawn yet. Its 14 devices need two Activ breaks (the NMOS row has six nodes of odd "
-                  "degree), 4.91 um of Activ and margins at the least with both outputs at the sides, so 10 sites "
-                  "can't hold them with the output bars. Sizing the NAND and the OAI alone does not reach the delay "
-                  "or energy targets.",
+    "amble_ha_1": "Not redrawn yet. Its 14 devices need two Activ breaks, because the NMOS row has six nodes of odd "
+                  "degree, and so at least 4.91 um of Activ and edge margins (three islands, one uncontacted "
+                  "pitch), more than the 4.80 um of 10 sites. Sizing the NAND and the OAI alone reached neither the delay nor "
+                  "the energy target before layout.",
 }
 
 
@@ -526,7 +528,7 @@ def targets_table(found, names, mappings, our_areas):
              f"The third plan asks, at {TARGET_TEMP} C and as ours over the kit equivalent's, a mean delay of at most "
              "1.00, a worst delay of at most 1.15, at most 0.75 of the kit equivalent's width in whole sites "
              "(10 sites for amble_ha_1, review finding R18), an energy of at most 0.85 and an energy with the input "
-             "drivers of at most 1.00. The targets gate nothing. Each miss is named with its figure.", "",
+             "drivers of at most 1.00. The targets gate nothing. Each miss is named with its figure to three places.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - cell", "     - devices", "     - sites (target)", "     - area", "     - mean delay",
              "     - worst delay", "     - energy", "     - energy with drivers", "     - misses and what was tried"]
@@ -534,7 +536,7 @@ def targets_table(found, names, mappings, our_areas):
         kit_area = sum(areas[kind] for kind, _ in mappings[name])
         rows, sites = against_targets(figures, name, our_areas[name], kit_area)
         by_figure = {figure: (ratio, met) for figure, ratio, _, met in rows}
-        misses = [f"{figure} {ratio:.2f}" for figure, ratio, _, met in rows if not met]
+        misses = [f"{figure} {ratio:.3f}" for figure, ratio, _, met in rows if not met]
         note = ", ".join(misses) if misses else "none"
         if misses and name in TRIED:
             note += ". " + TRIED[name]

@@ -474,4 +474,4 @@ def test_page_names_each_miss(tmp_path):
     table = text[text.index("\nTargets\n"):text.index("\n-40 C\n")]
     # every figure of write_run is 1.5, so each ratio is 1.00: the width and the energy miss
     assert "     - 22 (15)" in table
-    assert "area 1.10, energy 1.00. Not redrawn yet." in table
+    assert "area 1.100, energy 1.000. Not redrawn yet." in table
