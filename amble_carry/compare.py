@@ -45,9 +45,9 @@ TRIED = {
     "amble_inxa1_1": "Not redrawn yet. Its transmission-gate XOR3 (22 devices: a NAND and an OAI give X XNOR Y, "
                      "an inverter X XOR Y, and CI picks one into the S stage) was studied before layout. Each "
                      "transmission gate lies between the Metal1 columns that join the rows of the two nets it "
-                     "passes, and the two gates take CI and CIb in opposite rows, so the pair needs crossings that "
-                     "the stick step can't draw yet: its only second layer is a horizontal Metal2 jumper, and it "
-                     "joins the halves of a split gate only through contacts.",
+                     "passes, and the two gates take CI and CIb in opposite rows, so the pair needs several crossings "
+                     "over one pocket, which the stick step makes only with horizontal Metal2 jumpers (Stick "
+                     "diagrams, Transmission gates).",
     "amble_inxa1_2": "Not redrawn yet, for the reason of drive 1.",
     "amble_ha_1": "Not redrawn yet. Its 14 devices need two Activ breaks, because the NMOS row has six nodes of odd "
                   "degree, and so at least 4.91 um of Activ and edge margins (three islands, one uncontacted "
