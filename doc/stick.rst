@@ -231,7 +231,7 @@ path, library=False)`` after pointing ``stick.STICK_FOLDER`` at
 Transmission gates
 ------------------
 
-No drawn cell has a transmission gate yet, and a pair of them that forms a multiplexer is hard to draw in this format. Each gate of such a pair lies between the Metal1 columns that join the NMOS and PMOS rows of the two nets it passes, and the two gates take the select and its inverse in opposite rows. The four gate halves therefore sit in two pockets closed on both sides in Metal1, and the select, its inverse and the nets that leave the pair for the stages beside it (the S stage's input, the inverter that forms the second data net) must cross those columns in another layer. The only crossings that the format draws are horizontal Metal2 jumpers and poly bridges between whole gates of one net, so a multiplexer drawn today needs several jumpers over the same pocket. A redrawn amble_inxa1 is easier with one of these first: a poly bridge between the halves of two split gates that passes under the middle column, or a vertical Metal2 link that joins a node's rows and leaves Metal1 free across the pocket.
+No drawn cell has a transmission gate yet, and a pair of them that forms a multiplexer is hard to draw in this format. Each gate of such a pair lies between the Metal1 columns that join the NMOS and PMOS rows of the two nets it passes, and the two gates take the select and its inverse in opposite rows. The four gate halves therefore sit in two pockets closed on both sides in Metal1, and the select, its inverse and the nets that leave the pair for the stages beside it (the S stage's input, the inverter that forms the second data net) must cross those columns in another layer. The only crossings that the format draws are horizontal Metal2 jumpers and poly bridges between whole gates of one net, so a multiplexer drawn today needs several jumpers over the same pocket. The kit avoids the pair in its own cells: sg13g2_mux2_1 selects in a static AND-OR-invert stage, and sg13g2_dlhq_1 steers its storage node with clocked inverters and draws no Metal2. A redrawn amble_inxa1 is easier with one of these first: a poly bridge between the halves of two split gates that passes under the middle column, or a vertical Metal2 link that joins a node's rows and leaves Metal1 free across the pocket.
 
 Errors
 ------
