@@ -11,7 +11,7 @@ STICK_FOLDER = sticks.CELLS
 
 
 def stick_path(cell):
-    return os.path.join(STICK_FOLDER, cell + ".stick")
+    return sticks.diagram_path(cell, STICK_FOLDER)
 
 
 def build(name, out_path=None, library=True):

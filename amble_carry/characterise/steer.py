@@ -139,8 +139,7 @@ class Spice:
         data = info.contents
         if not data.v_realdata or data.v_length < count:
             return None
-        values = data.v_realdata
-        return values[data.v_length - 1] if count == 1 else [values[data.v_length - 1 - back] for back in range(count)]
+        return [data.v_realdata[data.v_length - 1 - back] for back in range(count)]
 
 
 class Steering:
@@ -184,8 +183,9 @@ class Steering:
         return 1 if time >= self.starts[1] - EDGE else 0
 
     def output_rule(self, time, edge, ramping):
-        value = self.spice.last(self.out)
-        if value is not None:
+        values = self.spice.last(self.out)
+        if values is not None:
+            value = values[0]
             moved = abs(value - self.initial[edge]) / self.vdd
             if moved > self.leave:
                 self.moved[edge] = True

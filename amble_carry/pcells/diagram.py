@@ -8,6 +8,10 @@ from .. import tech
 from . import primitives
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "cells")
+
+
+def diagram_path(cell, folder=CELLS):
+    return os.path.join(folder, cell + ".stick")
 SUPPLIES = ("VDD", "VSS")
 DEFAULT_CONTACTS = {"n": ("t0",), "p": ("t7",)}
 

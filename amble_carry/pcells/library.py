@@ -165,7 +165,7 @@ class AdderCell(db.PCellDeclarationHelper):
     def produce_impl(self):
         name = f"amble_{self.family}_{self.drive}"
         try:
-            source = self.source or os.path.join(diagram.CELLS, name + ".stick")
+            source = self.source or diagram.diagram_path(name)
             diagram.draw(diagram.load(source), self.cell)
         except Exception as error:
             # KLayout catches an error raised here and leaves a half-drawn variant, so the error is
