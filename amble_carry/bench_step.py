@@ -33,14 +33,6 @@ class StudyError(ValueError):
     pass
 
 
-def families(names=None):
-    """{family: drawn cells} in catalogue order."""
-    found = {}
-    for name in names or layout.drawn_cells():
-        found.setdefault(catalogue.cell(name).family, []).append(name)
-    return found
-
-
 # RUNNING A DECK AS SIGNOFF RUNS IT
 def subcircuits(text):
     """Cells that a bench deck instantiates, by the last word of each x line."""
@@ -70,12 +62,6 @@ def transistors(text, extracted=EXTRACTED):
     """Transistors that one time point of a deck evaluates, over every instance of a cell."""
     return sum(spice.devices(os.path.join(extracted, line.split()[-1] + ".spice"))
                for line in text.splitlines() if re.match(r"x\S+\s", line))
-
-
-def compare_deck(names, mapped, setting):
-    """The compare deck of the cells named at a step setting, their kit equivalents mapped into the
-    folder mapped (one a run, as parallel mappings into one folder overwrite each other's files)."""
-    return compare.deck({name: compare.map_cell(name, mapped) for name in names}, compare.kit_ports(), **setting)
 
 
 # READINGS
@@ -128,7 +114,7 @@ def jobs(names=None):
     """(bench, family, corner, temp, setting) of every run of the study."""
     found = []
     corners = core.corners()
-    for family in families(names):
+    for family in layout.drawn_families(names):
         for temp in TEMPS:
             typical = next(corner for corner in corners if corner["process"] == "tt")
             found += [("compare", family, typical, temp, setting) for setting in SETTINGS["compare"]]
@@ -142,13 +128,15 @@ def folder_of(runs, bench, family, corner, temp, setting):
 
 def job(task):
     runs, (bench, family, corner, temp, setting) = task
-    names = families()[family]
+    names = layout.drawn_families()[family]
     folder = folder_of(runs, bench, family, corner, temp, setting)
     try:
+        # Each run maps into a folder of its own, because parallel mappings into one folder overwrite
+        # each other's files.
         if bench == "compare":
-            text = compare_deck(names, os.path.join(folder, "mapped"), SETTINGS[bench][setting])
+            text = compare.family_deck(family, os.path.join(folder, "mapped"), **SETTINGS[bench][setting])
         else:
-            text = swing.deck(names, **SETTINGS[bench][setting])
+            text = swing.family_deck(family, **SETTINGS[bench][setting])
         _, cost = run_deck(folder, text, corner["process"], corner["vdd"], temp)
         return task[1], cost, readings_of(folder, bench, names, corner["vdd"]), None
     except (ValueError, spice.SpiceError) as error:
@@ -249,7 +237,8 @@ def main(argv=None):
         for bench, family, corner, temp, setting in jobs():
             folder = folder_of(args.runs, bench, family, corner, temp, setting)
             try:
-                results[(bench, family, corner["name"], temp, setting)] = read_run(folder, bench, families()[family],
+                results[(bench, family, corner["name"], temp, setting)] = read_run(folder, bench,
+                                                                                   layout.drawn_families()[family],
                                                                                    corner["vdd"])
             except (ValueError, spice.SpiceError) as error:
                 errors.append(f"{folder}: {error}")

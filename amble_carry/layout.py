@@ -11,6 +11,15 @@ def drawn_cells():
     return [name for name in catalogue.cells() if os.path.isfile(stick.stick_path(name))]
 
 
+def drawn_families(names=None):
+    """{family: drawn cells}, both in catalogue order."""
+    from . import catalogue
+    found = {}
+    for name in names or drawn_cells():
+        found.setdefault(catalogue.cell(name).family, []).append(name)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amble_carry.layout")
     parser.add_argument("outdir")

@@ -1,6 +1,10 @@
+import os
+
 import pytest
 
-from amble_carry import bench_step
+from amble_carry import bench_step, compare, swing
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 @pytest.mark.parametrize("first, second", [(0.3e-12, 0.9e-12), (0.9e-12, 0.3e-12)])
@@ -52,3 +56,19 @@ def test_study_runs_every_setting_of_every_family():
 def test_run_that_left_no_files_fails(tmp_path):
     with pytest.raises(bench_step.StudyError, match="No such file"):
         bench_step.read_run(str(tmp_path), "swing", ["amble_ha_1"], 1.2)
+
+
+def test_study_runs_the_benches_own_decks(tmp_path, monkeypatch):
+    decks = []
+
+    def record(folder, text, *rest):
+        decks.append(text)
+        raise bench_step.StudyError("recorded")
+
+    monkeypatch.setattr(bench_step, "run_deck", record)
+    found = bench_step.jobs(["amble_ha_1", "amble_ha_2"])
+    for bench in ("compare", "swing"):
+        entry = next(entry for entry in found if entry[0] == bench and entry[4] == "bench")
+        assert bench_step.job((str(tmp_path), entry))[3].endswith("recorded")
+    committed = [os.path.join(ROOT, module.BENCHES.format(family="ha")) for module in (compare, swing)]
+    assert decks == [open(path).read() for path in committed]

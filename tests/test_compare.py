@@ -63,10 +63,48 @@ def test_missing_mapping_fails(tmp_path):
         compare.read_mapping(str(tmp_path / "kit_amble_fa_1.json"), "amble_fa_1")
 
 
-def test_deck_is_the_generated_one(tmp_path):
-    mappings = {name: compare.map_cell(name, str(tmp_path)) for name in layout.drawn_cells()}
-    with open(os.path.join(ROOT, compare.DECK)) as handle:
-        assert handle.read() == compare.deck(mappings, compare.kit_ports())
+# THE DECKS (one a family)
+@pytest.mark.parametrize("family", list(layout.drawn_families()))
+def test_each_familys_deck_is_generated_and_holds_only_its_cells(tmp_path, family):
+    names = layout.drawn_families()[family]
+    with open(os.path.join(ROOT, compare.BENCHES.format(family=family))) as handle:
+        text = handle.read()
+    assert text == compare.family_deck(family, str(tmp_path))
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert sorted(words[0] for words in instances if words[0].startswith("xdut_")) == sorted(
+        f"xdut_{name}_ours" for name in names)
+    kinds = {"sg13g2_buf_1", "sg13g2_inv_1"}
+    for name in names:
+        mapped = compare.map_cell(name, str(tmp_path))
+        kinds |= {kind for kind, _ in mapped}
+        kit = [words for words in instances if words[0].startswith(f"xkit_{name}_kit_")]
+        assert [words[-1] for words in kit] == [kind for kind, _ in mapped]
+        assert all(net == "vss" or net.startswith(f"{name}_kit_") for words in kit for net in words[1:-1])
+        dut, = [words for words in instances if words[0] == f"xdut_{name}_ours"]
+        assert dut[-1] == name and all(net == "vss" or net.startswith(f"{name}_ours_") for net in dut[1:-1])
+    assert {words[-1] for words in instances} == set(names) | kinds
+    others = [name for name in layout.drawn_cells() if name not in names]
+    assert others and not [name for name in others if name in text]
+
+
+def test_deck_of_two_families_fails():
+    instances = [("sg13g2_inv_1", {"A": "X", "Y": "S"})]
+    with pytest.raises(compare.CompareError, match="one family, not fa, ha"):
+        compare.deck({"amble_fa_1": instances, "amble_ha_1": instances}, {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]})
+
+
+def test_the_benches_are_those_of_the_families():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "amble.toml"), "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    wanted = []
+    for kind in ("compare", "swing"):
+        wanted += [{"name": f"{kind}_{family}", "deck": f"benches/{kind}_{family}.sp",
+                    "post": f"build/venv/bin/python -m amble_carry.{kind} post --family {family}"}
+                   for family in layout.drawn_families()]
+    assert benches == wanted
+    decks = sorted(name for name in os.listdir(os.path.join(ROOT, "benches")) if name.startswith(("compare", "swing")))
+    assert decks == sorted(os.path.basename(bench["deck"]) for bench in wanted)
 
 
 def test_kit_cell_without_ports_fails():
@@ -272,58 +310,101 @@ def write_run(folder, names, drop=None, unmeasured=None):
             items.append({"name": f"{name}_{ratio}", "status": "pass", "text": text})
     report = {"checks": {"spec": {"items": items, "notes": []}}, "figures": {f"{n}.area_um2": 20.0 for n in names}}
     (folder / "report.json").write_text(json.dumps(report))
-    for temp in ("-40", "27", "125"):
-        run = folder / "spec" / "compare" / f"typ_1p20V_27C_temp_{temp}"
-        run.mkdir(parents=True)
-        lines = [f"{name}_{figure} = 1.5" for name in names for figure in compare.FIGURES
-                 if (temp, f"{name}_{figure}") != drop]
-        (run / "post.log").write_text("\n".join(lines) + "\n")
+    for family, members in layout.drawn_families(names).items():
+        for temp in ("-40", "27", "125"):
+            run = folder / "spec" / f"compare_{family}" / f"typ_1p20V_27C_temp_{temp}"
+            run.mkdir(parents=True)
+            lines = [f"{name}_{figure} = 1.5" for name in members for figure in compare.FIGURES
+                     if (temp, f"{name}_{figure}") != drop]
+            (run / "post.log").write_text("\n".join(lines) + "\n")
     return str(folder / "report.json")
 
 
+def figures_of(path, names):
+    return compare.run_figures(path, layout.drawn_families(names))
+
+
 def test_every_figure_there_passes(tmp_path):
-    path = write_run(tmp_path, ["amble_fa_1"])
-    found, rows = compare.run_figures(path)
-    assert compare.missing_figures(found, rows, ["amble_fa_1"]) == []
+    path = write_run(tmp_path, ["amble_fa_1", "amble_ha_1"])
+    found, rows = figures_of(path, ["amble_fa_1", "amble_ha_1"])
+    assert compare.missing_figures(found, rows, ["amble_fa_1", "amble_ha_1"]) == []
+    # the runs of both families at one temperature are read as one
+    assert sorted(found) == ["typ_1p20V_27C temp=-40", "typ_1p20V_27C temp=125", "typ_1p20V_27C temp=27"]
 
 
 def test_a_missing_figure_is_named(tmp_path):
-    path = write_run(tmp_path, ["amble_fa_1"], drop=("125", "amble_fa_1_kit_input_energy_fj"))
-    found, rows = compare.run_figures(path)
-    assert compare.missing_figures(found, rows, ["amble_fa_1"]) == [
-        "typ_1p20V_27C temp=125: amble_fa_1_kit_input_energy_fj"]
+    path = write_run(tmp_path, ["amble_fa_1", "amble_ha_1"], drop=("125", "amble_ha_1_kit_input_energy_fj"))
+    found, rows = figures_of(path, ["amble_fa_1", "amble_ha_1"])
+    assert compare.missing_figures(found, rows, ["amble_fa_1", "amble_ha_1"]) == [
+        "typ_1p20V_27C temp=125: amble_ha_1_kit_input_energy_fj"]
 
 
 def test_an_unmeasured_row_is_named(tmp_path):
     path = write_run(tmp_path, ["amble_fa_1"], unmeasured="amble_fa_1_energy_ratio")
-    found, rows = compare.run_figures(path)
+    found, rows = figures_of(path, ["amble_fa_1"])
     assert compare.missing_figures(found, rows, ["amble_fa_1"]) == ["report: row amble_fa_1_energy_ratio is not measured"]
 
 
 def test_a_missing_temperature_is_named(tmp_path):
     path = write_run(tmp_path, ["amble_fa_1"])
     import shutil
-    shutil.rmtree(tmp_path / "spec" / "compare" / "typ_1p20V_27C_temp_27")
-    found, rows = compare.run_figures(path)
+    shutil.rmtree(tmp_path / "spec" / "compare_fa" / "typ_1p20V_27C_temp_27")
+    found, rows = figures_of(path, ["amble_fa_1"])
     assert "no compare run at 27 C" in compare.missing_figures(found, rows, ["amble_fa_1"])
 
 
+def test_one_familys_missing_temperature_names_its_figures(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1", "amble_ha_1"])
+    import shutil
+    shutil.rmtree(tmp_path / "spec" / "compare_ha" / "typ_1p20V_27C_temp_27")
+    found, rows = figures_of(path, ["amble_fa_1", "amble_ha_1"])
+    assert compare.missing_figures(found, rows, ["amble_fa_1", "amble_ha_1"]) == [
+        f"typ_1p20V_27C temp=27: amble_ha_1_{figure}" for figure in compare.FIGURES]
+
+
+def test_one_familys_missing_runs_fail(tmp_path):
+    path = write_run(tmp_path, ["amble_fa_1", "amble_ha_1"])
+    import shutil
+    shutil.rmtree(tmp_path / "spec" / "compare_ha")
+    with pytest.raises(compare.CompareError, match="compare_ha: no compare runs of the ha family"):
+        figures_of(path, ["amble_fa_1", "amble_ha_1"])
+
+
 def test_garbled_post_log_fails(tmp_path):
-    path = write_run(tmp_path, ["amble_fa_1"])
-    (tmp_path / "spec" / "compare" / "typ_1p20V_27C_temp_27" / "post.log").write_text("amble_fa_1_delay_ps = x\n")
-    with pytest.raises(compare.CompareError, match="cannot read"):
-        compare.run_figures(path)
+    path = write_run(tmp_path, ["amble_fa_1", "amble_ha_1"])
+    (tmp_path / "spec" / "compare_ha" / "typ_1p20V_27C_temp_27" / "post.log").write_text("amble_ha_1_delay_ps = x\n")
+    with pytest.raises(compare.CompareError, match="compare_ha/typ_1p20V_27C_temp_27/post.log:1: cannot read"):
+        figures_of(path, ["amble_fa_1", "amble_ha_1"])
 
 
 def test_run_without_compare_runs_fails(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}}}))
-    with pytest.raises(compare.CompareError, match="no compare runs"):
-        compare.run_figures(str(tmp_path / "report.json"))
+    with pytest.raises(compare.CompareError, match="no compare runs of the fa family"):
+        figures_of(str(tmp_path / "report.json"), ["amble_fa_1"])
+
+
+@pytest.mark.parametrize("damage, said", [
+    (None, "every figure of 10 cells in 5 families is there at 3 points"),
+    ("no runs", "compare_inxa2: no compare runs of the inxa2 family"),
+    ("garbled", "compare_fa/typ_1p20V_27C_temp_125/post.log:37: cannot read 'amble_fa_2_delay_ps 12.5'"),
+    ("no figure", "missing typ_1p20V_27C temp=-40: amble_inxa3_2_worst_transition"),
+])
+def test_check_reads_every_family(tmp_path, capsys, damage, said):
+    names = layout.drawn_cells()
+    path = write_run(tmp_path, names, drop=("-40", "amble_inxa3_2_worst_transition") if damage == "no figure" else None)
+    if damage == "no runs":
+        import shutil
+        shutil.rmtree(tmp_path / "spec" / "compare_inxa2")
+    if damage == "garbled":
+        with open(tmp_path / "spec" / "compare_fa" / "typ_1p20V_27C_temp_125" / "post.log", "a") as handle:
+            handle.write("amble_fa_2_delay_ps 12.5\n")
+    assert compare.main(["check", "--report", path]) == (1 if damage else 0)
+    assert said in capsys.readouterr()[1 if damage else 0]
 
 
 def test_page_has_a_table_per_temperature(tmp_path):
     path = write_run(tmp_path, ["amble_inxa1_1"])
-    found, rows = compare.run_figures(path)
+    found, rows = figures_of(path, ["amble_inxa1_1"])
     mappings = {"amble_inxa1_1": [("sg13g2_xnor2_1", {}), ("sg13g2_xnor2_1", {}), ("sg13g2_buf_1", {})]}
     text = compare.page(found, rows, ["amble_inxa1_1"], mappings, {"amble_inxa1_1": 39.917}, "run", path)
     assert text.startswith(".. Generated by amble_carry.compare")
@@ -370,8 +451,9 @@ def test_one_transition_against_ngspice_and_a_finer_step(tmp_path):
 
 # THE STEP (review finding R14): one family's deck at the bench's setting against the same deck at
 # 1 ps steps, every output edge that a delay reads, of both sides
-def family_run(folder, names, setting):
-    text = bench_step.compare_deck(names, str(folder / "mapped"), setting)
+def family_run(folder, family, setting):
+    names = layout.drawn_families()[family]
+    text = compare.family_deck(family, str(folder / "mapped"), **setting)
     _, cost = bench_step.run_deck(folder, text, "tt", 1.2, 27, os.path.join(ROOT, bench_step.EXTRACTED))
     edges, charges = bench_step.compare_readings(str(folder), names, 1.2)
     figures = dict(line.split(" = ") for line in compare.post(str(folder), 1.2, names))
@@ -381,8 +463,8 @@ def family_run(folder, names, setting):
 @pytest.fixture(scope="module")
 def half_adders(tmp_path_factory):
     folder = tmp_path_factory.mktemp("half_adders")
-    names = bench_step.families()["ha"]
-    return names, family_run(folder / "bench", names, {}), family_run(folder / "reference", names, compare.REFERENCE)
+    names = layout.drawn_families()["ha"]
+    return names, family_run(folder / "bench", "ha", {}), family_run(folder / "reference", "ha", compare.REFERENCE)
 
 
 def test_every_output_edge_at_the_benchs_step_holds_to_1_ps(half_adders):
@@ -468,7 +550,7 @@ def test_a_kit_figure_that_is_not_positive_fails():
 
 def test_page_names_each_miss(tmp_path):
     path = write_run(tmp_path, ["amble_inxa1_1"])
-    found, rows = compare.run_figures(path)
+    found, rows = figures_of(path, ["amble_inxa1_1"])
     mappings = {"amble_inxa1_1": [("sg13g2_xnor2_1", {}), ("sg13g2_xnor2_1", {}), ("sg13g2_buf_1", {})]}
     text = compare.page(found, rows, ["amble_inxa1_1"], mappings, {"amble_inxa1_1": 22 * SITE}, "run", path)
     table = text[text.index("\nTargets\n"):text.index("\n-40 C\n")]

@@ -10,23 +10,41 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def test_deck_is_the_generated_one():
-    with open(os.path.join(ROOT, swing.DECK)) as handle:
-        assert handle.read() == swing.deck(layout.drawn_cells())
+# THE DECKS (one a family)
+@pytest.mark.parametrize("family", list(layout.drawn_families()))
+def test_each_familys_deck_is_generated_and_holds_only_its_cells(family):
+    names = layout.drawn_families()[family]
+    with open(os.path.join(ROOT, swing.BENCHES.format(family=family))) as handle:
+        text = handle.read()
+    assert text == swing.family_deck(family)
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert [words[0] for words in instances if words[0].startswith("xdut_")] == [f"xdut_{name}" for name in names]
+    for name in names:
+        cell = catalogue.cell(name)
+        dut, = [words for words in instances if words[0] == f"xdut_{name}"]
+        assert dut[1:] == [f"{name}_{pin}".lower() for pin in cell.inputs + cell.outputs] + ["vdd", "vss", name]
+    assert {words[-1] for words in instances} == set(names) | {"sg13g2_buf_1", "sg13g2_inv_1"}
+    others = [name for name in layout.drawn_cells() if name not in names]
+    assert others and not [name for name in others if name in text]
+
+
+def test_deck_of_two_families_fails():
+    with pytest.raises(swing.SwingError, match="one family, not fa, ha"):
+        swing.deck(["amble_fa_1", "amble_ha_2"])
 
 
 # THE STEP (the bench's large cap against the first bench's 10 ps, one family at the slow corner)
-def family_levels(folder, names, setting):
+def family_levels(folder, family, setting):
     folder.mkdir()
-    _, cost = bench_step.run_deck(folder, swing.deck(names, **setting), "ss", 1.08, 125,
+    _, cost = bench_step.run_deck(folder, swing.family_deck(family, **setting), "ss", 1.08, 125,
                                   os.path.join(ROOT, bench_step.EXTRACTED))
-    return bench_step.swing_readings(str(folder), names), cost
+    return bench_step.swing_readings(str(folder), layout.drawn_families()[family]), cost
 
 
 def test_levels_at_the_benchs_step_hold_to_10_ps(tmp_path):
-    names = bench_step.families()["fa"]
-    levels, cost = family_levels(tmp_path / "bench", names, {})
-    reference, reference_cost = family_levels(tmp_path / "reference", names, swing.REFERENCE)
+    names = layout.drawn_families()["fa"]
+    levels, cost = family_levels(tmp_path / "bench", "fa", {})
+    reference, reference_cost = family_levels(tmp_path / "reference", "fa", swing.REFERENCE)
     gap, key = bench_step.largest_gap(levels, reference)
     print(f"fa family, slow corner, 125 C: {len(levels)} levels, the largest {gap * 1e3:.3f} mV ({key}) from the "
           f"10 ps run; {cost['points']} time points against {reference_cost['points']}")
@@ -67,9 +85,21 @@ def test_a_level_just_past_a_limit_is_a_miss(level, value, missed):
 
 def test_limits_without_swing_rows_fail(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "x"\nfigure = "compare.x"\nmax = 1\n')
+    path.write_text('[[spec]]\nname = "x"\nfigure = "compare_fa.x"\nmax = 1\n')
     with pytest.raises(swing.SwingError, match="no swing rows"):
         swing.limits(str(path))
+
+
+def test_limits_of_a_cell_from_another_familys_bench_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "x"\nfigure = "swing_fa.amble_ha_1_one_pct"\nmin = 90\nmax = 105\n')
+    with pytest.raises(swing.SwingError, match="reads amble_ha_1 from swing_fa, not swing_ha"):
+        swing.limits(str(path))
+
+
+def test_limits_hold_every_drawn_cell():
+    bounds = swing.limits(os.path.join(ROOT, swing.LIMITS))
+    assert {cell for cell, _ in bounds} == set(layout.drawn_cells())
 
 
 # READING THE SAMPLES
@@ -176,6 +206,14 @@ def test_garbled_values_fail(tmp_path):
                                 ("amble_fa_1_zero", "typ_1p20V_27C temp=27", 0.0)])
     with pytest.raises(swing.SwingError, match="cannot read 'x'"):
         swing.report_levels(path)
+
+
+def test_run_without_a_familys_levels_fails(tmp_path):
+    path = write_run(tmp_path, [("amble_fa_1_one", "typ_1p20V_27C temp=27", 100.0),
+                                ("amble_fa_1_zero", "typ_1p20V_27C temp=27", 0.0)])
+    assert len(swing.report_levels(path, ["amble_fa_1"])) == 2
+    with pytest.raises(swing.SwingError, match="measured no amble_ha_1_one, amble_ha_1_zero"):
+        swing.report_levels(path, ["amble_fa_1", "amble_ha_1"])
 
 
 def test_missing_report_fails(tmp_path):
