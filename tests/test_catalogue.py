@@ -98,6 +98,12 @@ def test_errors():
         catalogue.cell("amble_nand_1")
 
 
+@pytest.mark.parametrize("expression", ["X | )", "X & | Y", "X & |", "X )"])
+def test_stray_operator_or_parenthesis_is_garbled(expression):
+    with pytest.raises(ValueError, match="garbled"):
+        catalogue.parse(expression)
+
+
 def test_views_are_current(tmp_path):
     # the timed views take their specify delays from the committed typical Liberty
     verilog.write(tmp_path, catalogue.cells(), str(VIEWS.parent / "lib" / "amble_carry_typ_1p20V_27C.lib"))

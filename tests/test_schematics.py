@@ -103,6 +103,14 @@ def test_garbled_multiplier_fails(tmp_path):
         check.check_file(str(path), ("A",), ("Y", "Z"))
 
 
+def test_multiplier_with_a_second_equals_sign_fails(tmp_path):
+    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="m")
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace("w='740n' l='130n' ng='1' m='1'", "w='740n' l='130n' ng='1' m='2=3'", 1))
+    with pytest.raises(check.NetlistError, match="cannot read the multiplier"):
+        check.check_file(str(path), ("A",), ("Y", "Z"))
+
+
 def test_output_that_drives_a_gate_is_caught(tmp_path):
     faults = output_case(tmp_path, zgate="Y")
     assert faults == ["case: output Y drives the gate of xmn4", "case: output Y drives the gate of xmp5"]

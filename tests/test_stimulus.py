@@ -97,6 +97,10 @@ def test_value_between_points_and_outside():
         stimulus.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
+def test_value_inside_an_interval_wider_than_one():
+    assert stimulus.value_at([0.0, 2.0], [0.0, 1.0], 1.0) == pytest.approx(0.5)
+
+
 def test_crossings_of_a_ramp():
     times, values = [0.0, 1e-9, 1.02e-9, 3e-9], [0.0, 0.0, 1.2, 1.2]
     assert stimulus.crossings(times, values, 0.6, 0, 3e-9) == pytest.approx([1.01e-9])
@@ -106,6 +110,13 @@ def test_crossings_of_a_ramp():
 def test_charge_of_a_steady_current():
     # ngspice gives a delivering source a negative current
     assert stimulus.charge([0.0, 1e-9, 2e-9], [-1e-6, -1e-6, -1e-6], 0.5e-9, 2e-9) == pytest.approx(2e-15)
+
+
+def test_charge_of_a_window_that_starts_on_a_sample():
+    # pytest.approx's default abs of 1e-12 would pass any charge of a few fC, so abs is set to 0
+    times, currents = [0.0, 1e-9, 2e-9], [-4e-6, -2e-6, -1e-6]
+    expected = 0.5 * (2e-6 + 1e-6) * (2e-9 - 1e-9)
+    assert stimulus.charge(times, currents, 1e-9, 2e-9) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # THE KIT'S CELLS
