@@ -109,7 +109,7 @@ def test_crossings_of_a_ramp():
 
 def test_charge_of_a_steady_current():
     # ngspice gives a delivering source a negative current
-    assert stimulus.charge([0.0, 1e-9, 2e-9], [-1e-6, -1e-6, -1e-6], 0.5e-9, 2e-9) == pytest.approx(2e-15)
+    assert stimulus.charge([0.0, 1e-9, 2e-9], [-1e-6, -1e-6, -1e-6], 0.5e-9, 2e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 def test_charge_of_a_window_that_starts_on_a_sample():
