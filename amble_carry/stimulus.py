@@ -170,14 +170,27 @@ def crossings(times, values, level, start, stop):
 
 
 def charge(times, currents, start=None, stop=None):
-    """Charge that a supply source delivers (ngspice's source current is negative when it delivers)."""
+    """Charge that a supply source delivers (ngspice's source current is negative when it delivers)
+    between start and stop, the current taken as linear between samples."""
     total = 0.0
     for index in range(1, len(times)):
         t0, t1 = times[index - 1], times[index]
         if start is not None and t1 <= start or stop is not None and t0 >= stop:
             continue
-        total -= 0.5 * (currents[index - 1] + currents[index]) * (t1 - t0)
+        low = t0 if start is None else max(t0, start)
+        high = t1 if stop is None else min(t1, stop)
+        total -= 0.5 * (inside(t0, t1, currents[index - 1], currents[index], low)
+                        + inside(t0, t1, currents[index - 1], currents[index], high)) * (high - low)
     return total
+
+
+def inside(t0, t1, first, second, moment):
+    """The value at a moment of the interval from (t0, first) to (t1, second), exact at either end."""
+    if moment == t0:
+        return first
+    if moment == t1:
+        return second
+    return first + (moment - t0) / (t1 - t0) * (second - first)
 
 
 # THE KIT'S CELLS

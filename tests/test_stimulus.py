@@ -109,7 +109,14 @@ def test_crossings_of_a_ramp():
 
 def test_charge_of_a_steady_current():
     # ngspice gives a delivering source a negative current
-    assert stimulus.charge([0.0, 1e-9, 2e-9], [-1e-6, -1e-6, -1e-6], 0.5e-9, 2e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert stimulus.charge([0.0, 1e-9, 2e-9], [-1e-6, -1e-6, -1e-6], 0.5e-9, 2e-9) == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+
+
+def test_charge_of_a_window_whose_ends_fall_between_samples():
+    # 1 uA rising to 3 uA over 0 to 2 ns; from 0.5 to 1.5 ns the current runs 1.5 to 2.5 uA, 2 fC
+    times, currents = [0.0, 2e-9], [-1e-6, -3e-6]
+    assert stimulus.charge(times, currents, 0.5e-9, 1.5e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert stimulus.charge(times, currents, 0.5e-9) == pytest.approx(3.375e-15, rel=1e-9, abs=0)
 
 
 def test_charge_of_a_window_that_starts_on_a_sample():
