@@ -10,7 +10,7 @@ TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
 FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-.PHONY: all venv schematics layout lef verilog extract lib char-bench bench-step block carry-path views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib char-bench char-study bench-step block carry-path views test pytest signoff clean
 
 all: extract lib verilog block
 
@@ -65,6 +65,12 @@ $(BUILD)/lib/.done: $(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/characteri
 # CHARACTERISATION BENCHMARK (both methods side by side on fixed arcs, tables compared point by point)
 char-bench: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	$(PYTHON) -m amble_carry.characterise.bench
+
+# FULL-GRID STUDY (every state of every cell on the whole grid against the written tables; about 4,500
+# core-seconds, outside CI)
+char-study: $(BUILD)/lib/.done
+	$(PYTHON) -m amble_carry.characterise.study
+	$(PYTHON) -m amble_carry.characterise.study --page
 
 # STEP STUDY OF THE BENCHES (every family's decks against finer steps; about 12,000 core-seconds, outside CI)
 bench-step: extract

@@ -31,12 +31,18 @@ The corners are read from ``signoff/amble.limits.toml``, and the slow and fast c
 Arcs
 ----
 
-Every input to output pair gets one arc for each side state of the other inputs in the output's cone in which the output follows the input. The arc carries that state as its ``when`` and ``sdf_cond``, and its timing sense follows the function in that state. The arc without ``when`` is not simulated. Its timing tables are the pointwise slowest of the state tables, its sense is non_unate where the states disagree, and its internal power is their mean. InXA1's CI to CO has no side input in its cone, so it has the one arc without ``when``. Over the ten cells of the first release this gives 122 arcs a corner.
+Every input to output pair gets one arc for each side state of the other inputs in the output's cone in which the output follows the input. The arc carries that state as its ``when`` and ``sdf_cond``, and its timing sense follows the function in that state. InXA1's CI to CO has no side input in its cone, so it has the one arc without ``when``. Over the ten cells of the first release this gives 122 state arcs a corner.
+
+Each state runs a probe first, a 3 by 3 sub-grid of the kit's indices (the first, fourth and seventh slew, 18.6 ps, 329.4 ps and 2.507 ns, and load, 1 fF, 64.8 fF and 300 fF), both edges. The ``when`` arc of the state is written on that sub-grid (templates ``TIMING_DELAY_3x3`` and ``POWER_3x3``), with its power, so that hold analysis sees the fast states too. In the typical Liberty of the first release, amble_inxa2_2's X to S rising took 251 ps in its slowest state and 84 ps in its fastest.
+
+The arc without ``when`` of a pin pair is written on the whole 7 by 7 grid. For each output edge, every state whose delay is the slowest, or within 5% of the slowest, at any probe point, and every state whose output slew is the slowest at any probe point, runs the other 40 points of the grid with the input edge that makes that output edge, and its nine probe points complete its grid. The arc's delay and slew tables are the pointwise slowest of those grids, its internal power their mean, and its sense non_unate where the states disagree. One state is not enough: at the fast corner amble_inxa1_1's X to S rising had one state slowest at the fastest slew and another at the slowest, and either alone was up to 27.5% below the pointwise slowest elsewhere (review finding R19). ``doc/full_grids.rst`` lists the states kept at each corner.
+
+Delays alone do not pick the slowest slews. In a state whose output follows the input through fewer stages, the output of a slow ramp moves with the ramp, so its slew is the largest while its delay is the least. On the committed tables of 9c9b490, where every state had its whole grid, a pick by delays alone kept 201 to 207 of the 244 single-edge grids a corner and held every delay table exactly, but 19 to 23 slew tables a corner fell more than 2% below the slowest state, by up to 66.5% (amble_ha_2 Y to S falling at 2.507 ns and 1 fF, fast corner, 23.6 ps against 70.4 ps). With the slowest slew at a probe point kept too, the same tables keep 228 to 234 grids a corner and every written table lies within 1.3% of the slowest state. The plan had counted 107 to 113 single-edge grids a corner, which these tables do not bear out.
 
 Transients
 ----------
 
-Each arc runs in one process, which holds one copy of the cell and one load capacitor on its output. The process runs one transient for every pair of the kit's seven input slews (18.6 ps to 2.507 ns) and seven loads (1 fF to 300 fF), 49 in all. Before each transient the input source and the load are altered, and the vectors of the previous transient are dropped once it is measured. The input is a straight ramp, first rising and then falling, whose 20% to 80% time is the slew. Delays are taken between the 50% points and output slews between the 20% and 80% points.
+Each state's probe runs in one process, which holds one copy of the cell and one load capacitor on its output, and the rest of a kept state's grid runs in a second process. Before each transient the input source and the load are altered, and the vectors of the previous transient are dropped once it is measured. The input is a straight ramp whose 20% to 80% time is the slew: first rising and then falling in a probe, and in the rest of the grid rising, falling, or both where both edges of the state are kept. A transient of one falling edge starts from the operating point with the input high. Delays are taken between the 50% points and output slews between the 20% and 80% points.
 
 The window after each edge is the ramp plus 0.8 ns plus a settling time per pF of the largest load (22 ns at the slow corner, 11 ns at the typical and 9 ns at the fast), the same for every load of a slew. A run fails when the output is further than 1% from its rail at the end of a window.
 
@@ -73,17 +79,17 @@ The charge tolerance of the truncation error is 1e-19 C, so that the extracted w
 Power and capacitance
 ---------------------
 
-* Internal energy of an edge is the charge drawn from VDD over the window, times VDD, less the leakage of the new state over the window, less the load's C V^2 on an edge where the supply charges the load. The charge that the input source delivers is not counted, because the driving cell pays for it.
+* Internal energy of an edge is the charge drawn from VDD over the window, times VDD, less the supply's share of the new state's leakage over the window, less the load's C V^2 on an edge where the supply charges the load. The charge that the input source delivers is not counted, because the driving cell pays for it, and for the same reason the gate current that the held-high inputs draw is not taken off.
 * Entries can be negative. Part of the charge that a rising input pushes through the gate capacitances reaches the output and VDD, so the supply delivers less than C V^2. For amble_fa_1 of 22 sites, X rising into S with Y and CI low at 18.6 ps and 1 fF (typical corner), VDD delivered 0.31 fC, the load took 1.2 fC and the entry was -1.064 fJ. On the relaid cell of 18 sites, whose X wiring lies further from S, the same entry is +0.10 fJ. The rise and fall entries of every arc add up to a positive energy at every grid point (at least 12.4 fJ, in the tables of the run of commit 0cd4d66). ``tests/test_characterise.py`` works that one entry out from the run's own supply integral and the Liberty leakage, and ``tests/test_steer.py`` holds the runner's charge of a ramp into 100 fF to C times the capacitor's voltage within 0.01%.
-* Every load of a slew shares the window of the largest load, so every entry takes in the same settling of inner nodes after its edge. Stack nodes that a transistor charges to within its threshold of a rail keep settling for microseconds, so no window of a few ns holds all of it. What an edge still draws after the window is measured by the benchmark (below): over nine more windows, up to 0.40 fJ at the slow corner, 0.11 fJ at the fast and 0.77 fJ at the typical, the largest at 0.3 pF, where the output's last 1% also settles. At every other load the larger edge drew 0.1 to 0.25 fJ, in an earlier run of the method with a 1 ns coarse limit. It stands on ``signoff/pending`` (``release:char:energy_window``).
-* Pin capacitance is the charge that the input source delivers over the swing, at the fastest slew and the smallest load. ``rise_capacitance`` and ``fall_capacitance`` are its mean over the pin's arcs, and ``rise_capacitance_range`` and ``fall_capacitance_range`` its least and greatest.
+* Every load of a slew shares the window of the largest load, so every entry takes in the same settling of inner nodes after its edge. Stack nodes that a transistor charges to within its threshold of a rail keep settling long after the output, so no window of a few ns holds all of it. What an edge still draws over nine more windows is measured by the benchmark (below). It stands on ``signoff/pending`` (``release:char:energy_window``), with the study below.
+* Settling study (probes in the work tree of this change, 2026-12-21, amble_fa_1 Y rising into S with X low and CI high, 31 ps ramp, 1 fF, each edge from its own operating point, Gear's rule at steps of at most 20 to 50 ns, energy less the settled supply current). Against the entry over the window (about 10 ns), the settled energy was 1.18 fJ (10.6%) more at the slow corner, reached within about 5 us, 1.14 fJ (8.6%) more at the typical corner within about 100 us, and 0.24 fJ (1.6%) more at the fast corner within about 50 us, after which the supply current still rose by 0.05% up to 600 us at -40 C. The trapezoidal rule can't take that tail in large steps: at 20 ns steps the supply current swung by 1.1 uA about its 1.7 nA of leakage. On Gear's rule, steps of 1 us kept the settled energy within 0.06 fJ of 50 ns steps, and a 5 us step was 0.32 fJ off at the slow corner. One settling run of both edges a state at 1 us steps, out to 30 us (slow) and 300 us (typical, fast), added 6% to the simulator work of the whole characterisation (9.786e5 against 9.236e5 transistor-iterations an arc, ``make lib`` in the work tree), but its baseline is the problem: the operating point's supply current and the run's own last current agree only to ngspice's relative tolerance (0.09% at the fast corner), and over 600 us that is 0.5 fJ, past the bar of 0.1 fJ. So it was not kept.* Pin capacitance is the charge that the input source delivers over the swing, at the fastest slew and the smallest load. ``rise_capacitance`` and ``fall_capacitance`` are its mean over the pin's arcs, and ``rise_capacitance_range`` and ``fall_capacitance_range`` its least and greatest.
 * Leakage is computed at every input state from an operating point. It counts the supply and the sources that hold inputs high, so the gate current drawn through a held-high input is part of it. For amble_fa_1 in state X&Y&CI at the typical corner, 256 pW come from VDD and 222 pW through the three inputs, 477.75 pW in all.
 * Every drive of a family shares one ``cell_footprint`` (amble_inxa2, amble_fa, and so on), so a resizer can swap drives.
 
 Runs
 ----
 
-Every process has its own folder under build/char/CORNER/CELL/ARC with the kit's ``.spiceinit`` and ``set num_threads=1``, because ngspice 45 starts two threads per run whatever OMP_NUM_THREADS says. An arc's process is the Python interpreter running ``steer.py`` on ngspice's shared library (/usr/local/lib/libngspice.so, or the one that NGSPICE_LIBRARY names), with the circuit in deck.sp and the commands in script.txt. The leakage decks run the ngspice program. A pool of one worker a core runs the arcs, slow and fast corners first. The characteriser prints a line with the transients done, their total and the time elapsed after every arc (49 transients). A missing or failed measure, an unreadable line, an error line, an unknown command or a non-zero exit fails the whole characterisation.
+Every process has its own folder, build/char/CORNER/CELL/ARC/probe and build/char/CORNER/CELL/ARC/rest, with the kit's ``.spiceinit`` and ``set num_threads=1``, because ngspice 45 starts two threads per run whatever OMP_NUM_THREADS says. An arc's process is the Python interpreter running ``steer.py`` on ngspice's shared library (/usr/local/lib/libngspice.so, or the one that NGSPICE_LIBRARY names), with the circuit in deck.sp and the commands in script.txt. The leakage decks run the ngspice program. A pool of one worker a core runs the probes, slow and fast corners first, and takes the rest of a pin pair's kept grids as soon as every probe of the pin pair is in. The characteriser prints the single-edge transients done and the time elapsed after every process, and at the end the kept grids, and writes the kept states of each corner to build/char/CORNER/kept.json. A missing or failed measure, an unreadable line, an error line, an unknown command, a non-zero exit or a pin pair without a kept state fails the whole characterisation.
 
 A run has no time-out. ngspice 45 offers no limit on the count of time points or iterations of a transient (it answers ``option itl5`` with "currently unsupported"), and a limit in seconds would depend on the machine. Each time point is still held to ngspice's default of ten iterations (ITL4), after which the step is cut, and a step below the minimum ends the run with an error. The runner ends its process after 200,000 steps in one transient, several hundred times the usual count.
 
@@ -152,5 +158,7 @@ For each method it prints the processes, transistor-iterations, time points and 
 * after the window, an edge still drew up to 0.404 fJ over nine more windows at the slow corner, 0.109 fJ at the fast and 0.768 fJ at the typical.
 
 The CI run of fdca0e0 gave the same counts and a core-second ratio of 7.03.
+
+The benchmark also runs every state of each arc's pin pair on the whole grid, and its probe and kept grids as the characteriser does, and fails when a written delay or slew entry lies more than 2% from the pointwise slowest of every state. Every state of its three pin pairs is kept (8 of 8, 4 of 4 and 4 of 4 single-edge grids), and the written tables equal the slowest state's exactly (``make char-bench`` in the work tree of this change, 2026-12-21, 331 core-seconds in all). The benchmark's three arcs do not exercise the pick, so ``make char-study`` (``python -m amble_carry.characterise.study``, outside CI) runs every state of every cell at every corner on the whole grid and holds the written tables of the last ``make lib`` to it, and ``doc/full_grids.rst`` gives its largest gap at each corner.
 
 Below 8 core-seconds an arc, the next steps are fewer Newton iterations in the coarse steps (3.2 a time point against 2.4 at fine steps) and fewer steps in the input ramp, which takes most of the time points of a slow slew.

@@ -120,6 +120,11 @@ amble_ha_2
 
 18 devices, 14 sites wide against a target of 12 (amble_ha_1 is 13). The NAND and the OAI keep the layout of amble_ha_1, one site further right.
 
+Timing views
+------------
+
+The Liberty files in ``views/lib`` hold one corner each (typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_m40C), with the kit's thresholds (50% for delay, 20% and 80% for slew). Every input to output pair has an arc without ``when`` on the kit's 7 by 7 grid (input slew 18.6 ps to 2.507 ns, load 1 fF to 300 fF), whose delay and slew are the pointwise slowest of the side states, so that setup analysis is safe. Every sensitising side state also has its own ``when`` arc, with its ``sdf_cond`` and internal power, on a 3 by 3 sub-grid of the kit's first, fourth and seventh slew and load (18.6 ps, 329.4 ps and 2.507 ns; 1 fF, 64.8 fF and 300 fF). Hold analysis takes the least of a pin pair's arcs, and the fast states differ from the slowest by up to three times (amble_inxa2_2's X to S rising). ``doc/characterisation.rst`` gives the method.
+
 Figures
 -------
 

@@ -162,3 +162,33 @@ def test_largest_gap_in_either_position():
 def test_largest_gap_of_nothing_fails():
     with pytest.raises(ValueError, match="no table point"):
         bench.largest_gap({"cell_rise": []}, {"cell_rise": []}, ("cell_rise",))
+
+
+# THE WRITTEN TABLE AGAINST EVERY STATE
+def timing(value):
+    return {name: [[value, 0.5], [0.5, 0.5]] for name in bench.TIMING}
+
+
+def test_kept_gap_in_either_direction():
+    assert bench.kept_gap(timing(0.49), timing(0.5))[0] == pytest.approx(0.02)
+    assert bench.kept_gap(timing(0.51), timing(0.5))[0] == pytest.approx(0.02)
+    assert bench.kept_gap(timing(0.5), timing(0.5))[0] == 0
+
+
+def test_kept_gap_just_past_the_bar():
+    assert bench.kept_gap(timing(0.4899), timing(0.5))[0] > bench.KEPT_GAP
+    assert bench.kept_gap(timing(0.4901), timing(0.5))[0] < bench.KEPT_GAP
+
+
+def test_kept_gap_names_the_largest_in_either_order():
+    low = timing(0.5)
+    low["cell_fall"][1][1] = 0.45
+    found = bench.kept_gap(low, timing(0.5))
+    assert found[1:] == ("cell_fall", 1, 1) and found[0] == pytest.approx(0.1)
+    low["rise_transition"][0][1] = 0.4
+    assert bench.kept_gap(low, timing(0.5))[1:] == ("rise_transition", 0, 1)
+
+
+def test_kept_gap_of_no_point_fails():
+    with pytest.raises(ValueError, match="no table point"):
+        bench.kept_gap({name: [] for name in bench.TIMING}, {name: [] for name in bench.TIMING})

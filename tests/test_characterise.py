@@ -236,8 +236,9 @@ def test_one_point_against_a_separate_deck(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     measured = spice.measures(result.stdout, ["s_rise_delay", "s_rise_slew"], "fa_point.sp")
 
+    # the when arc's table holds the probe's sub-grid, in which this point is the middle one
     slews, loads = liberty.kit_grid()
-    point = (slews.index(0.3294), loads.index(0.0648))
+    point = (arcs.SUBGRID.index(slews.index(0.3294)), arcs.SUBGRID.index(loads.index(0.0648)))
     text = open(TYPICAL).read()
     cell = text[text.index("cell (amble_fa_1)"):]
     block = re.search(r'related_pin : "X";\s*when : "!Y&!CI";.*?\n      \}', cell, re.S).group(0)
@@ -320,17 +321,28 @@ def test_one_energy_entry_against_a_hand_calculation():
     """amble_fa_1 X rising into S with Y and CI low, at 18.6 ps and 1 fF, typical corner.
 
     The entry is worked out here from the run's own supply integral: charge times VDD, less the
-    leakage of state X&!Y&!CI over the window of the largest load, less the 1 fF load's C V^2.
+    supply's share of the leakage of state X&!Y&!CI over the window of the largest load, less the 1 fF
+    load's C V^2.
     """
-    run = os.path.join(ROOT, "build", "char", "typ_1p20V_27C", "amble_fa_1", "X_S_Y0_CI0", "ngspice.out")
+    folder = os.path.join(ROOT, "build", "char", "typ_1p20V_27C", "amble_fa_1")
+    run = os.path.join(folder, "X_S_Y0_CI0", "probe", "ngspice.out")
     library = os.path.join(ROOT, "build", "lib", "amble_carry_typ_1p20V_27C.lib")
     assert os.path.isfile(run) and os.path.isfile(library), "run make lib first"
     supply = spice.measures(open(run).read(), ["supply_first_0_0"], run)["supply_first_0_0"]
     text = open(library).read()
     cell = text[text.index("cell (amble_fa_1)"):]
-    leakage = float(re.search(r'value : (\S+);\s*when : "X&!Y&!CI";', cell).group(1))    # pW
+
+    # the operating point's supply current of the state, which the Liberty's leakage holds with the inputs'
+    from amble_carry import catalogue
+    from amble_carry.stimulus import input_states
+    states = input_states(catalogue.cell("amble_fa_1"))
+    index = states.index({"X": 1, "Y": 0, "CI": 0})
+    leakage_run = open(os.path.join(folder, "leakage", "ngspice.out")).read()
+    current = -float(re.search(rf"^\s*i\(vdd{index}\)\s*=\s*(\S+)\s*$", leakage_run, re.M).group(1))
+    whole = float(re.search(r'value : (\S+);\s*when : "X&!Y&!CI";', cell).group(1))    # pW
+    assert 0 < current * 1.2 * 1e12 <= whole
     window = 0.0186e-9 / 0.6 + 0.8e-9 + 11e-9 * 0.3        # ramp, then the settling time of 300 fF
-    energy = -supply * 1.2 - leakage * 1e-12 * window - 1e-15 * 1.2 ** 2
+    energy = -supply * 1.2 - current * 1.2 * window - 1e-15 * 1.2 ** 2
 
     power = cell[cell.index("internal_power"):]
     block = re.search(r'related_pin : "X";\s*when : "!Y&!CI";\s*rise_power.*?\n      \}', power, re.S)

@@ -16,7 +16,7 @@ c1 out 0 100f
 
 
 def rules(**changes):
-    base = {"out": "out", "nodes": ["a"], "vdd": 1.0, "rises_first": True, "starts": [50e-12, 1.05e-9],
+    base = {"out": "out", "nodes": ["a"], "vdd": 1.0, "initial": [0.0, 1.0], "starts": [50e-12, 1.05e-9],
             "ramp": 100e-12, "fine": 2e-12, "coarse": 2e-9, "base": 2e-12, "ramp_steps": 20, "leave": 0.01,
             "settled": 0.01, "grow": 10, "kick": 1e-13, "node_step": 0.02, "ends": [1.05e-9, 2.05e-9]}
     base.update(changes)

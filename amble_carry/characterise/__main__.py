@@ -1,9 +1,9 @@
 import argparse
 import json
-import multiprocessing
 import os
 import sys
 import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 
 from .. import catalogue
 from ..abstract import AbstractError
@@ -18,12 +18,12 @@ def job(task):
     try:
         if kind == "leakage":
             leakage, cost = core.leakage(cell_name, corner, netlist, folder)
-            return task[:4], leakage, cost, None
-        arc, slews = payload
-        results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder)
-        return task[:4], results, cost, None
+            return task, leakage, cost, None
+        arc, slews, points = payload
+        results, cost = core.point_runs(arc, corner, netlist, slews, loads, points, folder)
+        return task, results, cost, None
     except (spice.SpiceError, OSError, ValueError) as error:
-        return task[:4], None, None, str(error)
+        return task, None, None, str(error)
 
 
 def release_arcs():
@@ -41,12 +41,18 @@ def sdf_condition(side):
     return " && ".join(f"{pin} == 1'b{value}" for pin, value in side)
 
 
-def cell_data(cell_name, corner, leakage, arc_results, slews, loads, lef_folder):
+def cell_data(cell_name, corner, leakage, probes, rests, kept, slews, loads, lef_folder):
+    """Area, leakage, arcs and pin capacitances of one cell at one corner.
+
+    probes and rests hold the raw points of each state arc on the sub-grid and on the rest of the full
+    grid, and kept the states picked for each pin pair and output edge.
+    """
     cell = catalogue.cell(cell_name)
-    by_state = {tuple(sorted(state.items())): value for state, value in leakage}
+    by_state = core.supply_leakage(leakage)
+    sub_slews, sub_loads = core.sub_grid(slews, loads)
     per_arc, charges = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for arc in arcs_module.cell_arcs(cell_name):
-        per_arc[arc], charge = core.tables(arc, corner, arc_results[arc], by_state, loads)
+        per_arc[arc], charge = core.probe_tables(arc, corner, probes[arc], by_state, slews, loads)
         for direction in ("rise", "fall"):
             charges[arc.related][direction].append(charge[direction])
     entries = []
@@ -54,16 +60,24 @@ def cell_data(cell_name, corner, leakage, arc_results, slews, loads, lef_folder)
         if group[0].side:
             for arc in group:
                 entries.append({"related": related, "pin": pin, "when": arc.when, "sdf": sdf_condition(arc.side),
-                                "sense": arc.sense, "tables": per_arc[arc]})
+                                "sense": arc.sense, "tables": per_arc[arc], "grid": (sub_slews, sub_loads)})
+        combined = core.pin_pair_tables(kept[(related, pin)], probes, rests, corner, by_state, slews, loads)
         entries.append({"related": related, "pin": pin, "when": "", "sdf": "",
-                        "sense": arcs_module.combined_sense(group), "tables": core.combine(group, per_arc)})
+                        "sense": arcs_module.combined_sense(group), "tables": combined, "grid": (slews, loads)})
     capacitance = {}
     for pin, values in charges.items():
         if not values["rise"]:
             raise ValueError(f"{cell_name}: input {pin} has no arc, so no capacitance")
         capacitance[pin] = core.pin_capacitance(values)
-    return {"area": core.lef_area(os.path.join(lef_folder, cell_name + ".lef")), "leakage": leakage,
+    return {"area": core.lef_area(os.path.join(lef_folder, cell_name + ".lef")),
+            "leakage": [(state, total) for state, total, _ in leakage],
             "arcs": entries, "capacitance": capacitance}
+
+
+def kept_record(kept):
+    """The states kept at full grid, as text, by pin pair and output edge."""
+    return {f"{related} to {pin}, {direction}": [arc.when or "any" for arc in chosen]
+            for (related, pin), by_direction in kept.items() for direction, chosen in by_direction.items()}
 
 
 def main(argv=None):
@@ -83,7 +97,9 @@ def main(argv=None):
         parser.error(f"unknown corner among {args.corner}")
 
     # JOBS (slow and fast corners first)
-    tasks = []
+    # Every state's probe runs first. Once every probe of a pin pair is in, the states kept for an
+    # output edge run the rest of the full grid with the input edge that makes it.
+    tasks, waiting = [], {}
     for corner in corners:
         for cell_name in args.cells:
             netlist = os.path.join(args.netlists, cell_name + ".spice")
@@ -92,35 +108,67 @@ def main(argv=None):
                 return 1
             base = os.path.join(args.runs, corner["name"], cell_name)
             tasks.append(("leakage", corner, cell_name, None, os.path.join(base, "leakage"), netlist, loads))
-            for arc in arcs_module.cell_arcs(cell_name):
-                tasks.append(("arc", corner, cell_name, (arc, slews), os.path.join(base, arc.name), netlist, loads))
+            for pair, group in arcs_module.groups(arcs_module.cell_arcs(cell_name)).items():
+                waiting[(corner["name"], cell_name, pair)] = set(group)
+                for arc in group:
+                    tasks.append(("probe", corner, cell_name, (arc, slews, core.probe_points()),
+                                  os.path.join(base, arc.name, "probe"), netlist, loads))
 
-    arcs = sum(1 for task in tasks if task[0] == "arc")
-    transients = arcs * len(slews) * len(loads)
     started = time.time()
-    results, errors, costs = {}, [], []
-    done = 0
-    with multiprocessing.Pool(args.workers) as pool:
-        for key, result, cost, error in pool.imap_unordered(job, tasks):
-            if error:
-                errors.append(error)
-                continue
-            costs.append(cost)
-            if key[0] == "leakage":
-                results[(key[0], key[1]["name"], key[2], None)] = result
-                continue
-            results[(key[0], key[1]["name"], key[2], key[3][0])] = result
-            done += len(slews) * len(loads)
-            print(f"characterisation: {done} of {transients} transients done, {time.time() - started:.0f} s", flush=True)
+    probes, rests, leakages, kept = {}, {}, {}, {}
+    errors, costs = [], []
+    transients = 0
+    with ProcessPoolExecutor(args.workers) as pool:
+        pending = {pool.submit(job, task) for task in tasks}
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                task, result, cost, error = future.result()
+                kind, corner, cell_name, payload, folder, netlist = task[:6]
+                if error:
+                    errors.append(error)
+                    continue
+                costs.append(cost)
+                if kind == "leakage":
+                    leakages[(corner["name"], cell_name)] = result
+                    continue
+                arc, _, points = payload
+                transients += sum(len(labels) for _, _, labels in points)
+                where = (corner["name"], cell_name, arc)
+                if kind == "rest":
+                    rests[where] = result
+                    continue
+                probes[where] = result
+                pair = (corner["name"], cell_name, (arc.related, arc.pin))
+                waiting[pair].discard(arc)
+                if waiting[pair]:
+                    continue
+                group = arcs_module.groups(arcs_module.cell_arcs(cell_name))[pair[2]]
+                try:
+                    chosen = core.pick(group, {member: probes[(corner["name"], cell_name, member)] for member in group})
+                except ValueError as error:
+                    errors.append(f"{cell_name} {pair[2]}: {error}")
+                    continue
+                kept[pair] = chosen
+                base = os.path.join(args.runs, corner["name"], cell_name)
+                for member, labels in core.full_labels(chosen).items():
+                    rest = ("rest", corner, cell_name, (member, slews, core.rest_points(slews, loads, labels)),
+                            os.path.join(base, member.name, "rest"), netlist, loads)
+                    pending.add(pool.submit(job, rest))
+            print(f"characterisation: {transients} single-edge transients done, {time.time() - started:.0f} s",
+                  flush=True)
     if errors:
         for error in errors:
             print(error, file=sys.stderr)
         return 1
     wall = time.time() - started
+    arcs = sum(1 for task in tasks if task[0] == "probe")
     total = {key: sum(cost[key] for cost in costs) for key in ("processes", "iterations", "points", "work", "seconds")}
     per_arc = total["seconds"] / arcs
-    print(f"characterisation: {transients} transients for {arcs} arcs at {len(corners)} corners in "
-          f"{wall:.0f} s with {args.workers} workers, {per_arc:.1f} core-seconds an arc")
+    full = sum(len(chosen) for by_direction in kept.values() for chosen in by_direction.values())
+    print(f"characterisation: {transients} single-edge transients for {arcs} state arcs at {len(corners)} corners, "
+          f"{full} single-edge full grids, in {wall:.0f} s with {args.workers} workers, "
+          f"{per_arc:.1f} core-seconds an arc, {total['seconds']:.0f} core-seconds in all")
     print(f"characterisation cost: {total['processes']} processes, "
           f"{total['work'] / arcs:.4g} transistor-iterations and {total['points'] / arcs:.4g} time points an arc")
     print(projection(per_arc))
@@ -128,16 +176,18 @@ def main(argv=None):
     # LIBERTY
     os.makedirs(args.out, exist_ok=True)
     for corner in corners:
-        cells = {}
+        cells, record = {}, {}
         for cell_name in args.cells:
-            leakage = results[("leakage", corner["name"], cell_name, None)]
-            arc_results = {key[3]: value for key, value in results.items()
-                           if key[0] == "arc" and key[1] == corner["name"] and key[2] == cell_name}
+            leakage = leakages[(corner["name"], cell_name)]
+            mine = {key[2]: value for key, value in probes.items() if key[:2] == (corner["name"], cell_name)}
+            rest = {key[2]: value for key, value in rests.items() if key[:2] == (corner["name"], cell_name)}
+            chosen = {key[2]: value for key, value in kept.items() if key[:2] == (corner["name"], cell_name)}
             try:
-                cells[cell_name] = cell_data(cell_name, corner, leakage, arc_results, slews, loads, args.lef)
+                cells[cell_name] = cell_data(cell_name, corner, leakage, mine, rest, chosen, slews, loads, args.lef)
             except (AbstractError, ValueError) as error:
                 print(f"{cell_name}: {error}", file=sys.stderr)
                 return 1
+            record[cell_name] = kept_record(chosen)
         name = f"amble_carry_{corner['name']}"
         text = liberty.library(name, corner, cells, slews, loads,
                                f"{GENERATOR} from {args.netlists} with ngspice")
@@ -145,7 +195,10 @@ def main(argv=None):
         with open(path, "w") as handle:
             handle.write(text)
         with open(os.path.join(args.runs, corner["name"], "tables.json"), "w") as handle:
-            json.dump({cell: data["arcs"] for cell, data in cells.items()}, handle, indent=1)
+            json.dump({cell: [{key: value for key, value in entry.items() if key != "grid"} for entry in data["arcs"]]
+                       for cell, data in cells.items()}, handle, indent=1)
+        with open(os.path.join(args.runs, corner["name"], "kept.json"), "w") as handle:
+            json.dump(record, handle, indent=1)
         print(path)
     return 0
 

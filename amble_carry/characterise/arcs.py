@@ -1,4 +1,5 @@
 import itertools
+import math
 from dataclasses import dataclass
 
 from .. import catalogue
@@ -75,6 +76,43 @@ def slowest(tables):
             raise ValueError("tables of different shapes")
     return [[max(table[i][j] for table in tables) for j in range(len(tables[0][i]))]
             for i in range(len(tables[0]))]
+
+
+# PICK OF THE FULL GRIDS
+SUBGRID = (0, 3, 6)     # slew and load indices of the probe, first, fourth and seventh of the kit's
+MARGIN = 0.05           # a state within this share of the slowest delay at some probe point runs the full grid
+
+
+def kept_states(delays, slews=None, margin=MARGIN):
+    """States of one pin pair and output edge that run the full grid, in the order given.
+
+    delays and slews map each state to its delay and output slew tables on the probe's grid. A state
+    is kept where its delay is the slowest, or within margin of the slowest, at any point, or where its
+    slew is the slowest at any point.
+    """
+    if not delays:
+        raise ValueError("no state to pick from")
+    tables = [(delays, margin)] + ([(slews, 0.0)] if slews is not None else [])
+    for found, _ in tables:
+        if set(found) != set(delays):
+            raise ValueError("delay and slew tables of different states")
+        shapes = {tuple(len(row) for row in table) for table in found.values()}
+        if len(shapes) != 1 or shapes != {tuple(len(row) for row in next(iter(delays.values())))} or \
+                not next(iter(shapes)):
+            raise ValueError("probe tables of different shapes")
+        for state, table in found.items():
+            for row in table:
+                for value in row:
+                    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                        raise ValueError(f"state {state or 'any'}: probe figure {value!r} is not a positive number")
+    kept = set()
+    rows = next(iter(delays.values()))
+    for found, share in tables:
+        for i, row in enumerate(rows):
+            for j in range(len(row)):
+                top = max(table[i][j] for table in found.values())
+                kept.update(state for state, table in found.items() if table[i][j] >= (1 - share) * top)
+    return [state for state in delays if state in kept]
 
 
 def groups(arcs):

@@ -28,6 +28,10 @@ METHODS = ("shared", "steered")
 STRETCH = 10            # windows of the settling study, in windows of the method
 COUNTED = ("processes", "work", "point_work", "points", "seconds")
 
+# The written table of a pin pair, from the full grids of its kept states only, may be below the
+# pointwise slowest of every state's full grid by this share at most.
+KEPT_GAP = 0.02
+
 
 def table_kind(name):
     for kind in ABSOLUTE:
@@ -73,7 +77,7 @@ def find_arc(cell_name, name):
 
 
 def job(task):
-    method, corner, arc, slews, loads, netlist, folder = task
+    method, corner, arc, slews, loads, netlist, folder = task[:7]
     try:
         if method == "leakage":
             leakage, cost = core.leakage(arc.cell, corner, netlist, folder)
@@ -81,11 +85,56 @@ def job(task):
         if method == "shared":
             points, cost = core.shared_points(arc, corner, netlist, slews[0], loads, folder)
             return task, points, cost, None
+        if method in ("probe", "rest"):
+            results, cost = core.point_runs(arc, corner, netlist, slews, loads, task[7], folder)
+            return task, results, cost, None
         stretch = STRETCH if method == "settling" else 1
         results, cost = core.arc_points(arc, corner, netlist, slews, loads, folder, stretch=stretch)
         return task, results, cost, None
     except (spice.SpiceError, OSError, ValueError) as error:
         return task, None, None, str(error)
+
+
+def pair_of(arc):
+    """Every state arc of the pin pair of one arc."""
+    return arcs_module.groups(arcs_module.cell_arcs(arc.cell))[(arc.related, arc.pin)]
+
+
+def every_state(group, corner, full, leakage, loads):
+    """Tables of a pin pair from every state's full grid: the pointwise slowest timing of all of them."""
+    kept = {direction: list(group) for direction in ("rise", "fall")}
+    tables = {}
+    for direction, chosen in kept.items():
+        tables[direction] = []
+        for arc in chosen:
+            label = core.input_edge(arc, direction)
+            tables[direction].append(core.tables(arc, corner, full[arc], leakage, loads, (label,))[0])
+    return core.combine(tables)
+
+
+def kept_gap(written, reference):
+    """Largest share by which a written timing entry differs from the pointwise slowest of every state,
+    with its table and indices."""
+    gaps = [(abs(expected - found) / expected, name, row, column)
+            for name in TIMING for row, (have, want) in enumerate(zip(written[name], reference[name]))
+            for column, (found, expected) in enumerate(zip(have, want))]
+    if not gaps:
+        raise ValueError("no table point to compare")
+    return max(gaps)
+
+
+def run_pool(tasks, workers, found, totals, errors):
+    with multiprocessing.Pool(workers) as pool:
+        for task, result, cost, error in pool.imap_unordered(job, tasks):
+            method, corner, arc, task_slews = task[:4]
+            if error:
+                errors.append(error)
+                continue
+            found[(method, corner["name"], arc, task_slews[0] if method == "shared" else None)] = result
+            totals["all"]["seconds"] += cost["seconds"]
+            if method in METHODS:
+                for key in COUNTED:
+                    totals[method][key] += cost[key]
 
 
 def settling(arc, corner, leakage, loads, short, long):
@@ -126,6 +175,8 @@ def main(argv=None):
     by_process = {corner["process"]: corner for corner in core.corners()}
 
     # JOBS (both methods in one pool, so that they share the machine)
+    # Every state of each arc's pin pair runs its probe and its whole grid, so that the written table
+    # can be held to the pointwise slowest of them all. The named arc's whole grid is the steered method.
     tasks = []
     for process, cell_name, arc_name in ARCS:
         corner = by_process[process]
@@ -136,25 +187,37 @@ def main(argv=None):
             return 1
         base = os.path.join(args.runs, corner["name"], cell_name)
         tasks.append(("leakage", corner, arc, slews, loads, netlist, os.path.join(base, f"{arc.name}_leakage")))
-        tasks.append(("steered", corner, arc, slews, loads, netlist, os.path.join(base, arc.name, "steered")))
         tasks.append(("settling", corner, arc, slews[:1], loads, netlist, os.path.join(base, arc.name, "settling")))
         for index, slew in enumerate(slews):
             tasks.append(("shared", corner, arc, [slew], loads, netlist,
                           os.path.join(base, arc.name, "shared", f"slew{index}")))
+        for member in pair_of(arc):
+            method = "steered" if member == arc else "full"
+            tasks.append((method, corner, member, slews, loads, netlist, os.path.join(base, member.name, method)))
+            tasks.append(("probe", corner, member, slews, loads, netlist, os.path.join(base, member.name, "probe"),
+                          core.probe_points()))
 
     started = time.time()
     found, errors = {}, []
-    totals = {method: {key: 0 for key in COUNTED} for method in METHODS}
-    with multiprocessing.Pool(args.workers) as pool:
-        for task, result, cost, error in pool.imap_unordered(job, tasks):
-            method, corner, arc, task_slews = task[:4]
-            if error:
-                errors.append(error)
-                continue
-            found[(method, corner["name"], arc, task_slews[0] if method == "shared" else None)] = result
-            if method in totals:
-                for key in COUNTED:
-                    totals[method][key] += cost[key]
+    totals = {method: {key: 0 for key in COUNTED} for method in METHODS + ("all",)}
+    run_pool(tasks, args.workers, found, totals, errors)
+    if errors:
+        for error in errors:
+            print(error, file=sys.stderr)
+        return 1
+
+    # REST OF THE GRID FOR THE KEPT STATES
+    kept, rests = {}, []
+    for process, cell_name, arc_name in ARCS:
+        corner = by_process[process]
+        arc = find_arc(cell_name, arc_name)
+        group = pair_of(arc)
+        kept[arc] = core.pick(group, {member: found[("probe", corner["name"], member, None)] for member in group})
+        base = os.path.join(args.runs, corner["name"], cell_name)
+        for member, labels in core.full_labels(kept[arc]).items():
+            rests.append(("rest", corner, member, slews, loads, os.path.join(args.netlists, cell_name + ".spice"),
+                          os.path.join(base, member.name, "rest"), core.rest_points(slews, loads, labels)))
+    run_pool(rests, args.workers, found, totals, errors)
     if errors:
         for error in errors:
             print(error, file=sys.stderr)
@@ -165,8 +228,7 @@ def main(argv=None):
     for process, cell_name, arc_name in ARCS:
         corner = by_process[process]
         arc = find_arc(cell_name, arc_name)
-        leakage = {tuple(sorted(state.items())): value
-                   for state, value in found[("leakage", corner["name"], arc, None)]}
+        leakage = core.supply_leakage(found[("leakage", corner["name"], arc, None)])
         reference, _ = core.tables(arc, corner, [found[("shared", corner["name"], arc, slew)] for slew in slews],
                                    leakage, loads)
         steered = found[("steered", corner["name"], arc, None)]
@@ -180,6 +242,21 @@ def main(argv=None):
               f"{100 * energy[0]:.2f}% ({energy[1] * 1e3:.3f} fJ) in {energy[2]}")
         for name, row, column, value, other in misses:
             print(f"char-bench: miss {cell_name} {arc_name} {name}[{row}][{column}]: {value:.6g} against {other:.6g}")
+            status = 1
+        group = pair_of(arc)
+        full = {member: found[("steered" if member == arc else "full", corner["name"], member, None)] for member in group}
+        reference = every_state(group, corner, full, leakage, loads)
+        written = core.pin_pair_tables(kept[arc], {member: found[("probe", corner["name"], member, None)]
+                                                   for member in group},
+                                       {member: found[("rest", corner["name"], member, None)]
+                                        for member in core.full_labels(kept[arc])}, corner, leakage, slews, loads)
+        gap, name, row, column = kept_gap(written, reference)
+        kept_count = sum(len(chosen) for chosen in kept[arc].values())
+        print(f"{label}: {kept_count} of {2 * len(group)} single-edge grids kept; the written table is within "
+              f"{100 * gap:.2f}% of the pointwise slowest of every state ({name}[{row}][{column}])")
+        if gap > KEPT_GAP:
+            print(f"char-bench: miss {cell_name} {arc.related} to {arc.pin}: the written {name}[{row}][{column}] is "
+                  f"{100 * gap:.2f}% off the slowest state, past {100 * KEPT_GAP:.0f}%")
             status = 1
         after = settling(arc, corner, leakage, loads, steered[0], found[("settling", corner["name"], arc, None)][0])
         worst = max((abs(row[label]), row[label], label, load) for row, load in zip(after, loads)
@@ -201,7 +278,8 @@ def main(argv=None):
     except ValueError as error:
         print(f"char-bench: {error}", file=sys.stderr)
         return 1
-    print(f"char-bench: {len(tasks)} runs in {time.time() - started:.0f} s with {args.workers} workers")
+    print(f"char-bench: {len(tasks) + len(rests)} runs in {time.time() - started:.0f} s with {args.workers} workers, "
+          f"{totals['all']['seconds']:.0f} core-seconds")
     return status
 
 

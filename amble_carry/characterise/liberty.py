@@ -1,10 +1,14 @@
 import re
 
 from .. import catalogue, tech
+from .arcs import SUBGRID
 
 KIT_LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+# the when arcs' sub-grid of the kit's first, fourth and seventh slew and load
+SUB_DELAY_TEMPLATE = "TIMING_DELAY_3x3"
+SUB_POWER_TEMPLATE = "POWER_3x3"
 
 
 def kit_grid(path=None):
@@ -78,23 +82,38 @@ def library(name, corner, cells, slews, loads, generator):
         f"    voltage : {number(corner['vdd'])};",
         "  }",
         f"  default_operating_conditions : {corner['name']};",
-        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{", ".join(number(value) for value in slews)}");',
-        f'    index_2 ("{", ".join(number(value) for value in loads)}");',
-        "  }",
-        f"  power_lut_template ({POWER_TEMPLATE}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{", ".join(number(value) for value in slews)}");',
-        f'    index_2 ("{", ".join(number(value) for value in loads)}");',
-        "  }",
     ]
+    sub_slews = [slews[index] for index in SUBGRID]
+    sub_loads = [loads[index] for index in SUBGRID]
+    for delay, power, rows, columns in ((DELAY_TEMPLATE, POWER_TEMPLATE, slews, loads),
+                                        (SUB_DELAY_TEMPLATE, SUB_POWER_TEMPLATE, sub_slews, sub_loads)):
+        lines += template_lines("lu_table_template", delay, ("input_net_transition", "total_output_net_capacitance"),
+                                rows, columns)
+        lines += template_lines("power_lut_template", power, ("input_transition_time", "total_output_net_capacitance"),
+                                rows, columns)
     for cell_name, data in cells.items():
         lines += cell_lines(cell_name, data, slews, loads)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def template_lines(kind, name, variables, rows, columns):
+    return [f"  {kind} ({name}) {{",
+            f"    variable_1 : {variables[0]};",
+            f"    variable_2 : {variables[1]};",
+            f'    index_1 ("{", ".join(number(value) for value in rows)}");',
+            f'    index_2 ("{", ".join(number(value) for value in columns)}");',
+            "  }"]
+
+
+def templates(arc, slews, loads):
+    """The delay and power templates and the indices of an arc's tables, by the grid it carries."""
+    rows, columns = arc.get("grid", (slews, loads))
+    if (list(rows), list(columns)) == (list(slews), list(loads)):
+        return DELAY_TEMPLATE, POWER_TEMPLATE, rows, columns
+    if (list(rows), list(columns)) == ([slews[i] for i in SUBGRID], [loads[i] for i in SUBGRID]):
+        return SUB_DELAY_TEMPLATE, SUB_POWER_TEMPLATE, rows, columns
+    raise ValueError(f"arc {arc['related']} to {arc['pin']} has a grid of neither template")
 
 
 def footprint(cell):
@@ -147,8 +166,9 @@ def timing_lines(arc, slews, loads):
         lines.append(f'        when : "{arc["when"]}";')
         lines.append(f'        sdf_cond : "{arc["sdf"]}";')
     lines += [f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+    delay, _, rows, columns = templates(arc, slews, loads)
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += table_lines(name, DELAY_TEMPLATE, arc["tables"][name], slews, loads, 8)
+        lines += table_lines(name, delay, arc["tables"][name], rows, columns, 8)
     lines.append("      }")
     return lines
 
@@ -157,7 +177,8 @@ def power_lines(arc, slews, loads):
     lines = ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
     if arc["when"]:
         lines.append(f'        when : "{arc["when"]}";')
+    _, power, rows, columns = templates(arc, slews, loads)
     for name in ("rise_power", "fall_power"):
-        lines += table_lines(name, POWER_TEMPLATE, arc["tables"][name], slews, loads, 8)
+        lines += table_lines(name, power, arc["tables"][name], rows, columns, 8)
     lines.append("      }")
     return lines

@@ -46,6 +46,8 @@ NODE_STEP = 0.02                # no node of the cell moves by more than 2% of V
 TRAN_OPTIONS = "chgtol=1e-19"
 TRAN_STEP = 10e-12              # print step of every transient, not its limit
 
+EDGES = ("first", "second")     # the related input rising, then falling
+
 
 class SpiceError(Exception):
     pass
@@ -136,23 +138,40 @@ def ramp_source(vdd, first, second, ramp):
     return f"0 0 {first:.6e} 0 {first + ramp:.6e} {vdd} {second:.6e} {vdd} {second + ramp:.6e} 0"
 
 
-def edge_windows(span):
-    """First and second edge windows of a transient whose window after each edge start is span (s),
-    and its stop time."""
-    first, second = START, START + span
-    return (("first", first, first + span), ("second", second, second + span)), second + span + MARGIN
+def edge_source(vdd, edges, ramp):
+    """PWL of the input over the edges of one transient: a rise for "first", a fall for "second"."""
+    level = 0.0 if edges[0][0] == "first" else vdd
+    words = ["0", f"{level:.6g}"]
+    for label, start, _ in edges:
+        after = vdd if label == "first" else 0.0
+        words += [f"{start:.6e}", f"{level:.6g}", f"{start + ramp:.6e}", f"{after:.6g}"]
+        level = after
+    return " ".join(words)
+
+
+def edge_windows(span, labels=EDGES):
+    """Edges of a transient whose window after each edge start is span (s), and its stop time.
+
+    Each edge is (label, start, end). The next edge starts at the end of the one before.
+    """
+    edges, start = [], START
+    for label in labels:
+        edges.append((label, start, start + span))
+        start += span
+    return tuple(edges), start + MARGIN
 
 
 def measure_lines(arc, vdd, index, key, edges, charges=True):
-    """Delay, slew, supply and input charge, and end level of both edges of copy index.
+    """Delay, slew, supply and input charge, and end level of each edge of copy index.
 
-    edges holds (label, start, end) of the first and second window. Measures are named KIND_LABEL_KEY.
-    Without charges the supply and input charges are left to the caller.
+    edges holds (label, start, end) of each edge (edge_windows). Measures are named
+    KIND_LABEL_KEY. Without charges the supply and input charges are left to the caller.
     """
     out = f"v({arc.pin.lower()}{index})"
     out_rises_first = arc.sense == "positive_unate"
     lines = []
-    for (label, start, end), in_edge in zip(edges, ("rise", "fall")):
+    for label, start, end in edges:
+        in_edge = "rise" if label == "first" else "fall"
         rising = (in_edge == "rise") == out_rises_first
         out_edge = "rise" if rising else "fall"
         low, high = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
@@ -208,54 +227,77 @@ def inner_nodes(netlist, cell):
     return [f"x0.{net.lower()}" for net in sorted(nets - set(cell.ports))]
 
 
-def arc_deck(arc, cell, corner, netlist, slews, loads, stretch=1):
-    """Every slew and load of one arc in one ngspice process, one copy of the cell.
+def full_grid(slews, loads):
+    """Every slew and load with both edges, as arc_deck takes its points."""
+    return [(slew_index, load_index, EDGES) for slew_index in range(len(slews)) for load_index in range(len(loads))]
 
-    Returns the circuit, the script that steer.py follows, and the window of every point by key.
-    Each transient has its own load, ramp and step rules: the ramp source and the load capacitor are
-    altered before each run, and its vectors are dropped once it is measured.
-    """
+
+def steered_run(arc, vdd, out, watched, edges, ramp, load, fine, coarse, stop, ends):
+    """Script lines of one transient of the edges given, its step steered by steer.py up to coarse."""
+    rises_first = arc.sense == "positive_unate"
+    # the output's level before each edge: low before a rising output
+    initial = [0.0 if (label == "first") == rises_first else vdd for label, *_ in edges]
+    rules = {"out": out, "nodes": watched, "vdd": vdd, "initial": initial,
+             "starts": [start for _, start, _ in edges], "ramp": ramp, "fine": fine,
+             "coarse": coarse, "base": FINE_BASE, "ramp_steps": RAMP_STEPS, "leave": LEAVE,
+             "settled": SETTLE, "grow": GROW, "kick": KICK, "node_step": NODE_STEP, "ends": ends}
+    return [f"alter @vin0[pwl] = [ {edge_source(vdd, edges, ramp)} ]",
+            f"alter cload0 = {load * 1e-12:.6e}",
+            "#steer " + json.dumps(rules),
+            f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {coarse:.3e}",
+            "#release"]
+
+
+def arc_circuit(arc, cell, corner, netlist, title):
+    """One copy of the cell with its related input on vin0 and its output on cload0, its output node
+    and the nodes that the step rules watch."""
     vdd = corner["vdd"]
-    picks = plan(slews, loads, corner["process"], stretch)
     nodes = copy_nodes(cell, 0, input_nodes(arc, cell, 0))
     out = f"{arc.pin.lower()}0"
-    circuit = header(f"{arc.cell} {arc.name}, every slew and load", corner, netlist)
+    circuit = header(title, corner, netlist)
     circuit += [
         f"vdd0 vdd0 0 {vdd}",
         f"vin0 in0 0 pwl({ramp_source(vdd, START, 2 * START, START / 2)})",
         f"x0 {' '.join(nodes)} {arc.cell}",
-        f"cload0 {out} 0 {loads[0]}p",
+        f"cload0 {out} 0 1f",
         f".option {TRAN_OPTIONS}",
         ".end",
     ]
-    watched = inner_nodes(netlist, cell) + [out]
+    return "\n".join(circuit) + "\n", out, inner_nodes(netlist, cell) + [out]
+
+
+def arc_deck(arc, cell, corner, netlist, slews, loads, points=None, stretch=1):
+    """Points of one arc in one ngspice process, one copy of the cell.
+
+    points holds (slew index, load index, edges) of each transient, edges being ("first", "second")
+    for the input rising and then falling, or one of them alone; the default is every slew and load
+    with both edges. Returns the circuit, the script that steer.py follows and the window of every
+    point by key. Each transient has its own load, ramp and step rules: the ramp source and the load
+    capacitor are altered before each run, and its vectors are dropped once it is measured.
+    """
+    vdd = corner["vdd"]
+    picks = plan(slews, loads, corner["process"], stretch)
+    points = full_grid(slews, loads) if points is None else points
+    circuit, out, watched = arc_circuit(arc, cell, corner, netlist, f"{arc.cell} {arc.name}, {len(points)} points")
     script = ["source deck.sp"]
     windows = {}
-    for slew_index, slew in enumerate(slews):
-        ramp = ramp_time(slew)
-        for load_index, load in enumerate(loads):
-            pick = picks[(slew, load)]
-            edges, stop = edge_windows(pick["window"])
-            key = f"{slew_index}_{load_index}"
-            windows[key] = pick["window"]
-            rules = {"out": out, "nodes": watched, "vdd": vdd, "rises_first": arc.sense == "positive_unate",
-                     "starts": [edges[0][1], edges[1][1]], "ramp": ramp, "fine": pick["fine"], "coarse": COARSE,
-                     "base": FINE_BASE, "ramp_steps": RAMP_STEPS, "leave": LEAVE, "settled": SETTLE, "grow": GROW,
-                     "kick": KICK, "node_step": NODE_STEP, "ends": [end for _, _, end in edges]}
-            script += [
-                f"alter @vin0[pwl] = [ {ramp_source(vdd, edges[0][1], edges[1][1], ramp)} ]",
-                f"alter cload0 = {load * 1e-12:.6e}",
-                "#steer " + json.dumps(rules),
-                f"tran {TRAN_STEP:.3e} {stop:.6e} 0 {COARSE:.3e}",
-                "#release",
-            ]
-            script += measure_lines(arc, vdd, 0, key, edges, charges=False)
-            for label, start, end in edges:
-                script += [f"#charge supply_{label}_{key} vdd0#branch {start:.9e} {end:.9e}",
-                           f"#charge input_{label}_{key} vin0#branch {start:.9e} {end:.9e}"]
-            script.append("destroy all")
+    for slew_index, load_index, labels in points:
+        slew, load = slews[slew_index], loads[load_index]
+        if not labels or any(label not in EDGES for label in labels):
+            raise ValueError(f"{arc.name}: edges {labels} are not among {EDGES}")
+        pick = picks[(slew, load)]
+        edges, stop = edge_windows(pick["window"], labels)
+        key = f"{slew_index}_{load_index}"
+        windows[key] = pick["window"]
+        script += steered_run(arc, vdd, out, watched, edges, ramp_time(slew), load, pick["fine"], COARSE, stop,
+                              [end for _, _, end in edges])
+        script += measure_lines(arc, vdd, 0, key, edges, charges=False)
+        for label, start, end in edges:
+            script += [f"#charge supply_{label}_{key} vdd0#branch {start:.9e} {end:.9e}",
+                       f"#charge input_{label}_{key} vin0#branch {start:.9e} {end:.9e}"]
+        script.append("destroy all")
     script.append("rusage all")
-    return "\n".join(circuit) + "\n", "\n".join(script) + "\n", windows
+    return circuit, "\n".join(script) + "\n", windows
 
 
 def leakage_deck(cell, corner, netlist, states):
@@ -402,8 +444,9 @@ def cost(output, transistors, where):
             "seconds": output.seconds}
 
 
-def currents(text, count, where="ngspice output"):
-    """Current delivered by the supply and by the high inputs of each copy of the leakage deck."""
+def currents(text, count, where="ngspice output", supply_only=False):
+    """Current delivered by the supply and by the high inputs of each copy of the leakage deck, or by
+    the supply alone."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"i\((vdd|vhigh)(\d+)\)\s*=\s*(\S+)$", line.strip())
@@ -416,4 +459,6 @@ def currents(text, count, where="ngspice output"):
                if (source, index) not in values]
     if missing:
         raise SpiceError(f"{where}: no current for {', '.join(missing)}")
+    if supply_only:
+        return [-values[("vdd", index)] for index in range(count)]
     return [-(values[("vdd", index)] + values[("vhigh", index)]) for index in range(count)]

@@ -143,11 +143,11 @@ class Spice:
 
 
 class Steering:
-    """Step limit of one transient of two edges: the input ramps up from starts[0] and down from
-    starts[1], each over `ramp` seconds.
+    """Step limit of one transient of one or more input edges, each over `ramp` seconds from its start.
 
-    Before the first ramp and after an edge has settled, the limit is `coarse` and ngspice's own
-    truncation error steers the step. From each ramp start:
+    initial holds the output's level before each edge. Before the first ramp and after an edge has
+    settled, the limit is `coarse` and ngspice's own truncation error steers the step. From each ramp
+    start:
 
     * the first step is `kick` long, so that the backward-Euler step that ngspice takes after a
       breakpoint starts from the true current and not from the trapezoidal ringing of coarse steps;
@@ -159,28 +159,37 @@ class Steering:
     * every window end is a time point, so that no integral ends inside a step.
     """
 
-    def __init__(self, spice, out, nodes, vdd, rises_first, starts, ramp, fine, coarse, base, ramp_steps,
+    def __init__(self, spice, out, nodes, vdd, initial, starts, ramp, fine, coarse, base, ramp_steps,
                  leave, settled, grow, kick, node_step, ends):
         # a limit of zero would hold ngspice on one time point for ever
         for name, value in (("ramp", ramp), ("fine", fine), ("coarse", coarse), ("base", base),
                             ("ramp_steps", ramp_steps), ("grow", grow), ("kick", kick), ("node_step", node_step)):
             if not value > 0:
                 raise SteerError(f"step rule {name} must be positive, not {value}")
+        if not starts or len(initial) != len(starts):
+            raise SteerError(f"{len(starts)} edge starts and {len(initial)} initial levels")
         self.spice = spice
         self.out = out.encode()
         self.nodes = [name.encode() for name in nodes]
-        self.vdd, self.starts, self.ramp = vdd, starts, ramp
+        self.vdd, self.starts, self.ramp = vdd, list(starts), ramp
         self.fine, self.coarse, self.kick, self.grow = fine, coarse, kick, grow
         self.ramp_limit = max(base, ramp / ramp_steps)
         self.leave, self.settled, self.node_step = leave, settled, node_step
         self.ends = sorted(ends)
-        self.initial = [0.0 if rises_first else vdd, vdd if rises_first else 0.0]
-        self.moved = [False, False]
-        self.done = [False, False]
-        self.swing = [[None, None], [None, None]]      # times of 20% and 80% of each edge
+        self.initial = list(initial)
+        self.moved = [False] * len(starts)
+        self.done = [False] * len(starts)
+        self.swing = [[None, None] for _ in starts]      # times of 20% and 80% of each edge
 
     def edge(self, time):
-        return 1 if time >= self.starts[1] - EDGE else 0
+        return max(index for index, start in enumerate(self.starts) if index == 0 or time >= start - EDGE)
+
+    def last_step(self):
+        times = self.spice.lib.ngGet_Vec_Info(b"time")
+        if not times or times.contents.v_length < 2:
+            return 0.0
+        count = times.contents.v_length
+        return times.contents.v_realdata[count - 1] - times.contents.v_realdata[count - 2]
 
     def output_rule(self, time, edge, ramping):
         values = self.spice.last(self.out)
@@ -206,11 +215,7 @@ class Steering:
         return min(max(self.fine, (eighty - twenty) / self.grow), self.coarse)
 
     def node_rule(self, limit):
-        times = self.spice.lib.ngGet_Vec_Info(b"time")
-        if not times or times.contents.v_length < 2:
-            return limit
-        count = times.contents.v_length
-        span = times.contents.v_realdata[count - 1] - times.contents.v_realdata[count - 2]
+        span = self.last_step()
         if span <= 0:
             return limit
         fastest = 0.0
