@@ -111,7 +111,7 @@ After all ten cells landed, the plan gained targets against the kit's gates, a b
      - A larger step cap does not hold delay within 1 ps: on amble_ha_1 and its kit equivalent, 15 ps kept 93% of 28 output edges within 1 ps of a 1 ps run and 20 ps 64%, while the best single edge was off by 0.05 ps, so one transition can't justify a cap.
      - high
      - Fine steps only where outputs move, every output edge of one deck held to a 1 ps run, a large cap of its own for the swing deck, and one deck per cell family.
-     - The compare deck takes a charge tolerance of 1e-17 C, so that the extracted capacitors hold the step short where a node moves, and steps of up to 1 ns elsewhere. ``tests/test_compare.py`` runs the half adders' deck at that setting and at 1 ps steps and holds all 56 output edges that the delays read within 1 ps. ``python -m amble_carry.bench_step`` does the same for every family at -40, 27 and 125 C, and for the swing deck against 10 ps steps at every corner and temperature (``doc/bench_step.rst``). The family decks are those of the tests and the study: signoff takes one deck a bench and the locked rows name the benches swing and compare, so its runs hold every family in one deck (row ``release:budget:benches`` on ``signoff/pending`` while the benches' target is missed).
+     - The compare deck takes a charge tolerance of 1e-17 C, so that the extracted capacitors hold the step short where a node moves, and steps of up to 1 ns elsewhere. ``tests/test_compare.py`` runs the half adders' deck at that setting and at 1 ps steps and holds all 56 output edges that the delays read within 1 ps. ``python -m amble_carry.bench_step`` does the same for every family at -40, 27 and 125 C, and for the swing deck against 10 ps steps at every corner and temperature (``doc/bench_step.rst``). Each family has its own swing and compare deck (``benches/swing_fa.sp``, ``benches/compare_fa.sp`` and so on) and its own two benches in sign-off, and the tests and the study build their decks with the same function. The spec check took 643 core-seconds and 110 s on 8 cores (``signoff run --only spec`` on the work tree of 9c9b490 with these changes, 2026-12-21), against 1,275 core-seconds and 398 s with one deck for every family.
    * - R17
      - Admitting any static stage at an output, with the transmission-gate output gone, would make the planted R12 patch a legal two-high stack, and a drive test that sums widths a row counts a two-high stack of 0.74 um NMOS as 1.48 um. The check of today refuses every output that is not an inverter, which would also refuse the mirror-stage output of a carry-chain cell.
      - medium
@@ -122,3 +122,33 @@ After all ten cells landed, the plan gained targets against the kit's gates, a b
      - low
      - Width targets in sites from each kit equivalent's width, 0.75 of it rounded down, with amble_ha_1 at 10 sites (0.77) because a half adder that shares one NAND between S and CO needs about 10 gate columns.
      - The compare bench's area ratios (``doc/compare.rst``, with the table of every cell against the targets) and the LEF widths, reported again in each redesign issue's closing note.
+
+Review of the fourth plan
+-------------------------
+
+After the benches and the characteriser were cut, the plan changed in five places and gained the next release's first cells. One reviewer read the change against the committed Liberty tables. The rows covered so far are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - One side state picked at the grid's four corner points fails the arcs check inside the grid. At the fast corner amble_inxa1_1's X to S rising had !Y&CI slowest at 18.6 ps and Y&CI slowest at 2.507 ns, and either alone was up to 27.5% below the pointwise slowest (98.1 against 135.3 ps at 96.6 ps and 1 fF).
+     - high
+     - Every state runs a probe on a 3 by 3 sub-grid, and every state that is the slowest or within 5% of the slowest in delay at any probe point runs the whole grid. The written delay and slew tables are the pointwise slowest of those grids. A pick by delays alone left slew tables up to 66.5% low (amble_ha_2 Y to S falling at 2.507 ns and 1 fF), so a state with the slowest slew at any probe point runs the whole grid too (``doc/characterisation.rst``, Arcs).
+     - ``tests/test_full_grids.py`` holds the pick (two states in both orders, a state slowest at one point only, a state 4.9% and one 5.1% below the slowest, a state with the slowest slew at one point, missing and garbled probe figures) and the written table as the pointwise slowest of the kept grids, with each of two states slowest in a different corner. ``make char-bench``, run by ``.ci/run``, holds the written tables of its three pin pairs to the pointwise slowest of every state's whole grid within 2%. ``make char-study`` does the same for every cell at every corner, outside CI (``doc/full_grids.rst``).
+   * - R22
+     - Between the landing of a changed lock and the landing of the project's copy, every CI run fails the lock check, and a copy of the new lock without the family benches fails the rows whose bench is missing.
+     - low
+     - The copy of the lock lands with the family benches, in one commit, and the clean-clone CI runs with a copy of shared/ beside the clone.
+     - The lock check of ``signoff run`` in the clean-clone CI of this change, with shared/ beside the clone.
+   * - R23
+     - Dropping the ``when`` arcs leaves each pin pair with the slowest state's tables only, and OpenSTA takes the least arc of a pin pair for hold. In the typical Liberty, amble_inxa2_2's X to S rising takes 251 ps in its slowest state and 84 ps in its fastest (at 18.6 ps and 1 fF), so hold analysis through our cells would be optimistic by up to three times.
+     - high
+     - Every sensitising state keeps its ``when`` arc, with its power, on the probe's 3 by 3 sub-grid (templates ``TIMING_DELAY_3x3`` and ``POWER_3x3``).
+     - ``tests/test_full_grids.py`` holds each ``when`` arc's sub-grid values to its state's probe, and the committed Liberty to ``when`` arcs on the sub-grid only. signoff's arcs check simulates every ``when`` arc at every corner in ``make test``.
