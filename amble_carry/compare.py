@@ -16,8 +16,8 @@ import sys
 
 from . import catalogue, layout, tech
 from .report import run_name, spec_check
-from .stimulus import (LOAD, STEP, cell_sequence, changes, charge, crossings, end_time, kit_ports, pwl_source,
-                       read_point, read_samples, transient)
+from .stimulus import (LOAD, STEP, cell_sequence, changes, charge, crossings, end_time, kit_ports, post_run,
+                       pwl_source, read_point, read_samples, transient, write_decks)
 
 SAMPLES = "compare_samples.txt"
 LEAKAGE = {"low": "compare_leakage_low.txt", "high": "compare_leakage_high.txt"}
@@ -624,13 +624,7 @@ def main(argv=None):
                 handle.write(page(found, rows, names, mappings, our_areas, run, args.report))
             return 0
         if args.action == "deck":
-            if args.out and not args.family:
-                raise CompareError("--out names the deck of one --family")
-            for family in [args.family] if args.family else drawn:
-                path = args.out or BENCHES.format(family=family)
-                with open(path, "w") as handle:
-                    handle.write(family_deck(family))
-                print(path)
+            print("\n".join(write_decks(BENCHES, family_deck, drawn, args.family, args.out)))
             return 0
         if args.action in ("map", "kit-cells"):
             mappings = {name: map_cell(name) for name in names}
@@ -641,12 +635,8 @@ def main(argv=None):
             kinds = {"sg13g2_buf_1", "sg13g2_inv_1"} | {kind for instances in mappings.values() for kind, _ in instances}
             print(" ".join(sorted(kinds)))
             return 0
-        folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise CompareError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        if not args.family:
-            raise CompareError("post reads the runs of one --family")
-        print("\n".join(post(folder, float(vdd), drawn[args.family])))
+        folder, vdd = post_run(args.family)
+        print("\n".join(post(folder, vdd, drawn[args.family])))
         return 0
     except ValueError as error:
         print(f"compare: {error}", file=sys.stderr)

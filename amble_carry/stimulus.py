@@ -193,6 +193,30 @@ def inside(t0, t1, first, second, moment):
     return first + (moment - t0) / (t1 - t0) * (second - first)
 
 
+# FAMILY DECKS
+def write_decks(pattern, build, families, family=None, out=None):
+    """Writes the deck of every family, or of the one named, by build(family), and returns the paths."""
+    if out and not family:
+        raise StimulusError("--out names the deck of one --family")
+    paths = []
+    for name in [family] if family else families:
+        path = out or pattern.format(family=name)
+        with open(path, "w") as handle:
+            handle.write(build(name))
+        paths.append(path)
+    return paths
+
+
+def post_run(family):
+    """The run folder and supply of a post step, which reads the runs of one family."""
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise StimulusError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    if not family:
+        raise StimulusError("post reads the runs of one --family")
+    return folder, float(vdd)
+
+
 # THE KIT'S CELLS
 def kit_ports(path=None):
     """Port order of every subcircuit of a netlist: by default the kit's CDL, which signoff extract

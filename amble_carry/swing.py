@@ -12,8 +12,8 @@ import sys
 
 from . import catalogue, layout
 from .report import run_name, spec_check
-from .stimulus import (LOAD, SETTLED, STEP, cell_sequence, end_time, pwl_source, read_samples, transient,
-                       value_at)
+from .stimulus import (LOAD, SETTLED, STEP, cell_sequence, end_time, post_run, pwl_source, read_samples,
+                       transient, value_at, write_decks)
 
 SAMPLES = "swing_samples.txt"
 BENCHES = os.path.join("benches", "swing_{family}.sp")
@@ -283,20 +283,10 @@ def main(argv=None):
                 handle.write(text)
             return 0
         if args.action == "deck":
-            if args.out and not args.family:
-                raise SwingError("--out names the deck of one --family")
-            for family in [args.family] if args.family else drawn:
-                path = args.out or BENCHES.format(family=family)
-                with open(path, "w") as handle:
-                    handle.write(family_deck(family))
-                print(path)
+            print("\n".join(write_decks(BENCHES, family_deck, drawn, args.family, args.out)))
             return 0
-        folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise SwingError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        if not args.family:
-            raise SwingError("post reads the runs of one --family")
-        print("\n".join(post(folder, float(vdd), drawn[args.family])))
+        folder, vdd = post_run(args.family)
+        print("\n".join(post(folder, vdd, drawn[args.family])))
         return 0
     except ValueError as error:
         print(f"swing: {error}", file=sys.stderr)

@@ -140,3 +140,26 @@ def test_kit_ports_of_a_missing_or_empty_netlist_fail(tmp_path):
     (tmp_path / "empty.cdl").write_text("* nothing\n")
     with pytest.raises(stimulus.StimulusError, match="no .SUBCKT"):
         stimulus.kit_ports(str(tmp_path / "empty.cdl"))
+
+
+# FAMILY DECKS
+def test_decks_of_every_family_or_of_one(tmp_path):
+    pattern = str(tmp_path / "deck_{family}.sp")
+    assert stimulus.write_decks(pattern, lambda family: f"* {family}\n", ["fa", "ha"]) == \
+        [pattern.format(family="fa"), pattern.format(family="ha")]
+    assert open(pattern.format(family="ha")).read() == "* ha\n"
+    assert stimulus.write_decks(pattern, lambda family: "", ["fa", "ha"], "ha", str(tmp_path / "one.sp")) == \
+        [str(tmp_path / "one.sp")]
+    with pytest.raises(stimulus.StimulusError, match="one --family"):
+        stimulus.write_decks(pattern, lambda family: "", ["fa"], None, str(tmp_path / "one.sp"))
+
+
+def test_a_post_step_needs_its_run_and_one_family(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert stimulus.post_run("fa") == ("/tmp/run", 1.2)
+    with pytest.raises(stimulus.StimulusError, match="one --family"):
+        stimulus.post_run(None)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(stimulus.StimulusError, match="must be set"):
+        stimulus.post_run("fa")

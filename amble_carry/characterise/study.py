@@ -22,15 +22,18 @@ def job(task):
         return task, None, str(error)
 
 
-def written_tables(path):
-    """{(cell, related, pin): tables} of every arc without when in a characterisation run's tables.json."""
+def read_json(path):
     try:
         with open(path) as handle:
-            cells = json.load(handle)
+            return json.load(handle)
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"{path}: {error}") from None
+
+
+def written_tables(path):
+    """{(cell, related, pin): tables} of every arc without when in a characterisation run's tables.json."""
     found = {}
-    for cell_name, entries in cells.items():
+    for cell_name, entries in read_json(path).items():
         for entry in entries:
             if not entry["when"]:
                 found[(cell_name, entry["related"], entry["pin"])] = entry["tables"]
@@ -38,11 +41,7 @@ def written_tables(path):
 
 
 def kept_states(path):
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from None
+    return read_json(path)
 
 
 def page(runs, corners, gaps, run_name):
