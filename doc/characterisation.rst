@@ -128,7 +128,39 @@ It also prints the CPU seconds of its processes (user and system time of each ch
      - 543 s
      - 646 s
 
-The work fell 1.94 times. The core-second figures come from different machines and times and are not a ratio. The benchmark's ratio against the same reference, in one pool, rose from 3.83 (method by load, 11:54) to 7.31 (steered, 13:52), 1.91 times, and was 7.03 in the CI run of fdca0e0. At 12.9 core-seconds an arc in that CI run the target of 8 is not met, and it stands on ``signoff/pending`` (``release:char:cost``).
+The work fell 1.94 times. The core-second figures come from different machines and times and are not a ratio. The benchmark's ratio against the same reference, in one pool, rose from 3.83 (method by load, 11:54) to 7.31 (steered, 13:52), 1.91 times, and was 7.03 in the CI run of fdca0e0.
+
+With full grids only for the kept states, the characterisation runs 366 probes of nine two-edge transients and 692 of the 732 single-edge grids, 34,268 single-edge transients in 762 processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - every state on the whole grid, CI run of fdca0e0
+     - kept states, ``make lib`` in the work tree of this change
+     - kept states, clean-clone CI of 6fb73b4
+   * - transistor-iterations an arc
+     - 1.052e6
+     - 1.014e6
+     - 1.014e6
+   * - time points an arc
+     - 1.25e4
+     - 1.20e4
+     - 1.20e4
+   * - processes
+     - 396
+     - 762
+     - 762
+   * - core-seconds
+     - 4,750
+     - 3,016
+     - 3,117
+   * - wall time with 8 workers
+     - 646 s
+     - 381 s
+     - 393 s
+
+The simulator work fell 3.6%, because the pick keeps 95% of the grids (``doc/full_grids.rst``), and the probes add a process for each state. For 3.6% less work the CI run of this change took 34% fewer core-seconds than that of fdca0e0, so the two machines differ and their core-seconds are not a ratio. The target of 3,000 core-seconds is not met in the CI run, and it stands on ``signoff/pending`` (``release:char:cost``).
 
 Benchmark
 ---------

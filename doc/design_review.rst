@@ -141,14 +141,14 @@ After the benches and the characteriser were cut, the plan changed in five place
      - One side state picked at the grid's four corner points fails the arcs check inside the grid. At the fast corner amble_inxa1_1's X to S rising had !Y&CI slowest at 18.6 ps and Y&CI slowest at 2.507 ns, and either alone was up to 27.5% below the pointwise slowest (98.1 against 135.3 ps at 96.6 ps and 1 fF).
      - high
      - Every state runs a probe on a 3 by 3 sub-grid, and every state that is the slowest or within 5% of the slowest in delay at any probe point runs the whole grid. The written delay and slew tables are the pointwise slowest of those grids. A pick by delays alone left slew tables up to 66.5% low (amble_ha_2 Y to S falling at 2.507 ns and 1 fF), so a state with the slowest slew at any probe point runs the whole grid too (``doc/characterisation.rst``, Arcs).
-     - ``tests/test_full_grids.py`` holds the pick (two states in both orders, a state slowest at one point only, a state 4.9% and one 5.1% below the slowest, a state with the slowest slew at one point, missing and garbled probe figures) and the written table as the pointwise slowest of the kept grids, with each of two states slowest in a different corner. ``make char-bench``, run by ``.ci/run``, holds the written tables of its three pin pairs to the pointwise slowest of every state's whole grid within 2%. ``make char-study`` does the same for every cell at every corner, outside CI (``doc/full_grids.rst``).
+     - ``tests/test_full_grids.py`` holds the pick (two states in both orders, a state slowest at one point only, a state 4.9% and one 5.1% below the slowest, a state with the slowest slew at one point, missing and garbled probe figures) and the written table as the pointwise slowest of the kept grids, with each of two states slowest in a different corner. ``make char-bench``, run by ``.ci/run``, holds the written tables of its three pin pairs to the pointwise slowest of every state's whole grid within 2%. ``make char-study`` does the same for every cell at every corner, outside CI: the largest gap was 1.52% (fast corner, amble_inxa1_2 X to S falling slew), 1.11% (typical) and 0.86% (slow) in its run of 2026-12-21 on the clean clone of 6fb73b4 (``doc/full_grids.rst``). In the clean-clone CI of 6fb73b4 the benchmark's written tables equalled the slowest state's, every state of its three pin pairs being kept.
    * - R22
      - Between the landing of a changed lock and the landing of the project's copy, every CI run fails the lock check, and a copy of the new lock without the family benches fails the rows whose bench is missing.
      - low
      - The copy of the lock lands with the family benches, in one commit, and the clean-clone CI runs with a copy of shared/ beside the clone.
-     - The lock check of ``signoff run`` in the clean-clone CI of this change, with shared/ beside the clone.
+     - The lock check of ``signoff run`` passed (2 of 2 items) in a sign-off run on the clean clone of 6fb73b4 with a copy of shared/ beside it, and it runs in every clean-clone CI with shared/ beside the clone.
    * - R23
      - Dropping the ``when`` arcs leaves each pin pair with the slowest state's tables only, and OpenSTA takes the least arc of a pin pair for hold. In the typical Liberty, amble_inxa2_2's X to S rising takes 251 ps in its slowest state and 84 ps in its fastest (at 18.6 ps and 1 fF), so hold analysis through our cells would be optimistic by up to three times.
      - high
      - Every sensitising state keeps its ``when`` arc, with its power, on the probe's 3 by 3 sub-grid (templates ``TIMING_DELAY_3x3`` and ``POWER_3x3``).
-     - ``tests/test_full_grids.py`` holds each ``when`` arc's sub-grid values to its state's probe, and the committed Liberty to ``when`` arcs on the sub-grid only. signoff's arcs check simulates every ``when`` arc at every corner in ``make test``.
+     - ``tests/test_full_grids.py`` holds each ``when`` arc's sub-grid values to its state's probe, and the committed Liberty to ``when`` arcs on the sub-grid only. signoff's arcs check simulates every ``when`` arc at every corner in ``make test``: 6,282 of 6,282 items passed in the sign-off run on the clean clone of 6fb73b4, with the liberty, logic and rebuilt checks.
