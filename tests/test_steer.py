@@ -192,3 +192,17 @@ def test_two_points_give_the_same_figures_in_either_order(tmp_path):
 def test_the_grid_is_the_kits():
     slews, loads = liberty.kit_grid()
     assert len(spice.plan(slews, loads, "tt")) == 49
+
+
+def test_a_falling_edge_alone_matches_the_second_edge_of_both(tmp_path):
+    corner = [corner for corner in core.corners(os.path.join(ROOT, core.LIMITS)) if corner["process"] == "tt"][0]
+    arc = [arc for arc in arcs.cell_arcs("amble_inxa2_1") if arc.name == "X_S_Y0_CI0"][0]
+    netlist = os.path.join(ROOT, "build", "extracted", "amble_inxa2_1.spice")
+    assert os.path.isfile(netlist), "run make extract first"
+    slews, loads = [0.0186, 0.3294], [0.001, 0.0648]
+    both, _ = core.point_runs(arc, corner, netlist, slews, loads, [(1, 1, spice.EDGES)], str(tmp_path / "both"))
+    alone, _ = core.point_runs(arc, corner, netlist, slews, loads, [(1, 1, ("second",))], str(tmp_path / "alone"))
+    assert set(alone[(1, 1)]) == {"window", "second"}
+    for figure in ("delay", "slew"):
+        assert alone[(1, 1)]["second"][figure] == pytest.approx(both[(1, 1)]["second"][figure], rel=0.01)
+    assert alone[(1, 1)]["second"]["output"] == both[(1, 1)]["second"]["output"] == "fall"
