@@ -160,7 +160,7 @@ With full grids only for the kept states, the characterisation runs 366 probes o
      - 381 s
      - 393 s
 
-The simulator work fell 3.6%, because the pick keeps 95% of the grids (``doc/full_grids.rst``), and the probes add a process for each state. For 3.6% less work the CI run of this change took 34% fewer core-seconds than that of fdca0e0, so the two machines differ and their core-seconds are not a ratio. The target of 3,000 core-seconds is not met in the CI run, and it stands on ``signoff/pending`` (``release:char:cost``).
+The simulator work fell 3.6%, because the pick keeps 95% of the grids (``doc/full_grids.rst``), and the probes add a process for each state. For 3.6% less work the CI run of 6fb73b4 took 34% fewer core-seconds than that of fdca0e0, and the next clean-clone CI, of f00e824, took 3,964 core-seconds and 501 s for the same counts on the same machine, so core-seconds of different runs are not a ratio. The target of 3,000 core-seconds is not met in the CI run, and it stands on ``signoff/pending`` (``release:char:cost``).
 
 Benchmark
 ---------

@@ -200,8 +200,9 @@ def tables(arc, corner, results, leakage_by_state, loads, labels=spice.EDGES):
 
     results[slew index] holds the points by load. labels names the input edges taken ("first"
     rising, "second" falling), and the tables of the output edges that they make are returned.
-    Energy is the supply charge times VDD, less the leakage of the new state over the point's
-    window, less the load's C V^2 on an edge where the supply charges it.
+    Energy is the supply charge times VDD, less the new state's leakage (leakage_by_state, the
+    supply's share) over the point's window, less the load's C V^2 on an edge where the supply charges
+    it.
     """
     vdd = corner["vdd"]
     directions = {"rise" if (label == "first") == (arc.sense == "positive_unate") else "fall" for label in labels}
