@@ -187,7 +187,7 @@ def node(prefix, pin):
 
 def family_of(names):
     """The one family of the cells named; a deck holds the cells of exactly one family."""
-    found = list(dict.fromkeys(catalogue.cell(name).family for name in names))
+    found = layout.families_of(list(names))
     if len(found) != 1:
         raise CompareError(f"a deck holds one family, not {', '.join(found) or 'none'}")
     return found[0]

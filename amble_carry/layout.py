@@ -12,12 +12,17 @@ def drawn_cells():
 
 
 def drawn_families(names=None):
-    """{family: drawn cells}, both in catalogue order."""
+    """{family: drawn cells}, both in catalogue order, of the cells named or of every drawn cell."""
     from . import catalogue
     found = {}
     for name in names or drawn_cells():
         found.setdefault(catalogue.cell(name).family, []).append(name)
     return found
+
+
+def families_of(names):
+    """The families of the cells named, in order; a bench deck holds exactly one."""
+    return list(drawn_families(names)) if names else []
 
 
 def main(argv=None):

@@ -46,7 +46,7 @@ def family_deck(family, cap=CAP, options=OPTIONS):
 
 def deck(names, cap=CAP, options=OPTIONS):
     """The bench's deck for the cells named, all of one family, in that order, with steps of at most cap (s)."""
-    families = list(dict.fromkeys(catalogue.cell(name).family for name in names))
+    families = layout.families_of(names)
     if len(families) != 1:
         raise SwingError(f"a deck holds one family, not {', '.join(families) or 'none'}")
     lines = [

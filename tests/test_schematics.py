@@ -95,18 +95,12 @@ def test_multiplier_counts_in_the_stage_width(tmp_path, count, passes):
     assert (faults == []) is passes
 
 
-def test_garbled_multiplier_fails(tmp_path):
+# m='2=3' was read as 2 by a mutant of the reader
+@pytest.mark.parametrize("multiplier", ["1.5", "2=3"])
+def test_garbled_multiplier_fails(tmp_path, multiplier):
     text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="m")
     path = tmp_path / "case.spice"
-    path.write_text(text.replace("w='740n' l='130n' ng='1' m='1'", "w='740n' l='130n' ng='1' m='1.5'", 1))
-    with pytest.raises(check.NetlistError, match="cannot read the multiplier"):
-        check.check_file(str(path), ("A",), ("Y", "Z"))
-
-
-def test_multiplier_with_a_second_equals_sign_fails(tmp_path):
-    text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="m")
-    path = tmp_path / "case.spice"
-    path.write_text(text.replace("w='740n' l='130n' ng='1' m='1'", "w='740n' l='130n' ng='1' m='2=3'", 1))
+    path.write_text(text.replace("w='740n' l='130n' ng='1' m='1'", f"w='740n' l='130n' ng='1' m='{multiplier}'", 1))
     with pytest.raises(check.NetlistError, match="cannot read the multiplier"):
         check.check_file(str(path), ("A",), ("Y", "Z"))
 
