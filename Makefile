@@ -10,7 +10,7 @@ TYPICAL_LIB := $(BUILD)/lib/amble_carry_typ_1p20V_27C.lib
 
 FLOW_RESULTS := $(BUILD)/block/flow/results/ihp-sg13g2/adder_bank/base
 
-.PHONY: all venv schematics layout lef verilog extract lib char-bench char-study bench-step block carry-path views test pytest signoff clean
+.PHONY: all venv schematics layout lef verilog extract lib char-bench char-study bench-step block carry-path chain views test pytest signoff clean
 
 all: extract lib verilog block
 
@@ -102,6 +102,13 @@ $(BUILD)/carry_path/report.json: $(BUILD)/block/6_final.odb $(BUILD)/lib/.done \
 		$(CELLS:%=$(BUILD)/extracted/%.spice) amble_carry/carry_path.py
 	$(PYTHON) -m amble_carry.carry_path run
 
+# CARRY CHAINS (eight stages of every cell with CI and CO against eight of its kit equivalent, both edges)
+chain: $(BUILD)/chain/report.json
+
+$(BUILD)/chain/report.json: $(CELLS:%=$(BUILD)/extracted/%.spice) $(BUILD)/extracted/kit/.done amble_carry/chain.py \
+		amble_carry/compare.py amble_carry/stimulus.py
+	$(PYTHON) -m amble_carry.chain run
+
 # COMMITTED VIEWS
 views: lef lib verilog
 	mkdir -p views/lef views/lib views/verilog
@@ -112,7 +119,7 @@ views: lef lib verilog
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: extract lib verilog block carry-path
+pytest: extract lib verilog block carry-path chain
 	$(PYTHON) -m pytest -q -n $$(nproc)
 
 signoff: extract lib verilog block
