@@ -40,6 +40,10 @@ WIDTH_SHARE = 0.75
 # A half adder that shares one NAND between S and CO needs about 10 gate columns, one site more than
 # 0.75 of its kit equivalent's 13 (review finding R18).
 WIDTH_TARGETS = {"amble_ha_1": 10}
+# widths of the first release in sites, which a redesign may not exceed
+FIRST_RELEASE_SITES = {"amble_inxa1_1": 22, "amble_inxa2_1": 15, "amble_inxa3_1": 12, "amble_fa_1": 18,
+                       "amble_ha_1": 13, "amble_inxa1_2": 24, "amble_inxa2_2": 17, "amble_inxa3_2": 14,
+                       "amble_fa_2": 20, "amble_ha_2": 14}
 # what each redesign tried, for the cells that miss a target
 TRIED = {
     "amble_inxa1_1": "Not redrawn yet. Its transmission-gate XOR3 (22 devices: a NAND and an OAI give X XNOR Y, "
@@ -49,6 +53,24 @@ TRIED = {
                      "over one pocket, which the stick step makes only with horizontal Metal2 jumpers (Stick "
                      "diagrams, Transmission gates).",
     "amble_inxa1_2": "Not redrawn yet, for the reason of drive 1.",
+    "amble_fa_1": "Carry stage sized to the widest devices that the row allows (Datasheet, Sizing), which moved the mean "
+                  "delay from 1.159. In a probe, a wider sum stage gained no delay and raised the energy with drivers to "
+                  "1.057, and carry devices past the row's NWell limits reached a mean delay of 1.058. S passes three "
+                  "stages (carry, sum, inverter). S from a complex stage of its own needs inverted inputs and an inner "
+                  "carry, 34 devices by our count, and was not drawn.",
+    "amble_inxa2_1": "Carry stage sized (Datasheet, Sizing), which moved the mean delay from 1.197 and the worst from "
+                     "1.490. The worst transition is X falling with Y high and CI low (110 to 010): cob rises, sb falls "
+                     "through the series cob NMOS and S rises, three stages. A probe with the sum stage's NMOS at 0.96 um, "
+                     "on an earlier carry sizing, gave a worst delay of 1.336 at a mean of 1.162. S from a NAND of CIb and "
+                     "an OAI of X, Y and cob (24 devices) keeps three stages on that path and was not drawn.",
+    "amble_inxa3_1": "S comes from a mirror stage of its own at inv_1's widths, a complex-gate output (Datasheet), which "
+                     "moved the mean delay from 1.177 and the worst from 0.978. The cell grew from 12 to 16 sites, and "
+                     "each input drives two mirror stages, which costs energy with drivers. In a probe, the carry stage "
+                     "at the inner widths (0.64 um and 1.00 um) gave 1.094, and at 0.50 um and 0.80 um 1.058, each with a "
+                     "slower CO. Sizing alone, with the inverter pair kept, reached a mean delay of 1.131.",
+    "amble_inxa3_2": "Carry stage sized (Datasheet, Sizing), which moved the mean delay from 1.198. The S stage of "
+                     "amble_inxa3_1 at inv_2's widths needs two fingers a device, 20 devices for S alone, and was not "
+                     "drawn.",
     "amble_ha_1": "Not redrawn yet. Its 14 devices need two Activ breaks, because the NMOS row has six nodes of odd "
                   "degree, and so at least 4.91 um of Activ and edge margins (three islands, one uncontacted "
                   "pitch), more than the 4.80 um of 10 sites. Sizing the NAND and the OAI alone reached neither the delay nor "
@@ -543,9 +565,16 @@ def against_targets(figures, name, our_area, kit_area):
     }
     rows = [(figure, ratios[figure], limit, ratios[figure] <= limit + 1e-9) for figure, limit in TARGETS]
     sites = round(our_area / (tech.SITE_WIDTH * tech.ROW_HEIGHT))
-    wanted = target_sites(name, kit_area)
+    wanted = min(target_sites(name, kit_area), FIRST_RELEASE_SITES.get(name, sites))
     rows.insert(2, ("area", our_area / kit_area, f"{wanted} sites", sites <= wanted))
     return rows, sites
+
+
+def sites_column(name, sites, kit_area):
+    """Sites, the width target and, for a cell wider than in the first release, its width then."""
+    before = FIRST_RELEASE_SITES.get(name)
+    grown = f", {before} before" if before is not None and sites > before else ""
+    return f"{sites} ({target_sites(name, kit_area)}{grown})"
 
 
 def targets_table(found, names, mappings, our_areas):
@@ -558,8 +587,9 @@ def targets_table(found, names, mappings, our_areas):
     lines = ["Targets", "-------", "",
              f"The third plan asks, at {TARGET_TEMP} C and as ours over the kit equivalent's, a mean delay of at most "
              "1.00, a worst delay of at most 1.15, at most 0.75 of the kit equivalent's width in whole sites "
-             "(10 sites for amble_ha_1, review finding R18), an energy of at most 0.85 and an energy with the input "
-             "drivers of at most 1.00. The targets gate nothing. Each miss is named with its figure to three places.", "",
+             "(10 sites for amble_ha_1, review finding R18) and no more than the cell's width in the first release, an "
+             "energy of at most 0.85 and an energy with the input drivers of at most 1.00. The targets gate nothing. "
+             "Each miss is named with its figure to three places.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - cell", "     - devices", "     - sites (target)", "     - area", "     - mean delay",
              "     - worst delay", "     - energy", "     - energy with drivers", "     - misses and what was tried"]
@@ -571,7 +601,7 @@ def targets_table(found, names, mappings, our_areas):
         note = ", ".join(misses) if misses else "none"
         if misses and name in TRIED:
             note += ". " + TRIED[name]
-        lines += [f"   * - {name}", f"     - {cell_devices(name)}", f"     - {sites} ({target_sites(name, kit_area)})"]
+        lines += [f"   * - {name}", f"     - {cell_devices(name)}", f"     - {sites_column(name, sites, kit_area)}"]
         lines += [f"     - {by_figure[figure][0]:.2f}" for figure in
                   ("area", "mean delay", "worst delay", "energy", "energy with drivers")]
         lines.append(f"     - {note}")

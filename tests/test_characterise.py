@@ -354,3 +354,31 @@ def test_one_energy_entry_against_a_hand_calculation():
     assert rise == pytest.approx(energy * 1e12, rel=1e-4)
     # a swapped edge would be caught: the other edge's entry is far from this one
     assert abs(fall - energy * 1e12) > 0.5 * abs(energy * 1e12)
+
+
+# SETTLING BEHIND A STACK (tests/cases/extracted_stages.spice: Y from an inverter, Z from a NAND)
+STAGES = os.path.join(os.path.dirname(__file__), "cases", "extracted_stages.spice")
+
+
+def test_stage_depth_counts_the_series_devices():
+    assert spice.stage_depth(STAGES, "Y") == 1
+    assert spice.stage_depth(STAGES, "Z") == 2
+
+
+def test_window_of_a_two_high_stage_settles_twice_as_long():
+    ramp = spice.ramp_time(0.3294)
+    single = spice.window(0.3294, [0.001, 0.3], "tt") - ramp
+    assert single == pytest.approx(0.8e-9 + 11e-9 * 0.3)
+    assert spice.window(0.3294, [0.001, 0.3], "tt", 2) - ramp == pytest.approx(2 * single)
+
+
+def test_stage_depth_of_a_pin_without_a_path_fails():
+    with pytest.raises(spice.SpiceError, match="no device path from A"):
+        spice.stage_depth(STAGES, "A")
+
+
+def test_stage_depth_of_a_netlist_without_transistors_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt empty A Y VDD VSS\nCw0 Y VSS 1e-16\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no sg13 transistor"):
+        spice.stage_depth(str(path), "Y")

@@ -536,6 +536,15 @@ def test_a_figure_just_past_its_target_is_a_miss(figure, changes, area_sites):
     assert [name for name, _, _, met in rows if not met] == [figure]
 
 
+@pytest.mark.parametrize("sites, met", [(12, True), (13, False)])
+def test_a_cell_wider_than_in_the_first_release_misses_its_area(sites, met):
+    # amble_inxa3_1 was 12 sites, and 0.75 of its kit equivalent's 18 is 13
+    figures = {key.replace("amble_inxa1_1", "amble_inxa3_1"): value for key, value in target_figures().items()}
+    rows, _ = compare.against_targets(figures, "amble_inxa3_1", sites * SITE, 18 * SITE)
+    assert [met for figure, _, _, met in rows if figure == "area"] == [met]
+    assert compare.sites_column("amble_inxa3_1", sites, 18 * SITE) == f"{sites} (13{'' if met else ', 12 before'})"
+
+
 def test_a_figure_missing_at_the_targets_temperature_fails():
     figures = target_figures()
     del figures["amble_inxa1_1_kit_input_energy_fj"]

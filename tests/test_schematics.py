@@ -111,13 +111,76 @@ def test_output_that_drives_a_gate_is_caught(tmp_path):
 
 
 def test_output_through_a_pass_device_is_caught(tmp_path):
-    # Z's NMOS passes m instead of pulling to VSS: a transmission-gate output is not allowed yet
+    # Z's NMOS passes m instead of pulling to VSS, and m also drives Y's stage
     text = open(os.path.join(CASES, "schematic_output_stages.spice")).read().format(wn="740n", wp="1120n", zgate="A")
     path = tmp_path / "case.spice"
     path.write_text(text.replace("+ Z A VSS VSS", "+ Z A m VSS"))
     faults = check.check_file(str(path), ("A",), ("Y", "Z"))
-    assert faults == ["case: output Z does not come from a static stage of inv_1 size: xmn4 join it to a net other "
-                      "than a supply"]
+    assert faults == ["case: output Z does not come from a static stage of inv_1 size: its inner node m drives the "
+                      "gate of xmn2, xmp3"]
+
+
+# COMPLEX-GATE OUTPUTS (the channel-connected stage between the pin and the rails)
+def complex_case(tmp_path, wn="740n", wp="1120n", w_n="740n", w_p="1120n", drive=1, edit=None):
+    text = open(os.path.join(CASES, "schematic_complex_output.spice")).read().format(wn=wn, wp=wp, w_n=w_n, w_p=w_p)
+    if edit:
+        text = edit(text)
+    path = tmp_path / "complex.spice"
+    path.write_text(text)
+    return check.check_file(str(path), ("A", "B", "C"), ("Y",), drive)
+
+
+@pytest.mark.parametrize("wn, wp, fault", [
+    ("740n", "1120n", None),
+    ("0.735u", "1120n", "xmn0 is 0.735 um, under inv_1's 0.74 um NMOS"),       # 5 nm under inv_1's NMOS
+    ("740n", "1.115u", "xmp5 is 1.115 um, under inv_1's 1.12 um PMOS"),        # 5 nm under inv_1's PMOS
+    ("960n", "1240n", None),
+])
+def test_mirror_stage_at_the_pin(tmp_path, wn, wp, fault):
+    faults = complex_case(tmp_path, wn, wp)
+    assert faults == ([] if fault is None else
+                      [f"complex: output Y does not come from a static stage of inv_1 size: {fault}"])
+
+
+def test_mirror_stage_of_one_finger_at_drive_2_is_caught(tmp_path):
+    faults = complex_case(tmp_path, drive=2)
+    assert faults == ["complex: output Y does not come from a static stage of inv_2 size: xmn0 is 0.740 um, "
+                      "under inv_2's 1.48 um NMOS"]
+
+
+def test_parallel_fingers_count_together_at_drive_2(tmp_path):
+    # every device of the stage as two inv_1 fingers
+    def fingers(text):
+        return text.replace("ng='1' m='1'", "ng='1' m='2'")
+    assert complex_case(tmp_path, drive=2, edit=fingers) == []
+
+
+@pytest.mark.parametrize("wn, passes", [("370n", False), ("735n", False), ("740n", True)])
+def test_two_high_stack_narrower_than_inv1_is_caught(tmp_path, wn, passes):
+    # two 0.37 um NMOS in series sum to 0.74 um, and must not pass as one inv_1 device
+    text = open(os.path.join(CASES, "schematic_nand_output.spice")).read().format(wn=wn)
+    path = tmp_path / "nand.spice"
+    path.write_text(text)
+    faults = check.check_file(str(path), ("A", "B"), ("Y",))
+    width = float(wn.rstrip("n")) / 1000
+    assert faults == ([] if passes else
+                      [f"nand: output Y does not come from a static stage of inv_1 size: xmn0 is {width:.3f} um, "
+                       f"under inv_1's 0.74 um NMOS"])
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace("+ a C Y VSS", "+ a VDD Y VSS"), "the gate of xmn2 is tied to a rail"),
+    (lambda text: text.replace("+ VSS A a VSS", "+ VDD A a VSS"), "xmn3 join it to the rail of the other row"),
+    (lambda text: text.replace("+ VDD A d VDD", "+ A A d VDD").replace("+ d B VDD VDD", "+ d B A VDD")
+     .replace("+ e A VDD VDD", "+ e A A VDD"), "it has no path to VDD"),
+    (lambda text: text.replace(".ENDS", "xmn10\n+ q d VSS VSS\n+ sg13_lv_nmos\n+ w='740n' l='130n' ng='1' m='1'\n"
+                                        ".ENDS"), "its inner node d drives the gate of xmn10"),
+    (lambda text: text.replace("+ A B C Y VDD VSS", "+ A B C Y Z VDD VSS").replace("+ b A VSS VSS", "+ Z A VSS VSS")
+     .replace("+ Y B b VSS", "+ Y B Z VSS"), "its inner node Z is the port Z"),
+])
+def test_complex_stage_rules(tmp_path, edit, reason):
+    faults = [fault for fault in complex_case(tmp_path, edit=edit) if "static stage" in fault]
+    assert faults == [f"complex: output Y does not come from a static stage of inv_1 size: {reason}"]
 
 
 def test_garbled_width_fails(tmp_path):
@@ -129,14 +192,14 @@ def test_garbled_width_fails(tmp_path):
 
 
 def test_command_holds_the_output_rules(tmp_path, capsys):
-    # amble_inxa3_1 with S taken from CO instead of from m
-    path = netlist("amble_inxa3_1", tmp_path)
+    # amble_inxa3_2 with S taken from CO instead of from m
+    path = netlist("amble_inxa3_2", tmp_path)
     text = open(path).read()
-    assert text.count("+ S m V") == 2
+    assert text.count("+ S m V") == 4
     open(path, "w").write(text.replace("+ S m V", "+ S CO V"))
     assert check.main([path]) == 1
     err = capsys.readouterr().err
-    assert "amble_inxa3_1: output CO drives the gate of" in err
+    assert "amble_inxa3_2: output CO drives the gate of" in err
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -154,7 +217,7 @@ def test_sizes_carry_a_prefix(tmp_path):
     assert "w='0.74'" not in text
 
 
-@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 16),
+@pytest.mark.parametrize("name, count", [("amble_inxa1_1", 30), ("amble_inxa2_1", 22), ("amble_inxa3_1", 22),
                                          ("amble_fa_1", 28), ("amble_ha_1", 14), ("amble_inxa1_2", 34),
                                          ("amble_inxa2_2", 26), ("amble_inxa3_2", 20), ("amble_fa_2", 32),
                                          ("amble_ha_2", 18)])

@@ -99,9 +99,9 @@ def test_inxa2_width_is_whole_sites():
     assert plan.width >= plan.right + tech.EDGE_MARGIN
 
 
-@pytest.mark.parametrize("gap, sites", [("0.36", 15), ("0.365", 16)])
+@pytest.mark.parametrize("gap, sites", [("0.35", 15), ("0.355", 16)])
 def test_width_on_a_site_boundary(gap, sites):
-    # a break of 0.36 um puts the last Activ EDGE_MARGIN from the 15th site's edge, 5 nm more takes a 16th
+    # a break of 0.35 um puts the last Activ EDGE_MARGIN from the 15th site's edge, 5 nm more takes a 16th
     text = (CELLS / "amble_inxa2_1.stick").read_text().replace("a | c", f"a |{gap} c")
     plan = sticks.Plan(sticks.parse(text))
     assert plan.width == pytest.approx(sites * tech.SITE_WIDTH)

@@ -64,9 +64,9 @@ def ramp_time(slew):
     return slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def settle_time(load, process):
-    """Time (s) left after the ramp for a load (pF) to settle."""
-    return SETTLE_BASE + SETTLE_PER_PF[process] * load
+def settle_time(load, process, depth=1):
+    """Time (s) left after the ramp for a load (pF) to settle behind depth devices in series."""
+    return depth * (SETTLE_BASE + SETTLE_PER_PF[process] * load)
 
 
 def step_limit(load):
@@ -74,23 +74,60 @@ def step_limit(load):
     return min(FINE_BASE + FINE_PER_PF * load, FINE_MAX)
 
 
-def window(slew, loads, process):
+def window(slew, loads, process, depth=1):
     """Window (s) after each edge start: the ramp and the settling time of the largest load.
 
     Every load of a slew gets the same window, so that every energy entry takes in the same settling
     of inner nodes after its edge.
     """
-    return ramp_time(slew) + settle_time(max(loads), process)
+    return ramp_time(slew) + settle_time(max(loads), process, depth)
 
 
-def plan(slews, loads, process, stretch=1):
+def plan(slews, loads, process, stretch=1, depth=1):
     """Picks of every point, by (slew, load): the output's step limit, the ramp's and the window.
 
     stretch lengthens every window, to see what settles after it.
     """
     return {(slew, load): {"fine": step_limit(load), "ramp": max(FINE_BASE, ramp_time(slew) / RAMP_STEPS),
-                           "window": stretch * window(slew, loads, process)}
+                           "window": stretch * window(slew, loads, process, depth)}
             for slew in slews for load in loads}
+
+
+def stage_depth(netlist, pin):
+    """Most devices in series between an output pin and the rail of their row, over both rows of the
+    pin's stage in an extracted netlist: 1 for an inverter, 2 for a mirror stage at the pin.
+
+    The settling time is calibrated on inverter outputs, and the tail of a stacked output is that
+    many times longer.
+    """
+    rails = {"nmos": "VSS", "pmos": "VDD"}
+    channels = {"nmos": [], "pmos": []}
+    with open(netlist) as handle:
+        for line in handle:
+            match = DEVICE.match(line.strip())
+            if match:
+                words = line.split()
+                channels[match.group(2).lower()].append((words[1], words[3]))
+    if not any(channels.values()):
+        raise SpiceError(f"{netlist}: no sg13 transistor")
+
+    def longest(row, net, seen):
+        best = 0
+        for drain, source in channels[row]:
+            if net in (drain, source):
+                other = source if net == drain else drain
+                if other == rails[row]:
+                    best = max(best, 1)
+                elif other not in seen and other not in rails.values():
+                    deeper = longest(row, other, seen | {other})
+                    if deeper:
+                        best = max(best, deeper + 1)
+        return best
+
+    depth = max(longest(row, pin, {pin}) for row in rails)
+    if depth == 0:
+        raise SpiceError(f"{netlist}: no device path from {pin} to a rail")
+    return depth
 
 
 def spiceinit(folder):
@@ -196,7 +233,7 @@ def shared_deck(arc, cell, corner, netlist, slew, loads):
     """
     vdd = corner["vdd"]
     ramp = ramp_time(slew)
-    span = window(slew, loads, corner["process"])
+    span = window(slew, loads, corner["process"], stage_depth(netlist, arc.pin))
     edges, stop = edge_windows(span)
     first, second = edges[0][1], edges[1][1]
     lines = header(f"{arc.cell} {arc.name} at slew {slew} ns", corner, netlist)
@@ -276,7 +313,7 @@ def arc_deck(arc, cell, corner, netlist, slews, loads, points=None, stretch=1):
     capacitor are altered before each run, and its vectors are dropped once it is measured.
     """
     vdd = corner["vdd"]
-    picks = plan(slews, loads, corner["process"], stretch)
+    picks = plan(slews, loads, corner["process"], stretch, stage_depth(netlist, arc.pin))
     points = full_grid(slews, loads) if points is None else points
     circuit, out, watched = arc_circuit(arc, cell, corner, netlist, f"{arc.cell} {arc.name}, {len(points)} points")
     script = ["source deck.sp"]

@@ -1,22 +1,50 @@
-from . import Schematic, nm
+from . import NMOS_OUT, PMOS_OUT, Schematic, nm
 
 NMOS_INNER = nm(640)        # stacks under gate contacts on track t2
 PMOS_INNER = nm(1000)       # stacks under gate contacts on track t4
 PMOS_GATE_T5 = nm(670)      # a device under a gate contact on track t5
 
 
-def mirror_carry(cell):
-    """cob = !MAJ(X, Y, CI) with five NMOS and five PMOS."""
-    cell.nmos("b", "X", "VSS", NMOS_INNER)
-    cell.nmos("cob", "Y", "b", NMOS_INNER)
-    cell.nmos("a", "CI", "cob", NMOS_INNER)
-    cell.nmos("VSS", "X", "a", NMOS_INNER)
-    cell.nmos("a", "Y", "VSS", NMOS_INNER)
-    cell.pmos("e", "X", "VDD", PMOS_INNER)
-    cell.pmos("cob", "Y", "e", PMOS_INNER)
-    cell.pmos("d", "CI", "cob", PMOS_INNER)
+# Carry stage sized for the ripple carry. Each device takes the widest Activ that the gate contacts
+# beside it leave: NMOS up to the NWell space (0.96 um) away from CI's contact on t2, and 0.22 um under
+# it beside it (0.69 um); PMOS up to the NWell enclosure (1.24 um) for CI and the parallel Y, whose
+# pitches to the X contact on t4 widen to 0.515 um.
+NMOS_CARRY = nm(960)
+PMOS_CARRY = nm(1240)
+NMOS_BESIDE_T2 = nm(690)    # the CI device and its neighbour under CI's gate contact on t2
+
+
+def mirror_carry(cell, sized=True, series=("X", "Y")):
+    """cob = !MAJ(X, Y, CI) with five NMOS and five PMOS, CI nearest cob. series gives the order of
+    the two series devices from the rail, as the stick diagram draws them."""
+    nmos_wide = NMOS_CARRY if sized else NMOS_INNER
+    pmos_wide = PMOS_CARRY if sized else PMOS_INNER
+    rail_side, node_side = series
+    cell.nmos("b", rail_side, "VSS", nmos_wide)
+    cell.nmos("cob", node_side, "b", nmos_wide)
+    cell.nmos("a", "CI", "cob", NMOS_BESIDE_T2 if sized else NMOS_INNER)
+    cell.nmos("VSS", "X", "a", NMOS_BESIDE_T2 if sized else NMOS_INNER)
+    cell.nmos("a", "Y", "VSS", nmos_wide)
+    cell.pmos("e", rail_side, "VDD", PMOS_INNER)
+    cell.pmos("cob", node_side, "e", PMOS_INNER)
+    cell.pmos("d", "CI", "cob", pmos_wide)
     cell.pmos("VDD", "X", "d", PMOS_INNER)
-    cell.pmos("d", "Y", "VDD", PMOS_INNER)
+    cell.pmos("d", "Y", "VDD", pmos_wide)
+
+
+def majority_output(cell, out):
+    """out = !MAJ(X, Y, CI) from a mirror stage of its own, every device at the output's widths."""
+    nmos, pmos = NMOS_OUT * cell.cell.drive, PMOS_OUT * cell.cell.drive
+    cell.nmos("b2", "X", "VSS", nmos)
+    cell.nmos(out, "Y", "b2", nmos)
+    cell.nmos("a2", "CI", out, nmos)
+    cell.nmos("VSS", "X", "a2", nmos)
+    cell.nmos("a2", "Y", "VSS", nmos)
+    cell.pmos("e2", "X", "VDD", pmos)
+    cell.pmos(out, "Y", "e2", pmos)
+    cell.pmos("d2", "CI", out, pmos)
+    cell.pmos("VDD", "X", "d2", pmos)
+    cell.pmos("d2", "Y", "VDD", pmos)
 
 
 def fa(name):
@@ -72,8 +100,15 @@ def inxa2(name):
 
 
 def inxa3(name):
-    """Mirror carry, CO = !cob and S = !m with m = !cob: S is the inverse of CO."""
+    """CO = !cob from the carry stage. At drive 1, S = !MAJ comes from a mirror stage of its own at the
+    output's widths. At drive 2 that stage would need two fingers a device, so S = !m with m = !cob."""
     cell = Schematic(name)
+    if cell.cell.drive == 1:
+        mirror_carry(cell, series=("Y", "X"))
+        majority_output(cell, "S")
+        cell.output("CO", "cob")
+        return cell.module
+
     mirror_carry(cell)
 
     # m drives only the S stage, so that neither output drives a gate in the cell
@@ -91,7 +126,7 @@ def inxa1(name):
     The carry stage only feeds the sum stage: cob drives no output. CO is a restored copy of CI.
     """
     cell = Schematic(name)
-    mirror_carry(cell)
+    mirror_carry(cell, sized=False)
     mirror_sum(cell)
 
     # CI BUFFER (CIb drives only the CO stage)

@@ -114,37 +114,94 @@ def outputs_on_gates(devices, outputs):
     return [(gate, instance) for instance, _model, _drain, gate, _source, _bulk in devices if gate in outputs]
 
 
-def output_stages(devices, widths, outputs, drive=1):
-    """Every (output, reason) whose output does not come from a static stage of the drive's size.
+RAILS = ("VDD", "VSS")
+ROW_RAIL = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
-    Such a stage is an inverter: NMOS from the output to VSS and PMOS from the output to VDD, all
-    on one gate, with at least drive times the widths of the kit's inv_1 in each row (sg13g2_inv_2
-    holds two inv_1 fingers). Nothing else touches the output's diffusion.
+
+def stage_of(devices, output):
+    """The devices channel-connected to output through nets other than the rails, and the inner nets
+    that they join."""
+    stage, nets, frontier = [], {output}, [output]
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            if device not in stage and net in (device[2], device[4]):
+                stage.append(device)
+                for end in (device[2], device[4]):
+                    if end not in RAILS and end not in nets:
+                        nets.add(end)
+                        frontier.append(end)
+    return stage, sorted(nets - {output})
+
+
+def merged_widths(stage, widths):
+    """Widths of the stage's devices, with parallel fingers (one model, gate and pair of nets) summed
+    under the first finger's name."""
+    found = {}
+    for instance, model, drain, gate, source, _bulk in stage:
+        key = (model, gate, frozenset((drain, source)))
+        name, width = found.get(key, (instance, 0.0))
+        found[key] = (name, width + widths[instance])
+    return sorted(found.values())
+
+
+def stage_fault(devices, widths, ports, output, drive):
+    """Why output does not come from a static CMOS stage of the drive's size, or None.
+
+    The stage is every device channel-connected between the pin and the rails. NMOS devices reach only
+    VSS and PMOS devices only VDD, both rails are reached, no gate of the stage is tied to a rail and
+    no inner node of it is a port or drives a gate. An inverter stage holds at least drive times the
+    widths of the kit's inv_1 in each row (sg13g2_inv_2 holds two inv_1 fingers). In a complex stage
+    each device, its parallel fingers summed, is at least that wide, so that a two-high stack of
+    narrow devices does not count as one wide one.
     """
-    least_n, least_p = drive * INV1_NMOS, drive * INV1_PMOS
+    stage, inner = stage_of(devices, output)
+    if not stage:
+        return "no device drives it"
+    wrong_rail = [instance for instance, model, drain, _gate, source, _bulk in stage
+                  if (set(RAILS) - {ROW_RAIL[model]}) & {drain, source}]
+    if wrong_rail:
+        return f"{', '.join(wrong_rail)} join it to the rail of the other row"
+    missing = [rail for model, rail in ROW_RAIL.items()
+               if not any(device[1] == model and rail in (device[2], device[4]) for device in stage)]
+    if missing:
+        return f"it has no path to {' or '.join(missing)}"
+    tied = [instance for instance, _model, _drain, gate, _source, _bulk in stage if gate in RAILS]
+    if tied:
+        return f"the gate of {', '.join(tied)} is tied to a rail"
+    for net in inner:
+        if net in ports:
+            return f"its inner node {net} is the port {net}"
+        driven = [device[0] for device in devices if device[3] == net]
+        if driven:
+            return f"its inner node {net} drives the gate of {', '.join(driven)}"
+
+    least = {"sg13_lv_nmos": drive * INV1_NMOS, "sg13_lv_pmos": drive * INV1_PMOS}
+    if not inner and len({device[3] for device in stage}) == 1:
+        rows = {model: sum(widths[device[0]] for device in stage if device[1] == model) for model in least}
+        if any(rows[model] < least[model] - TOLERANCE for model in least):
+            return (f"its stage is {rows['sg13_lv_nmos'] * 1e6:.3f} um NMOS and {rows['sg13_lv_pmos'] * 1e6:.3f} um "
+                    f"PMOS, under inv_{drive}'s {least['sg13_lv_nmos'] * 1e6:.2f} and "
+                    f"{least['sg13_lv_pmos'] * 1e6:.2f} um")
+        return None
+    models = {device[0]: device[1] for device in stage}
+    narrow = [(instance, width) for instance, width in merged_widths(stage, widths)
+              if width < least[models[instance]] - TOLERANCE]
+    if narrow:
+        instance, width = narrow[0]
+        kind = "NMOS" if models[instance] == "sg13_lv_nmos" else "PMOS"
+        return (f"{instance} is {width * 1e6:.3f} um, under inv_{drive}'s {least[models[instance]] * 1e6:.2f} um "
+                f"{kind}")
+    return None
+
+
+def output_stages(devices, widths, outputs, drive=1, ports=()):
+    """Every (output, reason) whose output does not come from a static stage of the drive's size."""
     faults = []
     for output in outputs:
-        touching = [device for device in devices if output in (device[2], device[4])]
-        if not touching:
-            faults.append((output, "no device drives it"))
-            continue
-        gates = {device[3] for device in touching}
-        rows = {"sg13_lv_nmos": ("VSS", 0.0), "sg13_lv_pmos": ("VDD", 0.0)}
-        strays = []
-        for instance, model, drain, gate, source, _bulk in touching:
-            supply = rows[model][0]
-            if {drain, source} != {output, supply}:
-                strays.append(instance)
-            else:
-                rows[model] = (supply, rows[model][1] + widths[instance])
-        if strays:
-            faults.append((output, f"{', '.join(strays)} join it to a net other than a supply"))
-        elif len(gates) != 1:
-            faults.append((output, f"its devices take {len(gates)} gate nets, not one"))
-        elif rows["sg13_lv_nmos"][1] < least_n - TOLERANCE or rows["sg13_lv_pmos"][1] < least_p - TOLERANCE:
-            faults.append((output, f"its stage is {rows['sg13_lv_nmos'][1] * 1e6:.3f} um NMOS and "
-                                   f"{rows['sg13_lv_pmos'][1] * 1e6:.3f} um PMOS, under inv_{drive}'s "
-                                   f"{least_n * 1e6:.2f} and {least_p * 1e6:.2f} um"))
+        reason = stage_fault(devices, widths, set(ports) - {output}, output, drive)
+        if reason:
+            faults.append((output, reason))
     return faults
 
 
@@ -165,7 +222,7 @@ def check_file(path, inputs, outputs=(), drive=1):
               for pin, instance, terminal in inputs_on_diffusion(devices, inputs)]
     faults += [f"{name}: output {pin} drives the gate of {instance}" for pin, instance in outputs_on_gates(devices, outputs)]
     faults += [f"{name}: output {pin} does not come from a static stage of inv_{drive} size: {reason}"
-               for pin, reason in output_stages(devices, widths, outputs, drive)]
+               for pin, reason in output_stages(devices, widths, outputs, drive, ports)]
     return faults
 
 
