@@ -28,7 +28,9 @@ Pins
      - supply
      - Metal1 rails on the row edges
 
-Every input reaches gates only. Every output comes from a static CMOS stage equal to the kit's inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um) at drive 1, and to the kit's inv_2 (two such fingers, NMOS 1.48 um and PMOS 2.24 um in all) at drive 2, so none of the cells is a pass-transistor cell. The schematic check (``amble_carry/schematics/check.py``) holds each output stage to at least the drive times inv_1's widths.
+Every input reaches gates only. Every output comes from a static CMOS stage, so none of the cells is a pass-transistor cell. In most cells that stage is an inverter equal to the kit's inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um) at drive 1, and to the kit's inv_2 (two such fingers, NMOS 1.48 um and PMOS 2.24 um in all) at drive 2. The S of amble_inxa3_1 comes from a complex stage, a mirror stage of its own at inv_1's widths.
+
+The schematic check (``amble_carry/schematics/check.py``) takes an output's stage as the devices channel-connected between the pin and the rails. It refuses a stage in which an NMOS reaches VDD or a PMOS reaches VSS, one rail is not reached, a gate is tied to a rail, or an inner node is a port or drives a gate anywhere in the cell. An inverter stage must hold at least the drive times inv_1's widths in each row. In a complex stage every device, with its parallel fingers summed, must be at least the drive times inv_1's device of its type, so that a two-high stack of 0.37 um NMOS does not pass as one 0.74 um device (review finding R17).
 
 Functions
 ---------
@@ -67,14 +69,14 @@ Why so large: with inputs on gates only and both outputs from inv_1 stages, the 
 
 The carry is a mirror stage (cob = !MAJ) with five NMOS and five PMOS. The sum uses the identity that S = CI | (X ^ Y) equals CI | ((X | Y) & cob), because cob equals !(X & Y) whenever CI is low. Its stage sb = !(CI | (X | Y) & cob) has four NMOS and four PMOS. Two inv_1 stages drive S and CO. The 22 devices compare with 8 in the paper, whose circuit figure is not in our copy. Inputs on gates only and two restored outputs cost the difference.
 
-The inner NMOS are 0.64 um and the inner PMOS 1.00 um wide, so that gate contacts fit on tracks t2 and t4 (Cnt.e). The cell is 15 sites wide against a target of 12 (19 before the relayout that closed the Activ break). The carry stage and the sum stage each leave two nodes of odd degree besides the outputs (a and c in the NMOS row, d and f in the PMOS row), so no single Activ strip holds either row, and the two stages sit on two strips 0.21 um apart (Act.b). The last Y gate of the carry stage and the first of the sum stage face each other across that space and are joined in GatPoly. X, Y, CI and cob cross the cell on tracks t4, t3, t2 and t5. cob joins its NMOS and PMOS drains through a loop over t1 and t6 around the CO inverter's gate, and sb does the same around the S inverter's gate, so that no vertical Metal1 cuts the four tracks between the stages. Each input pin is a flat pad that widens its wire where the next track is free: Y over t2 beside the carry stage's first gates, X over t3 where Y has ended, CI over t3 near its last gate. The output bars stand at the cell's sides, each widened to hold a whole Via1 on the 0.48 um track next to the side; CO widens over 0.9 um of its height only, so that it keeps M1.e's 0.22 um beside the cob column.
+The inner NMOS are 0.64 um and the inner PMOS 1.00 um wide, so that gate contacts fit on tracks t2 and t4 (Cnt.e), except in the carry stage, which is sized for the ripple carry (Sizing, below). The cell is 15 sites wide against a target of 12 (19 before the relayout that closed the Activ break). The carry stage and the sum stage each leave two nodes of odd degree besides the outputs (a and c in the NMOS row, d and f in the PMOS row), so no single Activ strip holds either row, and the two stages sit on two strips 0.21 um apart (Act.b). The last Y gate of the carry stage and the first of the sum stage face each other across that space and are joined in GatPoly. X, Y, CI and cob cross the cell on tracks t4, t3, t2 and t5. cob joins its NMOS and PMOS drains through a loop over t1 and t6 around the CO inverter's gate, and sb does the same around the S inverter's gate, so that no vertical Metal1 cuts the four tracks between the stages. Each input pin is a flat pad that widens its wire where the next track is free: Y over t2 beside the carry stage's first gates, X over t3 where Y has ended, CI over t3 near its last gate. The output bars stand at the cell's sides, each widened to hold a whole Via1 on the 0.48 um track next to the side; CO widens over 0.9 um of its height only, so that it keeps M1.e's 0.22 um beside the cob column.
 
 amble_inxa3_1
 -------------
 
-The carry stage is the mirror stage of amble_inxa2_1 (cob = !MAJ, five NMOS and five PMOS), and CO = !cob comes from an inv_1 stage. S is the inverse of CO, but no output pin may drive a gate in the cell, so S does not come from CO: an inner inverter makes m = !cob and an inv_1 stage drives S = !m. The inner inverter has the inner NMOS width (0.64 um) and a 0.67 um PMOS, so that its gate contact sits on track t5, where cob arrives. The cell has 16 devices.
+The carry stage is the mirror stage of amble_inxa2_1 (cob = !MAJ, five NMOS and five PMOS), and CO = !cob comes from an inv_1 stage. S = !MAJ comes from a mirror stage of its own whose ten devices are at inv_1's widths (0.74 um and 1.12 um), a complex-gate output. S therefore passes one stage where the earlier cell passed three (the carry stage, an inner inverter and the S inverter), and cob drives the CO stage only. The cell has 22 devices and is 16 sites wide, four more than the earlier cell and three more than 0.75 of its kit equivalent's 18 sites.
 
-The cell is 12 sites wide, its target. Its carry stage and the pins of Y, X and CI lie as in amble_inxa2_1: Y over t2 beside the first gates, X over t3 and CI over t3 where Y has ended, here over the 0.21 um Activ space between the carry stage and the two inverters. m joins its NMOS and PMOS drains through a loop over t1 and t6 around the S inverter's gate, as sb does in amble_inxa2_1.
+The output widths allow a gate contact on t3 only (Cnt.e with 0.74 um NMOS on t2 and 1.12 um PMOS on t4), so every gate of the S stage takes its contact on t3 and reaches its net through a short column. X runs on t4 over the stage and CI on t2 under it, and Y reaches the first gate of the stage on t3. The last gate of the stage takes Y on t5, past the end of X on t4. Y climbs to t5 at the first gate of the carry stage, which is why the carry stage's series branch takes Y next to the rail and X next to cob here. The S stage sits on two Activ islands, so that its output node ends both of them. The S node of the first island joins the output bar at the cell's side under the rows, on t1 and t6. The X and CI pads lie over the Activ space between the islands, one above the other.
 
 amble_fa_1
 ----------
@@ -108,7 +110,7 @@ amble_inxa2_2
 amble_inxa3_2
 -------------
 
-20 devices, 14 sites wide against a target of 18 (amble_inxa3_1 is 12). The inner inverter m = !cob now drives the two S fingers.
+20 devices, 14 sites wide, 0.67 of its kit equivalent's 21 (amble_inxa3_1 is 16). It keeps the inner inverter m = !cob, which drives the two S fingers, because a mirror stage at inv_2's widths needs two fingers a device, 20 devices for S alone.
 
 amble_fa_2
 ----------
@@ -119,6 +121,36 @@ amble_ha_2
 ----------
 
 18 devices, 14 sites wide against a target of 12 (amble_ha_1 is 13). The NAND and the OAI keep the layout of amble_ha_1, one site further right.
+
+Sizing
+------
+
+The carry stage decides the ripple carry, so its devices are as wide as the row allows. In the other inner stages the devices keep the widths that let their gate contacts sit on t2 and t4. The rule for the carry stage is the following:
+
+* A device is as wide as the NWell leaves it: NMOS 0.96 um (NMOS top 0.31 um under the NWell, NW.d) and PMOS 1.24 um (0.31 um of NWell enclosure, NW.c).
+* Under CI's gate contact on t2, the CI NMOS and the NMOS beside it on the side of the contact's shift stop 0.22 um under the track (0.69 um, Cnt.e and Gat.d against the contact's 0.30 um poly pad).
+* Beside a gate contact on t4, PMOS stays at 1.00 um, unless the pitch to that contact widens from 0.51 um to 0.515 um. The CI and the parallel Y PMOS take those two pitches to the parallel X's contact and reach 1.24 um. No cell grows by a site.
+* The series X and Y PMOS stay at 1.00 um, because the pitch between them (0.395 um, no contact) holds the pads of both gates.
+
+With X high and Y low, which is the ripple carry's case, the rising cob runs through the Y and CI PMOS of the parallel branch, both at 1.24 um, and the falling cob through the X and CI NMOS, both at 0.69 um. The table gives the carry stage's widths in order from the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - NMOS (um)
+     - PMOS (um)
+   * - series, X and Y (amble_inxa3_1: Y and X)
+     - 0.96, 0.96
+     - 1.00, 1.00
+   * - parallel pair, X and Y
+     - 0.69, 0.96
+     - 1.00, 1.24
+   * - CI, next to cob
+     - 0.69
+     - 1.24
+
+The rule rests on a probe of 2026-12-21 in which the device widths of the extracted netlists were changed in the netlist and each cell was run alone on its compare deck at 27 C (the probe's script is not kept). For amble_fa_1 (netlists of commit cc053e7), the carry stage at the rule's widths with 0.64 um under CI's contact moved the mean delay ratio from 1.159 to 1.126, with an energy ratio of 0.850 and an energy with the input drivers of 1.011, and 0.69 um there (netlists of the rule's layout) moved it to 1.121. In the same probe, with every carry NMOS but CI's at 0.96 um and the Y and CI PMOS at 1.24 um, widening the sum stage too (0.96 um NMOS, PMOS up to 1.24 um) moved the mean delay ratio from 1.111 to 1.115 and the energy with the drivers from 1.019 to 1.057, so the sum stage keeps its widths. Wider still, past what the row holds (0.90 um NMOS and 1.60 um PMOS in every carry device), the mean delay ratio was 1.058, so sizing alone does not bring the mirror adder to the kit's gates in this row. In amble_inxa3_1 a complex-gate output does (Compare, Targets).
 
 Timing views
 ------------

@@ -86,7 +86,7 @@ After the first two cells landed, the plan changed in characterisation cost, in 
      - The rule that no output pin drives a gate inside the cell still allowed a net feeding CO through a transmission gate to drive the S stage too. With inv_1 stages, X to S rose in 116 ps at 1 fF on CO and 376 ps at 300 fF, so STA would be out by up to 3.2 times.
      - medium
      - A net that reaches an output through a transmission gate drives nothing else in the cell.
-     - The schematic check refuses every output that is not an inverter of at least inv_1's widths (``tests/test_schematics.py``), so R12's failing case is refused today, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The plan no longer allows a transmission gate straight into an output pin (R17), so the check keeps refusing every such output and the patch stays. The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
+     - The schematic check refuses every output whose channel-connected stage has a gate tied to a rail or an inner node that drives a gate (R17), so R12's failing case is refused, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` (CO through a transmission gate from a net that also drives the S stage) shows it. The plan no longer allows a transmission gate straight into an output pin (R17), so the patch stays. The rule that no output pin drives a gate inside the cell holds with its own planted patch, ``tests/faults/output_drives_a_gate.patch``.
 
 Review of the third plan
 ------------------------
@@ -116,7 +116,7 @@ After all ten cells landed, the plan gained targets against the kit's gates, a b
      - Admitting any static stage at an output, with the transmission-gate output gone, would make the planted R12 patch a legal two-high stack, and a drive test that sums widths a row counts a two-high stack of 0.74 um NMOS as 1.48 um. The check of today refuses every output that is not an inverter, which would also refuse the mirror-stage output of a carry-chain cell.
      - medium
      - Outputs stay inverters until the first cell with a complex-gate output. That cell brings the definition: the channel-connected devices between pin and rails, no gate tied to a rail, no inner node reaching a gate or another stage, and each series path at least its depth times inv_1's width. The allowance of a transmission gate straight into an output pin is withdrawn.
-     - ``tests/test_schematics.py`` holds every drawn cell's outputs to an inverter of at least inv_1's widths for its drive, and the planted patch ``tests/faults/pass_output_net_drives_a_stage.patch`` must fail it. The complex-gate form of the check is not built: it comes with the first cell that has a complex-gate output, with a mirror-stage output that must pass, a two-high stack at inv_1 widths that must fail, and the R12 patch.
+     - amble_inxa3_1's S is the first complex-gate output, and the check now takes an output's stage as its channel-connected devices between the pin and the rails (``amble_carry/schematics/check.py``, Datasheet, Pins). An inverter stage holds at least the drive times inv_1's widths in each row, and every device of a complex stage, its parallel fingers summed, at least the drive times inv_1's device of its type, as the fourth plan words the rule. ``tests/test_schematics.py`` holds a mirror stage at the pin at inv_1's widths, which passes, and 5 nm under them in either row, which fails. A NAND's two-high NMOS stack fails at 0.37 um and at 0.735 um a device and passes at 0.74 um, a gate tied to a rail, an NMOS on VDD, a stage without a path to VDD, an inner node that drives a gate and an inner node that is a port each fail, and a mirror stage at drive 2 passes as two fingers a device and fails as one. The planted patch ``tests/faults/pass_output_net_drives_a_stage.patch``, now on the new amble_inxa3_1, still fails the check, on the transmission gate's gates tied to the rails.
    * - R18
      - amble_ha_1's kit equivalent is 13 sites (sg13g2_and2_1 5, sg13g2_xor2_1 8), so an area ratio of 0.75 needs 9 sites, while the width target was 10. amble_inxa3_2's target of 18 sites was 0.86 of its kit equivalent's 21.
      - low
