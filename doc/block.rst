@@ -83,4 +83,27 @@ Review finding R3 asks whether the Liberty tables hold on a real carry chain, wh
 
 .. include:: carry_path.rst
 
+Sized carry stages
+~~~~~~~~~~~~~~~~~~
+
+The carry stages of amble_fa, amble_inxa2 and amble_inxa3 take the widest devices that the row allows, and amble_inxa3_1 takes S from a mirror stage of its own (Datasheet, Sizing). The table gives the carry path above and the block's worst setup slack from the flow's final report, before and after, each from the CI run of a clean clone on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - CI of cc053e7 (before)
+     - CI of eb4c17c (after)
+   * - carry path at typ_1p20V_27C, OpenSTA and ngspice
+     - 1927.0 ps and 2056.4 ps
+     - 1824.0 ps and 1904.2 ps
+   * - carry path at slow_1p08V_125C, OpenSTA and ngspice
+     - 3096.0 ps and 3293.4 ps
+     - 2919.9 ps and 3033.4 ps
+   * - worst setup slack, slow corner
+     - 1.60 ns, through the four amble_inxa3_1 and four amble_fa_1 of sel 3 (3.54 ns of arrival)
+     - 1.55 ns, through the four amble_inxa2_2 and four amble_fa_2 of sel 6 (3.56 ns of arrival)
+
+The carry path is 7.4% shorter in ngspice at the typical corner and 7.9% at the slow corner. The worst slack is 0.05 ns less, although every point of the CI to CO tables of the resized cells (the arcs without ``when``) is faster in the slow Liberty, by 0.2% to 5.8%, and by 2.8% to 23.4% in amble_inxa3_1. The wider carry devices and amble_inxa3_1's second stage raise the pin capacitance of X and Y (in the typical Liberty, amble_fa_1's Y from 10.4 to 11.5 fF, amble_inxa3_1's Y from 6.0 to 16.3 fF), and the flip-flops of the operands drive bit 0 of all eight adders. In OpenSTA on both blocks (final netlist, SPEF and SDC, slow corner), the worst path through the exact adder of sel 0 took 0.566 ns from b_q[0]'s clock to Q against 0.523 ns before, while its six carry stages from bit 1 to bit 6 took 1.564 ns against 1.573 ns.
+
 ``make block`` also renders the routed layout with KLayout into build/block/adder_bank.png (``block/render.py``, with the platform's layer properties). The picture is about 300 kB, so it is not committed.

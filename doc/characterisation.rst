@@ -44,7 +44,7 @@ Transients
 
 Each state's probe runs in one process, which holds one copy of the cell and one load capacitor on its output, and the rest of a kept state's grid runs in a second process. Before each transient the input source and the load are altered, and the vectors of the previous transient are dropped once it is measured. The input is a straight ramp whose 20% to 80% time is the slew: first rising and then falling in a probe, and in the rest of the grid rising, falling, or both where both edges of the state are kept. A transient of one falling edge starts from the operating point with the input high. Delays are taken between the 50% points and output slews between the 20% and 80% points.
 
-The window after each edge is the ramp plus 0.8 ns plus a settling time per pF of the largest load (22 ns at the slow corner, 11 ns at the typical and 9 ns at the fast), the same for every load of a slew. A run fails when the output is further than 1% from its rail at the end of a window.
+The window after each edge is the ramp plus 0.8 ns plus a settling time per pF of the largest load (22 ns at the slow corner, 11 ns at the typical and 9 ns at the fast), the same for every load of a slew. Those figures hold for an inverter at the pin. An output from a complex stage settles behind a stack, so the 0.8 ns and the time per pF are multiplied by the most devices in series between the pin and a rail in the extracted netlist (two for amble_inxa3_1's S, whose S rose to only 1.096 V of 1.2 V at the end of the typical window with 0.3 pF before). A run fails when the output is further than 1% from its rail at the end of a window.
 
 Most of a window is quiet: the input ramp before the output moves, or the settled tail after it. ngspice holds one step limit for a whole transient, and the kit's PSP transistors add nothing to its truncation error, so a single limit either holds the fine step over the whole window or lets the output's edge through coarse. The process therefore drives ngspice's shared library (``amble_carry/characterise/steer.py``), whose synchronisation callback is asked for the next step before every time point, and lowers it there:
 

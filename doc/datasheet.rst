@@ -83,7 +83,7 @@ amble_fa_1
 
 The exact cell is the 28-device mirror adder. Its carry stage is the one of amble_inxa2_1. The sum stage sb = !((X | Y | CI) & cob | X & Y & CI) has seven NMOS and seven PMOS, with the parallel branch (three devices) and the series branch (three devices) on one Activ. Two inv_1 stages drive S and CO.
 
-Inner devices follow amble_inxa2_1 (NMOS 0.64 um, PMOS 1.00 um), except the PMOS gated by cob in the sum stage. It is 0.67 um wide, because its gate contact sits on track t5, the track on which cob arrives while X, Y and CI pass under it. The carry stage is that of amble_inxa2_1, and the sum stage's Activ starts 0.21 um after it, where the two Y gates are joined in GatPoly. The series branch of the sum stage takes Y, X and CI in that order from sb, so that Y leaves t3 first and CI's pad can widen its wire over t3 before the S inverter. X's pad widens its wire over t5 after cob's last gate, and Y's pad lies as in amble_inxa2_1. The cell is 18 sites wide, its target (22 before the relayout that closed the Activ break).
+Inner devices follow amble_inxa2_1 (NMOS 0.64 um, PMOS 1.00 um, and the carry stage sized as in Sizing), except the PMOS gated by cob in the sum stage. It is 0.67 um wide, because its gate contact sits on track t5, the track on which cob arrives while X, Y and CI pass under it. The carry stage is that of amble_inxa2_1, and the sum stage's Activ starts 0.21 um after it, where the two Y gates are joined in GatPoly. The series branch of the sum stage takes Y, X and CI in that order from sb, so that Y leaves t3 first and CI's pad can widen its wire over t3 before the S inverter. X's pad widens its wire over t5 after cob's last gate, and Y's pad lies as in amble_inxa2_1. The cell is 18 sites wide, its target (22 before the relayout that closed the Activ break).
 
 amble_ha_1
 ----------
@@ -95,7 +95,7 @@ The NMOS halves of the NAND and the OAI share no node, so the rows break twice: 
 Drive 2
 -------
 
-Each drive-2 cell is its drive-1 cell with both output stages as two inv_1 fingers about a shared output node, as sg13g2_inv_2 holds them: supply, gate, output, gate, supply. The inner stages keep their drive-1 sizes and now each drive two output gates. The two gates of a stage are joined in GatPoly on track t3, across the output column, and take their contact on the inner finger, around which the inner node loops between the rows as at drive 1. The output node stands between the fingers, so a supply column, not an output, meets the cell's side. Across a contacted node the gate pitch is at least 0.51 um (``CONTACTED_PITCH`` in ``amble_carry/tech.py``, review finding R1); the fingers of an output stage stand 0.60 to 0.725 um apart, so that the output bar holds a whole Via1 on the 0.48 um track beside its contacts. In the cells whose CO stage is at the left side, the gap after the inner CO finger puts every device from the first X gate on exactly one site right of its place at drive 1, so that the flat input pads keep the pin grid.
+Each drive-2 cell is its drive-1 cell with both output stages as two inv_1 fingers about a shared output node (amble_inxa3_2 keeps the inverter pair that amble_inxa3_1 had before its S stage), as sg13g2_inv_2 holds them: supply, gate, output, gate, supply. The inner stages keep their drive-1 sizes and now each drive two output gates. The two gates of a stage are joined in GatPoly on track t3, across the output column, and take their contact on the inner finger, around which the inner node loops between the rows as at drive 1. The output node stands between the fingers, so a supply column, not an output, meets the cell's side. Across a contacted node the gate pitch is at least 0.51 um (``CONTACTED_PITCH`` in ``amble_carry/tech.py``, review finding R1); the fingers of an output stage stand 0.60 to 0.725 um apart, so that the output bar holds a whole Via1 on the 0.48 um track beside its contacts. In the cells whose CO stage is at the left side, the gap after the inner CO finger puts every device from the first X gate on exactly one site right of its place at drive 1, so that the flat input pads keep the pin grid.
 
 amble_inxa1_2
 -------------
