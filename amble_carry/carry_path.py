@@ -19,7 +19,6 @@ It writes build/carry_path/report.json and prints the figures. `... check` fails
 missing or past its limit; `... doc` writes doc/carry_path.rst from the report.
 """
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -27,7 +26,7 @@ import sys
 
 from . import tech
 from .characterise import spice
-from .report import run_name
+from .report import read_report, write_report
 from .stimulus import kit_ports
 
 BLOCK = os.path.join("build", "block")
@@ -782,23 +781,14 @@ def main(argv=None):
         if args.action == "run":
             instances = read_netlist(os.path.join(BLOCK, "6_final.v"))
             corners = [run_corner(key, instances) for key in CORNERS]
-            os.makedirs(OUT, exist_ok=True)
-            with open(args.report, "w") as handle:
-                json.dump({"corners": corners}, handle, indent=1)
-            report = {"corners": corners, "run": run_name(args.report, "run")}
-            with open(args.report, "w") as handle:
-                json.dump(report, handle, indent=1)
+            write_report(args.report, {"corners": corners})
             for entry in corners:
                 print(f"carry_path: {entry['corner']}: OpenSTA {entry['total']['sta_ps']:.1f} ps, ngspice "
                       f"{entry['total']['ngspice_ps']:.1f} ps over {len(entry['stages'])} stages")
                 for miss in entry["misses"]:
                     print(f"carry_path: miss at {entry['corner']}: {miss}")
             return 0
-        try:
-            with open(args.report) as handle:
-                report = json.load(handle)
-        except (OSError, json.JSONDecodeError) as error:
-            raise PathError(f"{args.report}: {error}") from None
+        report = read_report(args.report)
         if args.action == "doc":
             doc(report, args.out)
             return 0

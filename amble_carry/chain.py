@@ -1,5 +1,4 @@
 import argparse
-import json
 import multiprocessing
 import os
 import shutil
@@ -8,7 +7,7 @@ import sys
 from . import bench_step, catalogue, compare, layout
 from .characterise import spice
 from .compare import node
-from .report import run_name
+from .report import read_report, write_report
 from .rst import list_table
 from .stimulus import EDGE, LOAD, SETTLED, STEP, crossings, kit_ports, read_samples, transient, value_at, write_decks
 
@@ -311,25 +310,15 @@ def main(argv=None):
                     print(f"chain: {error}", file=sys.stderr)
                 return 1
             seconds = sum({entry["family"]: entry["work"]["seconds"] for entry in cells.values()}.values())
-            report = {"corner": CORNER, "stages": args.stages, "core_seconds": seconds, "cells": cells}
-            os.makedirs(os.path.dirname(args.report) or ".", exist_ok=True)
-            with open(args.report, "w") as handle:
-                json.dump(report, handle, indent=1)
-            report["run"] = run_name(args.report, "run")
-            with open(args.report, "w") as handle:
-                json.dump(report, handle, indent=1)
+            write_report(args.report, {"corner": CORNER, "stages": args.stages, "core_seconds": seconds,
+                                       "cells": cells})
             for name, entry in cells.items():
                 print(f"chain: {name}: CO rising {entry['rise']['ours_ps']:.1f} ps against {entry['rise']['kit_ps']:.1f} "
                       f"({entry['rise']['ratio']:.3f}), falling {entry['fall']['ours_ps']:.1f} ps against "
                       f"{entry['fall']['kit_ps']:.1f} ({entry['fall']['ratio']:.3f})")
             print(f"chain: {seconds:.1f} core-seconds of ngspice")
             return 0
-        try:
-            with open(args.report) as handle:
-                report = json.load(handle)
-        except (OSError, json.JSONDecodeError) as error:
-            raise ChainError(f"{args.report}: {error}") from None
-        text = page(report, args.report)
+        text = page(read_report(args.report), args.report)
         with open(args.out or PAGE, "w") as handle:
             handle.write(text)
         return 0

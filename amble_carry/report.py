@@ -8,13 +8,28 @@ class ReportError(ValueError):
     pass
 
 
-def spec_check(path):
-    """The spec check of a signoff report.json."""
+def read_report(path):
+    """A JSON report; a missing or garbled file raises ReportError."""
     try:
         with open(path) as handle:
-            report = json.load(handle)
+            return json.load(handle)
     except (OSError, json.JSONDecodeError) as problem:
         raise ReportError(f"{path}: {problem}") from None
+
+
+def write_report(path, report, what="run"):
+    """Writes a run's report with the run's name under "run", dated by the file that it writes."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    open(path, "w").close()
+    report = {**report, "run": run_name(path, what)}
+    with open(path, "w") as handle:
+        json.dump(report, handle, indent=1)
+    return report
+
+
+def spec_check(path):
+    """The spec check of a signoff report.json."""
+    report = read_report(path)
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise ReportError(f"{path}: no spec check")

@@ -6,6 +6,7 @@ import sys
 import time
 
 from .. import catalogue
+from ..report import read_report
 from . import arcs as arcs_module
 from . import bench, core, liberty, spice
 
@@ -22,18 +23,10 @@ def job(task):
         return task, None, str(error)
 
 
-def read_json(path):
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from None
-
-
 def written_tables(path):
     """{(cell, related, pin): tables} of every arc without when in a characterisation run's tables.json."""
     found = {}
-    for cell_name, entries in read_json(path).items():
+    for cell_name, entries in read_report(path).items():
         for entry in entries:
             if not entry["when"]:
                 found[(cell_name, entry["related"], entry["pin"])] = entry["tables"]
@@ -41,7 +34,7 @@ def written_tables(path):
 
 
 def kept_states(path):
-    return read_json(path)
+    return read_report(path)
 
 
 def page(runs, corners, gaps, run_name):
