@@ -14,37 +14,42 @@ PMOS_CARRY = nm(1240)
 NMOS_BESIDE_T2 = nm(690)    # the CI device and its neighbour under CI's gate contact on t2
 
 
-def mirror_carry(cell, sized=True, series=("X", "Y")):
-    """cob = !MAJ(X, Y, CI) with five NMOS and five PMOS, CI nearest cob. series gives the order of
-    the two series devices from the rail, as the stick diagram draws them."""
-    nmos_wide = NMOS_CARRY if sized else NMOS_INNER
-    pmos_wide = PMOS_CARRY if sized else PMOS_INNER
+def mirror(cell, out, nodes, nmos, pmos, series=("X", "Y")):
+    """out = !MAJ(X, Y, CI) from a mirror stage of five NMOS and five PMOS, CI nearest out.
+
+    nodes names the inner nodes (NMOS parallel, NMOS series, PMOS parallel, PMOS series). nmos and pmos
+    give the widths of the series device at the rail, the series device at out, CI, and the parallel X
+    and Y. series gives the order of the two series devices from the rail, as the stick diagram draws
+    them.
+    """
+    a, b, d, e = nodes
     rail_side, node_side = series
-    cell.nmos("b", rail_side, "VSS", nmos_wide)
-    cell.nmos("cob", node_side, "b", nmos_wide)
-    cell.nmos("a", "CI", "cob", NMOS_BESIDE_T2 if sized else NMOS_INNER)
-    cell.nmos("VSS", "X", "a", NMOS_BESIDE_T2 if sized else NMOS_INNER)
-    cell.nmos("a", "Y", "VSS", nmos_wide)
-    cell.pmos("e", rail_side, "VDD", PMOS_INNER)
-    cell.pmos("cob", node_side, "e", PMOS_INNER)
-    cell.pmos("d", "CI", "cob", pmos_wide)
-    cell.pmos("VDD", "X", "d", PMOS_INNER)
-    cell.pmos("d", "Y", "VDD", pmos_wide)
+    cell.nmos(b, rail_side, "VSS", nmos[0])
+    cell.nmos(out, node_side, b, nmos[1])
+    cell.nmos(a, "CI", out, nmos[2])
+    cell.nmos("VSS", "X", a, nmos[3])
+    cell.nmos(a, "Y", "VSS", nmos[4])
+    cell.pmos(e, rail_side, "VDD", pmos[0])
+    cell.pmos(out, node_side, e, pmos[1])
+    cell.pmos(d, "CI", out, pmos[2])
+    cell.pmos("VDD", "X", d, pmos[3])
+    cell.pmos(d, "Y", "VDD", pmos[4])
+
+
+def mirror_carry(cell, sized=True, series=("X", "Y")):
+    """cob = !MAJ(X, Y, CI), the carry stage."""
+    if not sized:
+        mirror(cell, "cob", ("a", "b", "d", "e"), [NMOS_INNER] * 5, [PMOS_INNER] * 5, series)
+        return
+    mirror(cell, "cob", ("a", "b", "d", "e"),
+           (NMOS_CARRY, NMOS_CARRY, NMOS_BESIDE_T2, NMOS_BESIDE_T2, NMOS_CARRY),
+           (PMOS_INNER, PMOS_INNER, PMOS_CARRY, PMOS_INNER, PMOS_CARRY), series)
 
 
 def majority_output(cell, out):
     """out = !MAJ(X, Y, CI) from a mirror stage of its own, every device at the output's widths."""
-    nmos, pmos = NMOS_OUT * cell.cell.drive, PMOS_OUT * cell.cell.drive
-    cell.nmos("b2", "X", "VSS", nmos)
-    cell.nmos(out, "Y", "b2", nmos)
-    cell.nmos("a2", "CI", out, nmos)
-    cell.nmos("VSS", "X", "a2", nmos)
-    cell.nmos("a2", "Y", "VSS", nmos)
-    cell.pmos("e2", "X", "VDD", pmos)
-    cell.pmos(out, "Y", "e2", pmos)
-    cell.pmos("d2", "CI", out, pmos)
-    cell.pmos("VDD", "X", "d2", pmos)
-    cell.pmos("d2", "Y", "VDD", pmos)
+    drive = cell.cell.drive
+    mirror(cell, out, ("a2", "b2", "d2", "e2"), [NMOS_OUT * drive] * 5, [PMOS_OUT * drive] * 5)
 
 
 def fa(name):
